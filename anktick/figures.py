@@ -1,0 +1,85 @@
+import os
+import sys
+
+from anktick import measure
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("SIGNOFF_DIR is not set")
+    return folder
+
+
+def threshold():
+    return float(os.environ["SIGNOFF_VDD"]) / 2
+
+
+def lock_record(path):
+    """Replica delays after the release, from a wave of time, ref, fb, vctrl, release."""
+    rows = measure.read_wave(path, 5)
+    times = [row[0] * 1e12 for row in rows]
+    half = threshold()
+    ref = measure.crossings(times, [row[1] for row in rows], half)
+    fb = measure.crossings(times, [row[2] for row in rows], half)
+    release = measure.crossings(times, [row[4] for row in rows], half)
+    if not release:
+        raise ValueError(f"{path}: the PFD is never released")
+    delays, unpaired = measure.replica_delays(ref, fb, release[0])
+    vctrl = [row[3] for row in rows]
+    return delays, unpaired, times, vctrl
+
+
+def print_lock(delays, unpaired, times, vctrl):
+    figures = measure.lock_figures(delays, unpaired)
+    for name in ("lock_cycles", "phase_monotonic", "cycle_slips", "static_phase_error_ps"):
+        print(f"{name} = {figures[name]:.6g}")
+    print(f"vctrl_lock_v = {vctrl[-1]:.4f}")
+    gain = measure.loop_gain(delays, figures["settled_delay_ps"])
+    if gain is None:
+        print("k_lock: not measured, too few cycles on the approach to lock")
+    else:
+        print(f"k_lock = {gain:.3f}")
+
+
+def dll():
+    print_lock(*lock_record(os.path.join(run_folder(), "dll_wave.txt")))
+
+
+def conversions(log, label):
+    """Stops and codes from the deck's lines 'LABEL stop_lsb bit1 ... bit32'."""
+    stops, codes = [], []
+    with open(log) as lines:
+        for line in lines:
+            fields = line.split()
+            if fields and fields[0] == label:
+                if len(fields) != 34:
+                    raise ValueError(f"{log}: garbled line {line.strip()!r}")
+                stops.append(float(fields[1]))
+                codes.append(measure.thermometer_code([int(bit) for bit in fields[2:]]))
+    return stops, codes
+
+
+def convert():
+    folder = run_folder()
+    log = os.path.join(folder, "run.log")
+    print_lock(*lock_record(os.path.join(folder, "convert_wave.txt")))
+
+    stops, codes = conversions(log, "conversion")
+    if len(stops) != len(measure.STOPS_LSB):
+        raise ValueError(f"{log}: {len(stops)} conversions, expected {len(measure.STOPS_LSB)}")
+    print("codes " + " ".join(f"{stop:g}:{code}" for stop, code in zip(stops, codes)))
+    print(f"code_error_lsb = {measure.code_error_lsb(stops, codes):.3f}")
+
+    for label in ("overrange", "fast"):
+        extra_stops, extra_codes = conversions(log, label)
+        print(f"{label} codes " + " ".join(f"{stop:g}:{code}" for stop, code in zip(extra_stops, extra_codes)))
+        if label == "fast" and extra_stops:
+            print(f"fast_code_error_lsb = {measure.code_error_lsb(extra_stops, extra_codes):.3f}")
+
+
+if __name__ == "__main__":
+    commands = {"dll": dll, "convert": convert}
+    if len(sys.argv) != 2 or sys.argv[1] not in commands:
+        raise SystemExit(f"usage: python3 -m anktick.figures {'|'.join(commands)}")
+    commands[sys.argv[1]]()

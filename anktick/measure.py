@@ -1,0 +1,143 @@
+import math
+import statistics
+
+PERIOD_PS = 1000.0
+
+# lock and its figures
+LOCK_BAND_PS = 2.0
+SETTLE_CYCLES = 20
+TARGET_BAND_PS = 5.0
+NO_LOCK_CYCLES = 999
+MONOTONIC_STEP_PS = 0.5
+SLIP_STEP_PS = 500.0
+
+# conversion
+STOPS_LSB = (2.5, 6.5, 10.5, 14.5, 18.5, 22.5, 26.5, 29.5)
+FIRST_CODES = range(1, 4)
+LAST_CODES = range(27, 32)
+CODE_RANGE_FAIL_LSB = 32.0
+
+
+def read_wave(path, columns):
+    """Rows of a wrdata file written with wr_singlescale and wr_vecnames."""
+    with open(path) as wave:
+        header = wave.readline().split()
+        if len(header) != columns:
+            raise ValueError(f"{path}: header has {len(header)} columns, expected {columns}")
+        rows = []
+        for number, line in enumerate(wave, start=2):
+            fields = line.split()
+            if len(fields) != columns:
+                raise ValueError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
+            row = [float(field) for field in fields]
+            if any(math.isnan(value) for value in row):
+                raise ValueError(f"{path}:{number}: not a number")
+            rows.append(row)
+    if len(rows) < 2:
+        raise ValueError(f"{path}: no waveform")
+    return rows
+
+
+def crossings(times, values, threshold, rising=True):
+    """Times at which values cross threshold, linearly interpolated."""
+    if len(times) != len(values) or len(times) < 2:
+        raise ValueError("times and values must be equal lists of two or more points")
+    found = []
+    for index in range(1, len(times)):
+        if times[index] < times[index - 1]:
+            raise ValueError("time is not increasing")
+        before, after = values[index - 1], values[index]
+        if rising and before < threshold <= after or not rising and before > threshold >= after:
+            fraction = (threshold - before) / (after - before)
+            found.append(times[index - 1] + fraction * (times[index] - times[index - 1]))
+    return found
+
+
+def replica_delays(ref_edges, fb_edges, release):
+    """Delay from node 0 to node 16 for each clock edge after the release, and the
+    number of replica edges that have no reference edge to pair with.
+
+    Edge i of the feedback is the same clock edge as edge i of the reference,
+    counted from the start of the run, as both taps start from the same state."""
+    delays = []
+    unpaired = 0
+    for index, fb in enumerate(fb_edges):
+        if index >= len(ref_edges):
+            unpaired += 1
+            continue
+        ref = ref_edges[index]
+        if ref < release:
+            continue
+        if not ref < fb < ref + 2 * PERIOD_PS:
+            unpaired += 1
+        delays.append(fb - ref)
+    return delays, unpaired
+
+
+def lock_figures(delays, unpaired=0):
+    """lock_cycles, phase_monotonic, cycle_slips and static_phase_error_ps of a record
+    of replica delays in ps, one per reference cycle from the release."""
+    if len(delays) < 2 * SETTLE_CYCLES:
+        raise ValueError(f"{len(delays)} cycles recorded, at least {2 * SETTLE_CYCLES} needed")
+    if any(not math.isfinite(delay) for delay in delays):
+        raise ValueError("a delay is not a finite number")
+
+    settled = statistics.fmean(delays[-SETTLE_CYCLES:])
+    lock = len(delays)
+    while lock > 0 and abs(delays[lock - 1] - settled) <= LOCK_BAND_PS:
+        lock -= 1
+
+    # a settled value away from one period is no lock, however still it holds
+    locked = (lock <= len(delays) - SETTLE_CYCLES
+              and abs(settled - PERIOD_PS) <= TARGET_BAND_PS)
+
+    steps = [after - before for before, after in zip(delays, delays[1:])]
+    slips = unpaired + sum(1 for step in steps if abs(step) > SLIP_STEP_PS)
+    monotonic = all(step >= -MONOTONIC_STEP_PS for step in steps[:lock])
+
+    return {
+        "lock_cycles": lock if locked else NO_LOCK_CYCLES,
+        "phase_monotonic": 1 if locked and monotonic else 0,
+        "cycle_slips": slips if locked else max(slips, 1),
+        "static_phase_error_ps": settled - PERIOD_PS,
+        "settled_delay_ps": settled,
+    }
+
+
+def loop_gain(delays, settled):
+    """Fraction of the phase error removed each cycle on the approach to lock,
+    from errors between 5 and 100 ps, or None where too few cycles qualify."""
+    ratios = []
+    for before, after in zip(delays, delays[1:]):
+        error, next_error = before - settled, after - settled
+        if 5.0 <= abs(error) <= 100.0 and error * next_error > 0:
+            ratios.append(next_error / error)
+    if len(ratios) < 3:
+        return None
+    return 1.0 - statistics.median(ratios)
+
+
+def thermometer_code(bits):
+    """Number of taps won by START, as the encoder counts them."""
+    if not bits or any(bit not in (0, 1) for bit in bits):
+        raise ValueError(f"not a thermometer word: {bits!r}")
+    return sum(bits)
+
+
+def code_error_lsb(stops, codes):
+    """Worst distance in LSB of a code from the line through the first and last code.
+
+    A transfer whose first or last code lies outside what the end stops give
+    within the full-scale limit (1 to 3 and 27 to 31) returns the whole range,
+    so a flat transfer (swapped lines, a stuck bus) cannot pass."""
+    if len(stops) != len(codes) or len(stops) < 3:
+        raise ValueError("need three or more stops, each with one code")
+    if list(stops) != sorted(stops) or len(set(stops)) != len(stops):
+        raise ValueError("stops must be distinct and in increasing order")
+    if any(int(code) != code or not 0 <= code <= 32 for code in codes):
+        raise ValueError(f"codes must be integers 0 to 32: {codes!r}")
+    if codes[0] not in FIRST_CODES or codes[-1] not in LAST_CODES:
+        return CODE_RANGE_FAIL_LSB
+    slope = (codes[-1] - codes[0]) / (stops[-1] - stops[0])
+    return max(abs(code - (codes[0] + slope * (stop - stops[0])))
+               for stop, code in zip(stops, codes))

@@ -1,0 +1,134 @@
+stage lsb, three Vernier stages with the slow bias locked on a 16-cell replica
+.include ../design/input_buffer.sp
+.include ../design/tap_buffer_even.sp
+
+.include ../design/vernier_stage_odd.sp
+.include ../design/vernier_stage_even.sp
+
+.param vcontrol=0.6
+
+vdd vdd 0 {vdd}
+
+* tracking bias from the control voltage, ibias from a 20 uA source of 5 MOhm and 0.5 pF
+vctrl vctrl 0 {vcontrol}
+ibias vdd ibias 20u
+rbias vdd ibias 5meg
+cbias vdd ibias 0.5p
+xbias vctrl ibias vpark vbn_cp vbn_s vbp_s vbn_f vbp_f vdd 0 mirror_bias
+
+* replica clock path
+vclk clk_src 0 pulse(0 {vdd} 100p 50p 50p 450p 1n)
+rclk clk_src clk_pad 50
+cclk clk_pad 0 20f
+xbuf_clk clk_pad clk vdd 0 input_buffer
+xlead clk node0 vbn_s vbp_s vdd 0 replica_stage
+xrep1 node0 node1 vbn_s vbp_s vdd 0 replica_stage
+xrep2 node1 node2 vbn_s vbp_s vdd 0 replica_stage
+xrep3 node2 node3 vbn_s vbp_s vdd 0 replica_stage
+xrep4 node3 node4 vbn_s vbp_s vdd 0 replica_stage
+xrep5 node4 node5 vbn_s vbp_s vdd 0 replica_stage
+xrep6 node5 node6 vbn_s vbp_s vdd 0 replica_stage
+xrep7 node6 node7 vbn_s vbp_s vdd 0 replica_stage
+xrep8 node7 node8 vbn_s vbp_s vdd 0 replica_stage
+xrep9 node8 node9 vbn_s vbp_s vdd 0 replica_stage
+xrep10 node9 node10 vbn_s vbp_s vdd 0 replica_stage
+xrep11 node10 node11 vbn_s vbp_s vdd 0 replica_stage
+xrep12 node11 node12 vbn_s vbp_s vdd 0 replica_stage
+xrep13 node12 node13 vbn_s vbp_s vdd 0 replica_stage
+xrep14 node13 node14 vbn_s vbp_s vdd 0 replica_stage
+xrep15 node14 node15 vbn_s vbp_s vdd 0 replica_stage
+xrep16 node15 node16 vbn_s vbp_s vdd 0 replica_stage
+xtap_ref node0 ref vdd 0 tap_buffer_even
+xtap_fb node16 fb vdd 0 tap_buffer_even
+
+* line piece, launched together
+vstart start_src 0 pulse(0 {vdd} 200p 50p 50p 3n 10n)
+rstart start_src start_pad 50
+cstart start_pad 0 20f
+vstop stop_src 0 pulse(0 {vdd} 200p 50p 50p 3n 10n)
+rstop stop_src stop_pad 50
+cstop stop_pad 0 20f
+xbuf_start start_pad s0 vdd 0 input_buffer
+xbuf_stop stop_pad f0 vdd 0 input_buffer
+xstage1 s0 s1 f0 f1 t1 vbn_s vbp_s vbn_f vbp_f vdd 0 vernier_stage_odd
+xstage2 s1 s2 f1 f2 t2 vbn_s vbp_s vbn_f vbp_f vdd 0 vernier_stage_even
+xstage3 s2 s3 f2 f3 t3 vbn_s vbp_s vbn_f vbp_f vdd 0 vernier_stage_odd
+xnext_s s3 s4 vbn_s vbp_s vdd 0 replica_stage
+xnext_f f3 f4 vbn_f vbp_f vdd 0 replica_stage
+
+* encoder flip-flop inputs
+xmp_load1 load1 t1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmn_load1 load1 t1 0 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xwire1 t1 0 cparasitic c=2f
+xmp_load2 load2 t2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmn_load2 load2 t2 0 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xwire2 t2 0 cparasitic c=2f
+xmp_load3 load3 t3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmn_load3 load3 t3 0 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xwire3 t3 0 cparasitic c=2f
+
+.control
+save ref fb xstage1.xarbiter.tap_s xstage1.xarbiter.tap_f xstage2.xarbiter.tap_s xstage2.xarbiter.tap_f xstage3.xarbiter.tap_s xstage3.xarbiter.tap_f
+
+* search state lives in the first plot, which later plots can still see
+let half = @vdd[dc]/2
+let n = 0
+let vlo = 0.38
+let vhi = 1.0
+let vmid = 0
+let delay_lo = 0
+let delay_hi = 0
+let vfound = 0
+
+* replica delay from the second reference edge to its own feedback edge, 1 ns at lock
+* the first edge leaves a rested line and runs up to 9% fast, so it is not used
+* the range starts at 0.38 V, since a replica starved further drops clock pulses at fast_cold
+while n < 6
+  let vmid = (vlo + vhi)/2
+  alterparam vcontrol = $&vmid
+  reset
+  tran 10p 3.6n
+  meas tran ref_edge when v(ref)=$&half rise=2 > /dev/null
+  meas tran fb_edge when v(fb)=$&half rise=2 > /dev/null
+  let delay = fb_edge - ref_edge
+  if delay > 1e-9
+    let vlo = vmid
+    let delay_lo = delay
+  else
+    let vhi = vmid
+    let delay_hi = delay
+  end
+  let n = n + 1
+end
+
+* linear step between the last two bracket ends that were simulated
+if delay_lo > 0 & delay_hi > 0
+  let vfound = vlo + (vhi - vlo)*(delay_lo - 1e-9)/(delay_lo - delay_hi)
+else
+  let vfound = (vlo + vhi)/2
+end
+alterparam vcontrol = $&vfound
+reset
+tran 5p 3.6n
+meas tran ref_edge when v(ref)=$&half rise=2 > /dev/null
+meas tran fb_edge when v(fb)=$&half rise=2 > /dev/null
+meas tran slow1 when v(xstage1.xarbiter.tap_s)=$&half rise=1 > /dev/null
+meas tran fast1 when v(xstage1.xarbiter.tap_f)=$&half rise=1 > /dev/null
+meas tran slow2 when v(xstage2.xarbiter.tap_s)=$&half rise=1 > /dev/null
+meas tran fast2 when v(xstage2.xarbiter.tap_f)=$&half rise=1 > /dev/null
+meas tran slow3 when v(xstage3.xarbiter.tap_s)=$&half rise=1 > /dev/null
+meas tran fast3 when v(xstage3.xarbiter.tap_f)=$&half rise=1 > /dev/null
+
+let replica = (fb_edge - ref_edge)*1e12
+let tau_s = replica/16
+let lsb = ((slow3 - slow2) - (fast3 - fast2))*1e12
+let lsb_even = ((slow2 - slow1) - (fast2 - fast1))*1e12
+let vctrl_mv = vfound*1e3
+echo "replica_delay_ps = $&replica"
+echo "tau_s_ps = $&tau_s"
+echo "vctrl_mv = $&vctrl_mv"
+echo "lsb_ps = $&lsb"
+echo "lsb_even_ps = $&lsb_even"
+.endc
+
+.end

@@ -1,0 +1,25 @@
+* enable synchroniser and vctrl park switch
+.include flip_flop.sp
+
+.subckt dll_control en ref vctrl vpark rst_n vdd vss
+
+* reference input, one gate on the tap
+xmp_ref_in ref_b ref vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmn_ref_in ref_b ref vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_ref_buf clock ref_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmn_ref_buf clock ref_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* two flops on the pfd's own reference
+* en also clears both, so rst_n falls at once and rises one clock-to-output delay
+* after the second reference edge that sees en high
+xff_sync_1 en clock en sync vdd vss flip_flop
+xff_sync_2 sync clock en rst_n vdd vss flip_flop
+
+* park while not released
+* the vpark node is a 40 uA diode, so the gate only needs a few kilohm
+xmp_park_ctl park rst_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmn_park_ctl park rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_park vctrl park vpark vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmp_park vctrl rst_n vpark vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+.ends

@@ -1,0 +1,134 @@
+Design notes
+============
+
+Each entry is a design failure met while building anktick, with its cause and the fix or the
+reason there is none yet. Figures name the run that gave them. All are schematic figures unless
+said otherwise.
+
+Delay cell cannot reach the fast-line delay at the slow corners
+---------------------------------------------------------------
+
+The first delay_cell (starving devices 2 um / 0.5 um, switches 0.5 um / 1 um) gave 210 ps at
+20 uA and still 84 ps at 120 uA in a chain at typical, so its current-independent part was near
+50 ps. Widening and shortening the starving devices and the switches helped little. The cause is
+the kit's own speed: a 0.3/0.6 um inverter driving its twin has a delay of 27 ps at typical,
+44 ps at ss and 1.08 V (either temperature) and 17.6 ps at ff, 1.32 V and -40 C (a ten-stage
+chain, plain ngspice runs outside CI). A starved cell is a stack of two devices each way, so
+its unstarved delay is near 35 ps at typical and 55 ps at ss. The current therefore sets only
+about half of the 62.5 ps slow-cell delay at typical, and at ss and 1.08 V neither 62.5 ps nor
+46.875 ps is reached at any current up to 600 uA (``tables/tau0.csv``). Larger starving devices
+(24 um / 0.25 um n) still needed about 1 mA per cell for 62.5 ps at ss.
+
+The cell kept for the first circuit uses starving devices of 12 um / 0.25 um (n) and
+24 um / 0.25 um (p) with switches of 1 um / 2 um. Its fitted tau_0 is 37 ps at typical and
+26 ps at fast_cold, against the design target of 1.9 ps (3% of 62.5 ps). Because
+LSB = (tau_s - tau_0)(1 - r) with tau_s held at 62.5 ps by the loop, the drift of tau_0 over
+corners moves the full scale by far more than its budget of 1%. Rows that depend on the line
+delays at the slow corners (conversion, full_scale, and the DLL rows, whose replica cannot
+reach 1 ns for 16 cells) are listed in ``signoff/pending`` with their figures. This is the first
+recorded attempt at those rows.
+
+Tap buffers dominate the matching rows
+--------------------------------------
+
+The stage bench gave a per-stage LSB sigma of 6.4 ps at typical and the arbiter bench an offset
+sigma of 2.8 ps (odd) and 7.7 ps (even), 20 samples each. Switching the kit's mismatch off group
+by group (12 seeds, typical, runs outside CI) showed the cause: the tap buffers' 0.3/0.6 um input
+devices switch on delay-cell edges of only 7 to 12 mV/ps, so their threshold mismatch becomes
+time. They give 8.8 ps of the stage sigma against 2.2 to 3.2 ps from the delay cells, and 1.35 ps
+(odd) and 6.5 ps (even) of the arbiter offset against 0.85 ps from the mutex. The even buffer is
+worst because its first inverter switches on the slow tail of the rising line edge. A variant
+with a skewed, wider input inverter (four 0.6 um p and one 0.3 um n for the odd buffer, four
+0.3 um n and one 0.3 um p for the even one) gave 1.64 and 2.6 ps of arbiter offset and 2.5 and
+3.5 ps of stage sigma in the same runs. It is not in the circuit yet, and the delay cell's own
+share must also come down.
+
+Odd and even LSBs differ
+------------------------
+
+The rising edge of the delay cell jumps to about 0.85 V by charge sharing with the source node
+of the p switch and then crawls, because the starving p device leaves saturation. Rise and fall
+delays therefore scale differently with current (slow cell 51 and 69 ps, fast cell 42 and 50 ps
+at typical with bench references), and the stage bench reads a mean LSB of 19.4 ps on odd
+stages and 17.0 ps on even ones against 15.625 ps. This is far above the 0.05 LSB design target
+for the even/odd step.
+
+Replica and line cells differ
+-----------------------------
+
+At the same bias a replica cell was 61.6 ps and a line cell 60.9 ps (array bench, typical),
+because the replica's dummy tap output is almost unloaded while an arbiter's tap drives a mutex.
+The loop therefore sets line cells 1.2% fast. The array reads a full scale of 479 ps at typical,
+inside the limit, only because this error and the mirror ratio (2.16, where about 2.9 would give
+500 ps) partly cancel.
+
+Bench faults met while building the benches
+-------------------------------------------
+
+- Vectors made after an analysis belong to that analysis's plot and vanish with the next
+  transient, so search state in the stage, arbiter and array decks is made before the first run
+  or kept in ``set`` strings.
+- ``>`` inside ``let`` is read by ngspice as an output redirect, so comparisons use ``gt``.
+- With the mirror bias in the array, the operating point failed at VCTRL near 0.56 V. A
+  ``.nodeset`` on the four bias buses fixed it over the whole VCTRL range.
+- START and STOP launched during the replica's edge kicked the bias buses and read the replica
+  2 to 8 ps short, so the array bench launches the lines after the feedback edge.
+- At slow_cold a 5.4 ns final run ended before DONE, and at the slow corners the grants had not
+  reset by 3.9 ns. The runs were lengthened to 7 ns and 5 ns.
+- A 10 ps step gave up to 0.7 ps of LSB error against a 2 ps step, so the stage and arbiter runs
+  use 5 ps (within 0.2 ps and 0.05 ps of 2 ps). In the array bench 5 ps against 2 ps changed the
+  full scale by 0.2 ps.
+- The arbiter's bias search first found only 35 uA for 62.5 ps, because the driving cells saw a
+  sharp buffer edge. A leading stage pair with tap loads now shapes the edges as in the line.
+
+Single-finger starving devices leave the model's width range
+------------------------------------------------------------
+
+The delay cell's starving devices are drawn as one finger of 24 um (p) and 12 um (n). In the
+kit's models the p current per um collapses above about 14 um: at 24 um it is 41% of the same
+width in four fingers, and the gap changes up to twelvefold between corners, while the n current
+per um keeps rising with width (runs outside CI, plain ngspice). The 1 um reference units of the
+mirror bias therefore do not copy the cell, and the fast/slow current ratio moves from 2.25 (n)
+and 2.92 (p) at typical to 1.72 and 2.29 at fast_cold, against a design target of 0.7%. The fix
+is to draw the starving devices as fingers and size the reference units as one finger; it is
+not made yet.
+
+Bias buses inside the loop
+--------------------------
+
+Reference diodes strong enough for the 0.8 ns settling of the slow buses needed about 0.8 mA
+and still settled in 0.91 ns (p) and 1.24 ns (n) at 0.7 mA. The slow buses are therefore driven
+by n source followers from small reference diodes. The small reference node then became the
+slow pole (0.66 ns) until it got more current. An AC run from VCTRL to each bus now gives
+0.69 ns (vbp_s) and 0.65 ns (vbn_s) at typical, 0.62 and 0.59 ns at fast_cold (runs outside CI).
+The references take 1.18 mW at typical against a design target of 0.6 mW.
+
+Charge pump and PFD
+-------------------
+
+- The pump's cascode level was first taken from the replica, which needed that level to start,
+  so it never started. It is now derived from the other cascode branch.
+- That level was first too low, so the sink ran in triode at 37 uA. The level diodes were
+  resized. The pump now delivers 53 uA, and up and down stay within 1.5% of each other from
+  0.3 to 0.85 V at typical.
+- A PFD of static flip-flops had a 320 ps reset pulse. Dynamic edge cells give 94 ps at
+  typical, 64 ps at fast_cold and 133 ps at slow_hot, which is over the 100 ps limit of the plan.
+- The PFD's input capacitance changed with its state, so the replica delay dipped 3.5 ps at the
+  release and broke the monotonic check. Both inputs are now buffered, and the feedback input
+  carries a copy of the synchroniser's clock load.
+- With 0.73 pF the loop rang and overshot by 19 ps, because the pump carries about three times
+  its settled current in its first 100 ps. 1.95 pF still overshot by 4 ps at fast_cold, so the
+  capacitor is 3.6 pF (49 um square).
+- A static phase error of -11.7 ps came from unequal switch charge injection. The sink switch
+  is now 2 um, as wide as the source switch, and the error is +0.5 ps at typical.
+- A first PFD with weak precharge devices ignored the early replica edge and locked even with
+  the synchroniser removed. Wider precharge devices fixed it, and the planted fault now fails
+  (typical: the delay stays near 0.69 ns).
+
+Clamp and start delay
+---------------------
+
+The IBIAS-set clamp never acts at typical: the V-to-I levels off by itself near 0.44 mA, 4.7
+times its lock current, and that sets the 0.70 ns start delay (0.47 ns at fast_cold). A clamp
+at 1.6 times the lock current would start at about 0.86 ns at typical, outside the 0.4 to
+0.8 ns window, because of the cell's large tau_0.

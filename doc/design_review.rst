@@ -1,0 +1,142 @@
+Design review
+=============
+
+The plan of anktick was reviewed before design work by reading and hand calculation, and a
+second reading of the plan and the specification added five cases (S1 to S5). Each finding
+below has its failing case, its severity, the fix and the test or run that covers it. A
+covering item is marked done when it exists in the project and runs, and planned when it
+belongs to a part that is not built yet. Planned items are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 27 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - A mutex holds its grant only while both inputs are high, so a free-running encoder clock
+       read wrong codes for most random hits.
+     - serious
+     - DONE is made by ``end_detect`` from the later line end plus two slow cells, and T is
+       registered on DONE. START and STOP are held 3 to 6 ns.
+     - done: the convert bench reads the code from 32 flip-flops clocked by DONE.
+       Planned: a convert case with the shortest pulses at the slow cold corner.
+   * - R2
+     - Node 16 reached the PFD through a buffer while the reference came from the clock buffer,
+       so the loop locked 16 cells plus the difference, 3 to 5% of full scale.
+     - serious
+     - The reference is replica node 0 behind a lead cell, the feedback is node 16, and both
+       pass through equal ``tap_buffer_even`` instances.
+     - done: the dll bench prints ``static_phase_error_ps`` at every corner.
+   * - R3
+     - A 2 ps lock band around 1 ns is tighter than the static error that pump mismatch allows,
+       so a working loop would never report lock.
+     - serious
+     - Lock is judged against the settled delay (mean of the last 20 cycles), and the static
+       error is a figure of its own.
+     - done: tests of the lock measurement on made-up records.
+       Planned: a dll run with the pump currents skewed by 5%.
+   * - R4
+     - Taken between adjacent thresholds or at the line nodes alone, the per-stage LSB row
+       either cannot be met or leaves the arbiter out.
+     - serious
+     - The row is the slow minus fast delay of one stage at its arbiter's inputs, with the stage
+       pair, tap buffers and arbiter under mismatch.
+     - done: the stage bench, 20 samples at every corner, for both parities.
+       Planned: the model's threshold step sigma.
+   * - R5
+     - With VCTRL parked at VDD the delay is flat there, and lock took 125 to 210 cycles.
+     - serious
+     - The V-to-I is clamped, VCTRL is parked at the clamp, Icp is 60 uA from IBIAS 1:3, and K
+       is bounded at lock only.
+     - done: the dll bench prints ``lock_cycles``, ``vctrl_lock_v`` and ``k_lock`` at every
+       corner. Planned: the crossing runs.
+   * - R6
+     - The crossing runs were paired the wrong way for the largest and smallest K.
+     - serious
+     - Crossings are fast with best-case capacitors at 1.08 V and -40 C, slow with worst-case
+       capacitors at 125 C, and fast and hot at 1.08 V.
+     - planned: make targets running the dll bench at those crossings.
+   * - R7
+     - A slow reference diode on a bias bus of about 3 pF makes a pole inside the loop, and the
+       delay overshoots.
+     - serious
+     - Every bias bus inside the loop settles within 0.8 ns.
+     - done: ``phase_monotonic`` of the dll bench at every corner, and the AC run from VCTRL to
+       each bus recorded in the design notes.
+   * - R8
+     - The no-synchroniser fault was caught only for some release phases, and a run with no
+       lock gave no figure.
+     - serious
+     - The dll bench raises EN 0.5 ns after a clock edge, and a run with no lock prints the
+       failing values.
+     - done: the planted fault in CI, and tests of the measurement on a record stuck at 0.22 ns.
+   * - R9
+     - At a full scale of 472 ps the top stop read 32, and a part inside the full-scale limit
+       failed the conversion row.
+     - serious
+     - Stops at 2.5 to 29.5 nominal LSB in steps of 4. The codes at 31.5 LSB and beyond 500 ps
+       are printed apart.
+     - done: tests of ``code_error_lsb`` on transfers of 470, 500 and 530 ps.
+   * - R10
+     - The full-scale budget summed to 7.4% against 6%.
+     - serious
+     - tau_0 at most 3% of tau_s, current ratio within 0.7% over corners, mirror ratio sigma
+       0.15% at 3 sigma, reference devices repeated four times or more.
+     - done: the array bench at every corner, and tau_0 at every corner in ``tables/tau0.csv``.
+       Planned: a mismatch run of the mirror ratio.
+   * - R11
+     - Lock plus conversions overran the default time-out, and the CI sum left out fault reruns.
+     - serious
+     - Faster lock, the convert run sized from the worst recorded lock, 45 minutes on that
+       bench.
+     - done: the CPU time of every bench at every corner is recorded in the README.
+   * - R12
+     - The power lines did not close at realistic node capacitance.
+     - minor
+     - References scaled down and the table split again.
+     - done: ``power_mw`` of the convert bench at typical.
+   * - R13
+     - Synchroniser flip-flops clocked by CLK release the PFD before reference edge n arrives,
+       and the loop runs to its least delay.
+     - serious
+     - The synchroniser is clocked by the PFD's own reference input.
+     - done: the dll bench at every corner from the planted fault's phase, and the planted fault.
+   * - S1
+     - Swapped bias buses (every code 32) or a T bus stuck low (every code 0) give a flat
+       transfer with no error against its own end points, and the conversion rows pass.
+     - serious
+     - ``code_error_lsb`` returns the whole range, 32 LSB, unless the first code is 1 to 3 and
+       the last is 27 to 31.
+     - done: tests on flat and stuck transfers.
+   * - S2
+     - A loop that settles away from 1 ns (stuck at its start delay, or at 960 ps) passes the
+       lock rows, and a convert run that never locks passes ``conversion_lock``.
+     - serious
+     - Lock counts only when the settled delay is within 5 ps of 1 ns, else ``lock_cycles`` is
+       999, in both the dll and convert benches.
+     - done: tests on records settled at 960 ps, 994.9 ps and 1004.9 ps.
+   * - S3
+     - The full-scale budget leaves out the mismatch accumulated over 32 stages, 1.1% of full
+       scale at 1 ps per stage, so the total exceeds 6% at 3 sigma.
+     - serious
+     - Add accumulated stage and replica mismatch to the budget and record full scale over
+       seeded mismatch runs of the array and mirror.
+     - planned: listed in ``signoff/pending``.
+   * - S4
+     - T is captured by the DONE edge that announces it, but a flow told only "100 MHz on DONE"
+       does not count the clock tree's insertion delay against T's valid window.
+     - serious
+     - Constrain T in the flow with its measured valid window around the capturing DONE edge,
+       for setup and hold at the slow and fast corners.
+     - planned with the encoder and its flow; listed in ``signoff/pending``.
+   * - S5
+     - Odd and even stages are different circuits, but one arbiter leaf was to be drawn and one
+       instance sampled, so an even arbiter could miss the offset limit unseen.
+     - serious
+     - Two arbiter leaves, ``arbiter_odd`` and ``arbiter_even``, and the stage and arbiter
+       benches sample both parities, the even one held to the same limits by project rows.
+     - done for the schematics and benches. Planned: both leaves drawn, with LVS and extraction.

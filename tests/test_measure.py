@@ -1,0 +1,196 @@
+import math
+
+import pytest
+
+from anktick import measure
+from anktick.figures import conversions
+
+
+def approach(settled, start, gain, cycles=240):
+    return [settled - (settled - start) * (1 - gain) ** n for n in range(cycles)]
+
+
+# lock figures
+
+def test_settled_at_1003_ps_locks_after_24_cycles():
+    # 403 ps * 0.8^n falls under 2 ps first at n = 24
+    figures = measure.lock_figures(approach(1003.0, 600.0, 0.2))
+    assert figures["lock_cycles"] == 24
+    assert figures["phase_monotonic"] == 1
+    assert figures["cycle_slips"] == 0
+    assert figures["static_phase_error_ps"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_slower_approach_locks_later():
+    figures = measure.lock_figures(approach(1003.0, 600.0, 0.1))
+    # 403 ps * 0.9^n under 2 ps first at n = 51
+    assert figures["lock_cycles"] == 51
+
+
+def test_stuck_at_220_ps_is_no_lock():
+    figures = measure.lock_figures([220.0] * 240)
+    assert figures["lock_cycles"] == measure.NO_LOCK_CYCLES
+    assert figures["phase_monotonic"] == 0
+    assert figures["cycle_slips"] == 1
+    assert figures["static_phase_error_ps"] == pytest.approx(-780.0)
+
+
+def test_never_settling_is_no_lock():
+    figures = measure.lock_figures([1000.0 + 10.0 * (-1) ** n for n in range(240)])
+    assert figures["lock_cycles"] == measure.NO_LOCK_CYCLES
+    assert figures["phase_monotonic"] == 0
+    assert figures["cycle_slips"] >= 1
+
+
+def test_settled_at_960_ps_is_no_lock():
+    figures = measure.lock_figures(approach(960.0, 600.0, 0.2))
+    assert figures["lock_cycles"] == measure.NO_LOCK_CYCLES
+
+
+def test_settled_inside_and_outside_the_5_ps_band():
+    assert measure.lock_figures(approach(1004.9, 600.0, 0.2))["lock_cycles"] < 200
+    assert measure.lock_figures(approach(994.9, 600.0, 0.2))["lock_cycles"] == measure.NO_LOCK_CYCLES
+
+
+def test_lock_inside_the_averaging_window_is_no_lock():
+    delays = [600.0] * 230 + [1000.0] * 10
+    assert measure.lock_figures(delays)["lock_cycles"] == measure.NO_LOCK_CYCLES
+
+
+def test_a_fall_before_lock_breaks_monotonic():
+    delays = approach(1000.0, 600.0, 0.2)
+    delays[5] = delays[4] - 1.0
+    assert measure.lock_figures(delays)["phase_monotonic"] == 0
+    delays = approach(1000.0, 600.0, 0.2)
+    delays[6] = delays[5] - 0.4
+    assert measure.lock_figures(delays)["phase_monotonic"] == 1
+
+
+def test_a_jump_of_a_period_is_a_slip():
+    delays = approach(1000.0, 600.0, 0.2)
+    delays[3] += 1000.0
+    figures = measure.lock_figures(delays)
+    assert figures["cycle_slips"] == 2
+    assert measure.lock_figures(approach(1000.0, 600.0, 0.2), unpaired=1)["cycle_slips"] == 1
+
+
+def test_short_or_broken_record_fails():
+    with pytest.raises(ValueError):
+        measure.lock_figures([1000.0] * 39)
+    with pytest.raises(ValueError):
+        measure.lock_figures([1000.0] * 100 + [math.nan] + [1000.0] * 100)
+
+
+def test_loop_gain_of_an_exponential_approach():
+    assert measure.loop_gain(approach(1000.0, 600.0, 0.2), 1000.0) == pytest.approx(0.2, abs=1e-6)
+    assert measure.loop_gain(approach(1000.0, 600.0, 0.35), 1000.0) == pytest.approx(0.35, abs=1e-6)
+    assert measure.loop_gain([1000.0] * 240, 1000.0) is None
+
+
+# edges and pairing
+
+def test_crossings_of_a_ramp():
+    times = [0.0, 10.0, 20.0, 30.0, 40.0]
+    values = [0.0, 0.0, 1.2, 1.2, 0.0]
+    assert measure.crossings(times, values, 0.6) == pytest.approx([15.0])
+    assert measure.crossings(times, values, 0.3) == pytest.approx([12.5])
+    assert measure.crossings(times, values, 0.6, rising=False) == pytest.approx([35.0])
+
+
+def test_crossings_refuse_bad_input():
+    with pytest.raises(ValueError):
+        measure.crossings([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.5)
+    with pytest.raises(ValueError):
+        measure.crossings([0.0], [0.0], 0.5)
+
+
+def test_replica_delays_pair_the_same_clock_edge():
+    ref = [100.0, 1100.0, 2100.0, 3100.0]
+    fb = [700.0, 1710.0, 2720.0, 3730.0]
+    delays, unpaired = measure.replica_delays(ref, fb, release=1000.0)
+    assert delays == pytest.approx([610.0, 620.0, 630.0])
+    assert unpaired == 0
+
+
+def test_replica_edge_without_reference_is_unpaired():
+    delays, unpaired = measure.replica_delays([100.0, 1100.0], [700.0, 1700.0, 2700.0], release=0.0)
+    assert delays == pytest.approx([600.0, 600.0])
+    assert unpaired == 1
+
+
+def test_read_wave(tmp_path):
+    good = tmp_path / "wave.txt"
+    good.write_text("time v(a) v(b)\n0 0 1.2\n1e-12 0.6 1.1\n")
+    assert measure.read_wave(good, 3)[1] == pytest.approx([1e-12, 0.6, 1.1])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(a) v(b)\n0 0 1.2\n1e-12 0.6\n")
+    with pytest.raises(ValueError):
+        measure.read_wave(garbled, 3)
+    with pytest.raises(OSError):
+        measure.read_wave(tmp_path / "missing.txt", 3)
+
+
+# conversion
+
+def transfer(full_scale_ps):
+    lsb = full_scale_ps / 32
+    return [math.floor(stop * 15.625 / lsb) for stop in measure.STOPS_LSB]
+
+
+def test_ideal_transfer_has_no_error():
+    codes = transfer(500.0)
+    assert codes == [2, 6, 10, 14, 18, 22, 26, 29]
+    assert measure.code_error_lsb(measure.STOPS_LSB, codes) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_full_scale_470_ps():
+    codes = [2, 6, 11, 15, 19, 23, 28, 31]
+    assert transfer(470.0) == codes
+    assert measure.code_error_lsb(measure.STOPS_LSB, codes) == pytest.approx(13 / 27, abs=1e-6)
+
+
+def test_full_scale_530_ps():
+    codes = [2, 6, 9, 13, 17, 21, 25, 27]
+    assert measure.code_error_lsb(measure.STOPS_LSB, codes) == pytest.approx(21 / 27, abs=1e-6)
+
+
+def test_worst_code_in_either_order():
+    first = [2, 8, 10, 14, 18, 23, 26, 29]
+    second = [2, 7, 10, 14, 18, 24, 26, 29]
+    assert measure.code_error_lsb(measure.STOPS_LSB, first) == pytest.approx(2.0)
+    assert measure.code_error_lsb(measure.STOPS_LSB, second) == pytest.approx(2.0)
+
+
+def test_flat_or_stuck_transfer_fails():
+    for codes in ([32] * 8, [0] * 8, [2, 6, 10, 14, 18, 22, 26, 32], [0, 6, 10, 14, 18, 22, 26, 29]):
+        assert measure.code_error_lsb(measure.STOPS_LSB, codes) == measure.CODE_RANGE_FAIL_LSB
+
+
+def test_code_error_refuses_bad_records():
+    with pytest.raises(ValueError):
+        measure.code_error_lsb(measure.STOPS_LSB[::-1], transfer(500.0))
+    with pytest.raises(ValueError):
+        measure.code_error_lsb(measure.STOPS_LSB, transfer(500.0)[:-1])
+    with pytest.raises(ValueError):
+        measure.code_error_lsb(measure.STOPS_LSB, [2, 6, 10, 14, 18, 22, 26, 33])
+    with pytest.raises(ValueError):
+        measure.code_error_lsb([], [])
+
+
+def test_thermometer_code():
+    assert measure.thermometer_code([1] * 5 + [0] * 27) == 5
+    assert measure.thermometer_code([1, 1, 0, 1] + [0] * 28) == 3
+    with pytest.raises(ValueError):
+        measure.thermometer_code([1, 2, 0])
+    with pytest.raises(ValueError):
+        measure.thermometer_code([])
+
+
+def test_conversion_lines_of_a_log(tmp_path):
+    log = tmp_path / "run.log"
+    bits = " ".join(["1"] * 3 + ["0"] * 29)
+    log.write_text(f"noise\nconversion 2.5 {bits}\nconversion 6.5 {bits}\n")
+    assert conversions(log, "conversion") == ([2.5, 6.5], [3, 3])
+    log.write_text(f"conversion 2.5 {bits} 1\n")
+    with pytest.raises(ValueError):
+        conversions(log, "conversion")

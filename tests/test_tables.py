@@ -1,0 +1,167 @@
+import pytest
+
+from anktick import tables
+
+
+def ramp_node(rise_at, fall_at, vdd=1.2, edge=20.0, end=2000.0):
+    """A high pulse with linear 20 ps edges, sampled every 5 ps, crossing mid-rail at the given times."""
+    times = [5.0 * index for index in range(int(end / 5.0) + 1)]
+    values = []
+    for time in times:
+        up = min(max((time - rise_at) / edge + 0.5, 0.0), 1.0)
+        down = min(max((time - fall_at) / edge + 0.5, 0.0), 1.0)
+        values.append(vdd * (up - down))
+    return times, values
+
+
+def inverted_node(fall_at, rise_at, vdd=1.2, edge=20.0, end=2000.0):
+    times, values = ramp_node(fall_at, rise_at, vdd, edge, end)
+    return times, [vdd - value for value in values]
+
+
+# chain of inverting cells, rise 70 ps and fall 55 ps each
+
+RISE_PS = 70.0
+FALL_PS = 55.0
+
+
+def chain_edges(cells=4, launch=100.0, width=1000.0):
+    """Crossing times (rising, falling) of each node of an inverting chain."""
+    up, down = launch, launch + width
+    edges = [(up, down)]
+    for _ in range(cells):
+        up, down = down + RISE_PS, up + FALL_PS
+        edges.append((up, down))
+    return edges
+
+
+def test_cell_delays_keep_rise_and_fall_apart():
+    rise, fall = tables.cell_delays(chain_edges(), range(1, 5))
+    assert rise == pytest.approx(RISE_PS, abs=1e-9)
+    assert fall == pytest.approx(FALL_PS, abs=1e-9)
+
+
+def test_cell_delays_from_sampled_waveforms():
+    edges = chain_edges()
+    found = []
+    for node, (rising, falling) in enumerate(edges):
+        if rising < falling:
+            times, values = ramp_node(rising, falling)
+        else:
+            times, values = inverted_node(falling, rising)
+        found.append(tables.node_edges(times, values, 0.6))
+    for (rising, falling), (expected_rising, expected_falling) in zip(found, edges):
+        assert rising == pytest.approx(expected_rising, abs=0.01)
+        assert falling == pytest.approx(expected_falling, abs=0.01)
+    rise, fall = tables.cell_delays(found, range(1, 5))
+    assert rise == pytest.approx(RISE_PS, abs=0.01)
+    assert fall == pytest.approx(FALL_PS, abs=0.01)
+
+
+def test_edges_out_of_order_raise():
+    edges = chain_edges()
+    edges[2] = (edges[2][1], edges[2][0])
+    with pytest.raises(ValueError):
+        tables.cell_delays(edges, range(1, 5))
+
+
+def test_node_that_never_moves_raises():
+    times = [5.0 * index for index in range(100)]
+    with pytest.raises(ValueError):
+        tables.node_edges(times, [0.0] * 100, 0.6)
+
+
+def test_node_with_two_pulses_raises():
+    times, first = ramp_node(100.0, 300.0)
+    _, second = ramp_node(600.0, 900.0)
+    with pytest.raises(ValueError):
+        tables.node_edges(times, [a + b for a, b in zip(first, second)], 0.6)
+
+
+def test_cell_outside_the_chain_raises():
+    with pytest.raises(ValueError):
+        tables.cell_delays(chain_edges(cells=4), range(3, 7))
+
+
+# delay against current, tau_0 = 30 ps and 3600 ps uA
+
+CURRENTS = [20, 30, 45, 65, 90, 115, 150, 200, 260, 340, 450, 600]
+
+
+def delay(current):
+    return 30.0 + 3600.0 / current
+
+
+def test_current_for_delay():
+    delays = [delay(current) for current in CURRENTS]
+    assert tables.current_for_delay(CURRENTS, delays, 62.5) == pytest.approx(3600.0 / 32.5, rel=1e-9)
+    assert tables.current_for_delay(CURRENTS, delays, 46.875) == pytest.approx(3600.0 / 16.875, rel=1e-9)
+
+
+def test_current_for_delay_in_either_order():
+    delays = [delay(current) for current in CURRENTS]
+    reversed_pairs = list(zip(CURRENTS, delays))[::-1]
+    found = tables.current_for_delay([pair[0] for pair in reversed_pairs],
+                                     [pair[1] for pair in reversed_pairs], 62.5)
+    assert found == pytest.approx(3600.0 / 32.5, rel=1e-9)
+
+
+def test_unreached_delay_gives_none():
+    delays = [delay(current) for current in CURRENTS]
+    assert tables.current_for_delay(CURRENTS, delays, 35.0) is None
+    assert tables.current_for_delay(CURRENTS, delays, 500.0) is None
+
+
+def test_tau0_fit():
+    delays = [delay(current) for current in CURRENTS]
+    assert tables.tau0_fit(CURRENTS, delays, 110.0) == pytest.approx(30.0, abs=1e-6)
+
+
+def test_tau0_fit_is_local():
+    # a delay that bends at low current must not move the fit near 250 uA
+    delays = [delay(current) + (200.0 / current) ** 2 for current in CURRENTS]
+    assert tables.tau0_fit(CURRENTS, delays, 250.0) == pytest.approx(30.0, abs=1.0)
+
+
+def test_tau0_fit_needs_enough_points():
+    with pytest.raises(ValueError):
+        tables.tau0_fit([100, 200], [66.0, 48.0], 150.0)
+    with pytest.raises(ValueError):
+        tables.tau0_fit(CURRENTS, [delay(current) for current in CURRENTS[:-1]], 150.0)
+
+
+def test_delay_rising_with_current_raises():
+    with pytest.raises(ValueError):
+        tables.tau0_fit(CURRENTS, [100.0 - delay(current) for current in CURRENTS], 110.0)
+
+
+def test_tau0_row_with_an_unreached_fast_delay():
+    points = [{"current_ua": current, "rise_ps": f"{delay(current) + 20.0:.6f}",
+               "fall_ps": f"{delay(current) + 10.0:.6f}"} for current in CURRENTS]
+    row = tables.tau0_row("slow_hot", points)
+    # mean delay 45 + 3600 / I reaches 62.5 ps at 206 uA, and 46.875 ps only at 1920 uA
+    assert float(row["current_slow_ua"]) == pytest.approx(3600.0 / 17.5, rel=1e-3)
+    assert float(row["tau0_slow_ps"]) == pytest.approx(45.0, abs=0.01)
+    assert row["current_fast_ua"] == "" and row["tau0_fast_ps"] == ""
+    assert "46.875 ps not reached" in row["note"]
+    assert row["ratio_slow_fast"] == ""
+
+
+def test_tau0_row_ratio():
+    points = [{"current_ua": current, "rise_ps": f"{delay(current) + 3.0:.6f}",
+               "fall_ps": f"{delay(current) - 3.0:.6f}"} for current in CURRENTS]
+    row = tables.tau0_row("typical", points)
+    assert float(row["ratio_slow_fast"]) == pytest.approx(16.875 / 32.5, abs=2e-3)
+    assert float(row["tau0_slow_ps"]) == pytest.approx(30.0, abs=0.01)
+    assert row["note"] == ""
+
+
+def test_garbled_wave_file_raises():
+    with pytest.raises(ValueError):
+        tables.table_rows("time v(n0)\n1e-12 0.1\n2e-12\n", 2)
+    with pytest.raises(ValueError):
+        tables.table_rows("time v(n0)\n1e-12 zero\n", 2)
+    with pytest.raises(ValueError):
+        tables.table_rows("time v(n0)\n", 2)
+    with pytest.raises(ValueError):
+        tables.table_rows("time v(n0)\n1e-12 nan\n", 2)
