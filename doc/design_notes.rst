@@ -132,3 +132,20 @@ The IBIAS-set clamp never acts at typical: the V-to-I levels off by itself near 
 times its lock current, and that sets the 0.70 ns start delay (0.47 ns at fast_cold). A clamp
 at 1.6 times the lock current would start at about 0.86 ns at typical, outside the 0.4 to
 0.8 ns window, because of the cell's large tau_0.
+
+Conversions disturb the lock record
+-----------------------------------
+
+In the convert bench at typical the loop settles at 1000.6 ps after about 110 cycles, but each
+burst of conversions moves the replica delay by up to 2.5 ps, because the slow line shares the
+replica's bias buses. The delay never stays within 2 ps of its settled value, so
+``lock_cycles`` is 999 and conversion_lock fails although the codes are right (0.48 LSB, CI
+run). Stronger bus drivers or a separate bias for the replica are the candidate fixes.
+
+No operating point at slow_cold
+-------------------------------
+
+The whole circuit finds no operating point at slow_cold (gmin and source stepping fail, then
+the transient start stops with 'timestep too small' at ibias), so the convert run stops there.
+The array bench met the same failure with the mirror bias and cured it with a ``.nodeset`` on
+the four bias buses. The convert bench has no such start-up aid yet.

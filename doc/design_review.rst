@@ -73,7 +73,9 @@ belongs to a part that is not built yet. Planned items are listed in ``signoff/p
      - serious
      - The dll bench raises EN 0.5 ns after a clock edge, and a run with no lock prints the
        failing values.
-     - done: the planted fault in CI, and tests of the measurement on a record stuck at 0.22 ns.
+     - done: tests of the measurement on a record stuck at 0.22 ns, and the planted fault runs in
+       CI (999 cycles at every corner). Its catch counts only once dll_lock passes clean at every
+       corner, so it is listed in ``signoff/pending``.
    * - R9
      - At a full scale of 472 ps the top stop read 32, and a part inside the full-scale limit
        failed the conversion row.
@@ -104,7 +106,8 @@ belongs to a part that is not built yet. Planned items are listed in ``signoff/p
        and the loop runs to its least delay.
      - serious
      - The synchroniser is clocked by the PFD's own reference input.
-     - done: the dll bench at every corner from the planted fault's phase, and the planted fault.
+     - done: the dll bench at every corner from the planted fault's phase, and the planted fault
+       (listed until dll_lock passes at every corner).
    * - S1
      - Swapped bias buses (every code 32) or a T bus stuck low (every code 0) give a flat
        transfer with no error against its own end points, and the conversion rows pass.

@@ -24,15 +24,15 @@ anktick is a 5-bit Vernier fine time-to-digital converter on IHP SG13G2 (sg13_lv
 
 ## Results
 
-Every row of the specification, with the figure measured by `signoff` on the schematic (transistors with junction areas and estimated wire loads). A row that is not met stands in `signoff/pending` with its reason. Figures from `signoff sim` runs outside CI give the run (bench and corner); rows at several corners give the worst corner.
+Every row of the specification, with the figure that `signoff run` measured in CI on the schematic (transistors with junction areas and estimated wire loads). A row that is not met stands in `signoff/pending` with its reason, and the run names the bench and corners.
 
 | row | limit | figure | view | run | status |
 |---|---|---|---|---|---|
-| conversion_typical | at most 1 LSB | 1.22 LSB | schematic | convert, typical, earlier loop | pending |
-| conversion | at most 1 LSB, every corner | 1.22 LSB at typical; no lock at slow_hot, slow_cold | schematic | convert, every corner | pending |
-| conversion_lock | at most 200 cycles | 999 (no lock by the 5 ps rule) | schematic | convert, typical, earlier loop | pending |
-| power | at most 3 mW, typical | 2.31 mW | schematic | convert, typical, earlier loop | met |
-| conversion_250msps (stretch) | at most 1 LSB | 0.82 LSB at typical | schematic | convert, typical, earlier loop | printed |
+| conversion_typical | at most 1 LSB | 0.48 LSB (codes 2 6 11 15 19 23 28 31) | schematic | convert, typical | met |
+| conversion | at most 1 LSB, every corner | 0.48 typical; 32 (flat or short transfer) slow_hot and fast_cold; no operating point at slow_cold | schematic | convert, every corner | pending |
+| conversion_lock | at most 200 cycles | 999 at every corner (conversions move the locked delay by 2.5 ps) | schematic | convert, every corner | pending |
+| power | at most 3 mW, typical | 2.31 mW | schematic | convert, typical | met |
+| conversion_250msps (stretch) | at most 1 LSB | 0.48 LSB at typical | schematic | convert, every corner | printed |
 | full_scale | 470 to 530 ps | 479 typical, 179 slow_hot, 352 slow_cold, 627 fast_cold | schematic (extracted is required) | array, every corner | pending |
 | lsb_sigma | at most 1.5 ps, 20 samples | 6.4 typical, 8.6 slow_hot, 10.7 slow_cold, 6.1 fast_cold | schematic (extracted is required) | stage, every corner | pending |
 | arbiter_offset_sigma | at most 2 ps, 20 samples | 2.8 typical, 4.0 slow_hot, 4.5 slow_cold, 2.4 fast_cold | schematic (extracted is required) | arbiter, every corner | pending |
@@ -109,10 +109,10 @@ CPU time of one run on one thread, from `signoff sim` runs outside CI while seve
 
 | bench | typical | slow_hot | slow_cold | fast_cold | plan's budget |
 |---|---|---|---|---|---|
-| convert (whole circuit, 224 ns; now 274 ns) | 40.6 min | not run alone | not run alone | not run alone | 25 min |
+| convert (whole circuit, 274 ns) | about 51 min (CI) | about 37 min (CI) | stops at the operating point | about 51 min (CI) | 25 min |
 | dll (240 cycles) | 8.2 min | 7.4 min | 7.7 min | 8.5 min | 4 min |
 | array | 4.4 min | 4.3 min | 4.5 min | 4.7 min | 5 min |
 | stage, one sample | 26 s | 28 s | 25 s | 24 s | 30 s |
 | arbiter, one sample | 15 s | 16 s | 15 s | 15 s | 15 s |
 
-The dll bench spends about half its time in the 66 idle line cells that load the bias buses. The convert bench runs with a 5 ps step for the lock record. CI's own time is printed by `.ci/run` as `CI time`.
+The dll bench spends about half its time in the 66 idle line cells that load the bias buses. The convert bench runs with a 5 ps step for the lock record. One whole `.ci/run` on a clean clone took 64 minutes on eight cores, with the convert bench at typical and fast_cold as the longest path; the planted fault adds 8 minutes after the rows. `.ci/run` prints `CI time` when it passes.
