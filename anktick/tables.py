@@ -28,13 +28,16 @@ LENGTHS_UM = (0.13, 0.25, 0.5, 1.0)
 VGS_FIRST = 0.2
 VGS_STEP = 0.025
 
-CURRENTS_UA = (20, 30, 45, 65, 90, 115, 150, 200, 260, 340, 450, 600)
+CURRENTS_UA = (5, 8, 12, 18, 25, 35, 50, 70, 100, 140, 200, 280)
 EXTRA_LOADS_FF = (0, 5, 10)
-TARGETS_PS = (62.5, 46.875)
-CHAIN_CELLS = 8
+LINES = {"slow": 62.5, "fast": 46.875}
+CHAIN_STAGES = 8
 MEASURED_CELLS = range(3, 7)
 MEASURED_NODES = range(MEASURED_CELLS[0] - 1, MEASURED_CELLS[-1] + 1)
-LONG_PULSE_BELOW_UA = 65
+LONG_PULSE_BELOW_UA = 12
+REFERENCE_UNITS = 4
+# the arbiter's tap input, an inverter input (um)
+TAP_INPUT = {"wn": 1.0, "wp": 2.0, "l": 0.25}
 FIT_POINTS = 4
 
 
@@ -161,50 +164,65 @@ def gmid_tables(corner):
     return results
 
 
-# delay_cell chain
+# delay cell chain
 
-def starving_devices():
-    """Widths and lengths (um) of the starving pair, read from delay_cell."""
-    text = (DESIGN / "delay_cell.sp").read_text()
+def starving_fingers():
+    """Finger width and length (um) of each starving device, read from the odd delay cell."""
+    text = (DESIGN / "delay_cell_odd.sp").read_text()
     sizes = {}
     for name in ("xmn_starve", "xmp_starve"):
-        found = re.search(rf"^{name}\s.*?\bw=([\d.]+)u\s+l=([\d.]+)u", text, re.MULTILINE)
+        found = re.search(rf"^{name}\s.*?\bw=([\d.]+)u\s+l=([\d.]+)u(?:\s+ng=(\d+))?",
+                          text, re.MULTILINE)
         if not found:
-            raise ValueError(f"delay_cell.sp has no {name} with w= and l= in um")
-        sizes[name] = (float(found.group(1)), float(found.group(2)))
+            raise ValueError(f"delay_cell_odd.sp has no {name} with w= and l= in um")
+        fingers = int(found.group(3) or 1)
+        sizes[name] = (float(found.group(1)) / fingers, float(found.group(2)))
     return sizes
 
 
 def chain_deck(corner, current_ua, load_ff):
-    """Line piece: input buffer, then delay cells whose nodes carry a tap buffer, as in the line."""
-    sizes = starving_devices()
+    """Both lines from their input buffers, stage pairs with a tap input on every node."""
+    sizes = starving_fingers()
     n_width, n_length = sizes["xmn_starve"]
     p_width, p_length = sizes["xmp_starve"]
-    # below 65 uA a loaded chain takes more than 3 ns, so both edges get 6 ns
+    # below 12 uA a finger the chain takes more than 3 ns, so both edges get 6 ns
     width = 6 if current_ua < LONG_PULSE_BELOW_UA else 3
-    lines = [f"* delay_cell chain, {corner}, {current_ua} uA, {load_ff} fF", header(corner),
-             f".include {DESIGN}/delay_cell.sp",
-             f".include {DESIGN}/tap_buffer_odd.sp",
-             f".include {DESIGN}/tap_buffer_even.sp",
+    tap = TAP_INPUT
+    lines = [f"* delay cell chains, {corner}, {current_ua} uA a finger, {load_ff} fF", header(corner),
+             f".include {DESIGN}/stage_pair_odd.sp",
+             f".include {DESIGN}/stage_pair_even.sp",
              f".include {DESIGN}/input_buffer.sp",
              "vdd vdd 0 {vdd}",
              f"vin a 0 pulse(0 {{vdd}} 0.2n 50p 50p {width}n {3 * width}n)",
              "",
-             "* reference diodes, copies of the starving devices",
-             f"iref_n vdd vbn {current_ua}u",
-             f"xref_n vbn vbn 0 0 sg13_lv_nmos w={n_width}u l={n_length}u {junctions(n_width)}",
-             f"iref_p vbp 0 {current_ua}u",
-             f"xref_p vbp vbp vdd vdd sg13_lv_pmos w={p_width}u l={p_length}u {junctions(p_width)}",
+             ".subckt tap_input node vdd vss",
+             f"xmn tap node vss vss sg13_lv_nmos w={tap['wn']}u l={tap['l']}u {junctions(tap['wn'])}",
+             f"xmp tap node vdd vdd sg13_lv_pmos w={tap['wp']}u l={tap['l']}u {junctions(tap['wp'])}",
+             "ctap tap vss 3f",
+             ".ends",
              "",
-             "xbuffer a n0 vdd 0 input_buffer"]
-    for index in range(1, CHAIN_CELLS + 2):
-        lines.append(f"xcell{index} n{index - 1} n{index} vbn vbp vdd 0 delay_cell")
-        if index <= CHAIN_CELLS:
-            parity = "odd" if index % 2 else "even"
-            lines.append(f"xtap{index} n{index} tap{index} vdd 0 tap_buffer_{parity}")
-            if load_ff:
-                lines.append(f"xload{index} n{index} 0 cparasitic c={load_ff}f")
-    nodes = " ".join(f"v(n{index})" for index in MEASURED_NODES)
+             "* reference diodes, units of one starving finger",
+             f"iref_n vdd vbn {REFERENCE_UNITS * current_ua}u",
+             f"iref_p vbp 0 {REFERENCE_UNITS * current_ua}u",
+             "* the mirror's bus drivers hold the buses through the edges",
+             "cbus_n vbn 0 5p",
+             "cbus_p vbp vdd 5p"]
+    for unit in range(1, REFERENCE_UNITS + 1):
+        lines.append(f"xref_n{unit} vbn vbn 0 0 sg13_lv_nmos w={n_width:g}u l={n_length:g}u "
+                     f"{junctions(n_width)}")
+        lines.append(f"xref_p{unit} vbp vbp vdd vdd sg13_lv_pmos w={p_width:g}u l={p_length:g}u "
+                     f"{junctions(p_width)}")
+    lines += ["", "xbuffer_s a s0 vdd 0 input_buffer", "xbuffer_f a f0 vdd 0 input_buffer"]
+    for index in range(1, CHAIN_STAGES + 2):
+        parity = "odd" if index % 2 else "even"
+        lines.append(f"xpair{index} s{index - 1} s{index} f{index - 1} f{index} "
+                     f"vbn vbp vbn vbp vdd 0 stage_pair_{parity}")
+        if index <= CHAIN_STAGES:
+            for line in ("s", "f"):
+                lines.append(f"xtap_{line}{index} {line}{index} vdd 0 tap_input")
+                if load_ff:
+                    lines.append(f"xload_{line}{index} {line}{index} 0 cparasitic c={load_ff}f")
+    nodes = " ".join(f"v({line}{index})" for line in ("s", "f") for index in MEASURED_NODES)
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               "save " + nodes,
               f"tran 2p {2 * width + 0.4}n",
@@ -224,40 +242,61 @@ def node_edges(times, values, threshold):
 
 
 def cell_delays(edges, cells):
-    """Mean rise and fall delay of the cells whose input is node k-1 and output node k.
+    """Hit and reset delays of the cells whose input is node k-1 and output node k.
 
-    edges[k] is (rising, falling) crossing time of node k. The cell inverts, so its
-    output rises on its input's fall and falls on its input's rise.
+    edges[k] is (rising, falling) crossing time of node k, node 0 rising on the hit. Odd
+    cells pass the hit as a falling output, even cells as a rising one, and each passes the
+    reset as the other edge. Returns the mean falling hit of the odd cells, the mean rising
+    hit of the even cells and the mean reset of all of them.
     """
-    rises, falls = [], []
+    for k, (rising, falling) in enumerate(edges):
+        hit, reset = (falling, rising) if k % 2 else (rising, falling)
+        if reset <= hit:
+            raise ValueError(f"node {k} resets before its hit: parity or launch swapped")
+    falls, rises, resets = [], [], []
     for k in cells:
         if k < 1 or k >= len(edges):
             raise ValueError(f"cell {k} is outside the chain of {len(edges) - 1}")
-        rises.append(edges[k][0] - edges[k - 1][1])
-        falls.append(edges[k][1] - edges[k - 1][0])
-    if min(rises + falls) <= 0:
+        if k % 2:
+            falls.append(edges[k][1] - edges[k - 1][0])
+            resets.append(edges[k][0] - edges[k - 1][1])
+        else:
+            rises.append(edges[k][0] - edges[k - 1][1])
+            resets.append(edges[k][1] - edges[k - 1][0])
+    if not falls or not rises:
+        raise ValueError("need odd and even cells")
+    if min(falls + rises + resets) <= 0:
         raise ValueError("a cell output moved before its input: edges out of order")
-    return sum(rises) / len(rises), sum(falls) / len(falls)
+    return sum(falls) / len(falls), sum(rises) / len(rises), sum(resets) / len(resets)
 
 
-def chain_point(corner, current_ua, load_ff):
+def chain_points(corner, current_ua, load_ff):
+    """Rows of both lines at one current and extra load."""
     text = run_ngspice(chain_deck(corner, current_ua, load_ff), ["chain.txt"])["chain.txt"]
-    rows = table_rows(text, 1 + len(MEASURED_NODES))
+    count = len(MEASURED_NODES)
+    rows = table_rows(text, 1 + 2 * count)
     times = [row[0] * 1e12 for row in rows]
     threshold = CORNERS[corner]["vdd"] / 2
-    row = {"corner": corner, "current_ua": current_ua, "extra_load_ff": load_ff,
-           "rise_ps": "", "fall_ps": "", "note": ""}
-    try:
-        edges = [node_edges(times, [values[1 + column] for values in rows], threshold)
-                 for column in range(len(MEASURED_NODES))]
-        first = MEASURED_NODES[0]
-        rise, fall = cell_delays(edges, [cell - first for cell in MEASURED_CELLS])
-    except ValueError as error:
-        row["note"] = f"no delay: {error}"
-        return row
-    row["rise_ps"] = f"{rise:.3f}"
-    row["fall_ps"] = f"{fall:.3f}"
-    return row
+    points = []
+    for column, line in enumerate(LINES):
+        point = {"corner": corner, "line": line, "current_ua": current_ua,
+                 "extra_load_ff": load_ff, "hit_fall_ps": "", "hit_rise_ps": "",
+                 "reset_ps": "", "note": ""}
+        try:
+            edges = [node_edges(times, [values[1 + column * count + node] for values in rows],
+                                threshold)
+                     for node in range(count)]
+            first = MEASURED_NODES[0]
+            fall, rise, reset = cell_delays(
+                edges, [cell - first for cell in MEASURED_CELLS])
+        except ValueError as error:
+            point["note"] = f"no delay: {error}"
+        else:
+            point["hit_fall_ps"] = f"{fall:.3f}"
+            point["hit_rise_ps"] = f"{rise:.3f}"
+            point["reset_ps"] = f"{reset:.3f}"
+        points.append(point)
+    return points
 
 
 # tau_0 and currents for the line delays
@@ -290,29 +329,36 @@ def tau0_fit(currents, delays, current):
     return float(intercept)
 
 
-def tau0_row(corner, points):
-    usable = [point for point in points if point["rise_ps"] != ""]
+def hit_delays(points):
+    """Currents and mean hit delays of the rows that have a delay."""
+    usable = [point for point in points if point["hit_fall_ps"] != ""]
     currents = [point["current_ua"] for point in usable]
-    delays = [(float(point["rise_ps"]) + float(point["fall_ps"])) / 2 for point in usable]
+    delays = [(float(point["hit_fall_ps"]) + float(point["hit_rise_ps"])) / 2 for point in usable]
+    return currents, delays
+
+
+def tau0_row(corner, lines):
+    """Current for each line's target delay and tau_0 there; lines maps line name to its rows."""
     row = {"corner": corner}
     notes = []
     found = {}
-    for label, target in zip(("slow", "fast"), TARGETS_PS):
-        current = current_for_delay(currents, delays, target) if len(usable) >= 2 else None
-        found[label] = current
+    for line, target in LINES.items():
+        currents, delays = hit_delays(lines[line])
+        current = current_for_delay(currents, delays, target) if len(currents) >= 2 else None
+        found[line] = current
         if current is None:
-            row[f"current_{label}_ua"] = ""
-            row[f"tau0_{label}_ps"] = ""
+            row[f"current_{line}_ua"] = ""
+            row[f"tau0_{line}_ps"] = ""
             least = f"{min(delays):.1f} ps" if delays else "no delay"
-            notes.append(f"{target} ps not reached from {CURRENTS_UA[0]} to "
+            notes.append(f"{line} line: {target} ps not reached from {CURRENTS_UA[0]} to "
                          f"{CURRENTS_UA[-1]} uA (least {least})")
         else:
-            row[f"current_{label}_ua"] = f"{current:.1f}"
-            row[f"tau0_{label}_ps"] = f"{tau0_fit(currents, delays, current):.2f}"
+            row[f"current_{line}_ua"] = f"{current:.2f}"
+            row[f"tau0_{line}_ps"] = f"{tau0_fit(currents, delays, current):.2f}"
     if found["slow"] and found["fast"]:
-        row["ratio_slow_fast"] = f"{found['slow'] / found['fast']:.4f}"
+        row["ratio_fast_slow"] = f"{found['fast'] / found['slow']:.4f}"
     else:
-        row["ratio_slow_fast"] = ""
+        row["ratio_fast_slow"] = ""
     row["note"] = "; ".join(notes)
     return row
 
@@ -337,7 +383,8 @@ def main(arguments):
             for load in EXTRA_LOADS_FF for current in CURRENTS_UA]
     with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
         gmid = list(pool.map(gmid_tables, CORNERS))
-        chain = list(pool.map(lambda job: chain_point(*job), jobs))
+        chain = [point for points in pool.map(lambda job: chain_points(*job), jobs)
+                 for point in points]
 
     gmid_fields = ["corner", "l_um", "vgs_v", "id_per_w_ua_um", "gm_id_per_v", "ft_ghz", "gm_gds"]
     for name in ("nmos", "pmos"):
@@ -345,15 +392,20 @@ def main(arguments):
         rows.sort(key=lambda row: (list(CORNERS).index(row["corner"]), row["l_um"], row["vgs_v"]))
         write_csv(outdir / f"gmid_{name}.csv", rows, gmid_fields)
 
+    chain.sort(key=lambda row: (list(CORNERS).index(row["corner"]), list(LINES).index(row["line"]),
+                                row["extra_load_ff"], row["current_ua"]))
     write_csv(outdir / "delay_cell.csv", chain,
-              ["corner", "current_ua", "extra_load_ff", "rise_ps", "fall_ps", "note"])
+              ["corner", "line", "current_ua", "extra_load_ff", "hit_fall_ps", "hit_rise_ps",
+               "reset_ps", "note"])
 
-    tau0 = [tau0_row(corner, [row for row in chain
-                              if row["corner"] == corner and row["extra_load_ff"] == 0])
-            for corner in CORNERS]
+    tau0 = []
+    for corner in CORNERS:
+        lines = {line: [row for row in chain if row["corner"] == corner and row["line"] == line
+                        and row["extra_load_ff"] == 0] for line in LINES}
+        tau0.append(tau0_row(corner, lines))
     write_csv(outdir / "tau0.csv", tau0,
               ["corner", "current_slow_ua", "current_fast_ua", "tau0_slow_ps", "tau0_fast_ps",
-               "ratio_slow_fast", "note"])
+               "ratio_fast_slow", "note"])
 
 
 if __name__ == "__main__":

@@ -1,8 +1,10 @@
 * Vernier stage array with its replica, clock path and end detect
 
+* the replica has buses of its own, so conversions on the lines cannot move the locked delay
+
 .subckt vernier_array start stop clk ref fb done
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32
-+ vbn_s vbp_s vbn_f vbp_f vdd vss
++ vbn_r vbp_r vbn_s vbp_s vbn_f vbp_f vdd vss
 
 * line inputs
 xin_start start s0 vdd vss input_buffer
@@ -44,30 +46,32 @@ xstage32 s31 s32 f31 f32 t32 vbn_s vbp_s vbn_f vbp_f vdd vss vernier_stage_even
 
 * line ends
 * a dummy pair gives node 32 the next cell's input that every other node carries
-xend_dummy s32 s_dummy f32 f_dummy vbn_s vbp_s vbn_f vbp_f vdd vss stage_pair
+xend_dummy s32 s_dummy f32 f_dummy vbn_s vbp_s vbn_f vbp_f vdd vss stage_pair_odd
 xend s32 f32 done vbn_s vbp_s vdd vss end_detect
 
 * clock path and replica
+* the lead cell passes the clock's falling edge as a rising hit, so node 0 and node 16 rise
+* on the edges that the PFD compares and every replica cell has the parity of its line cell
 xin_clk clk clk_buffered vdd vss input_buffer
-xlead clk_buffered r0 vbn_s vbp_s vdd vss replica_stage
-xreplica1 r0 r1 vbn_s vbp_s vdd vss replica_stage
-xreplica2 r1 r2 vbn_s vbp_s vdd vss replica_stage
-xreplica3 r2 r3 vbn_s vbp_s vdd vss replica_stage
-xreplica4 r3 r4 vbn_s vbp_s vdd vss replica_stage
-xreplica5 r4 r5 vbn_s vbp_s vdd vss replica_stage
-xreplica6 r5 r6 vbn_s vbp_s vdd vss replica_stage
-xreplica7 r6 r7 vbn_s vbp_s vdd vss replica_stage
-xreplica8 r7 r8 vbn_s vbp_s vdd vss replica_stage
-xreplica9 r8 r9 vbn_s vbp_s vdd vss replica_stage
-xreplica10 r9 r10 vbn_s vbp_s vdd vss replica_stage
-xreplica11 r10 r11 vbn_s vbp_s vdd vss replica_stage
-xreplica12 r11 r12 vbn_s vbp_s vdd vss replica_stage
-xreplica13 r12 r13 vbn_s vbp_s vdd vss replica_stage
-xreplica14 r13 r14 vbn_s vbp_s vdd vss replica_stage
-xreplica15 r14 r15 vbn_s vbp_s vdd vss replica_stage
-xreplica16 r15 r16 vbn_s vbp_s vdd vss replica_stage
+xlead clk_buffered r0 vbn_r vbp_r vdd vss replica_stage_even
+xreplica1 r0 r1 vbn_r vbp_r vdd vss replica_stage_odd
+xreplica2 r1 r2 vbn_r vbp_r vdd vss replica_stage_even
+xreplica3 r2 r3 vbn_r vbp_r vdd vss replica_stage_odd
+xreplica4 r3 r4 vbn_r vbp_r vdd vss replica_stage_even
+xreplica5 r4 r5 vbn_r vbp_r vdd vss replica_stage_odd
+xreplica6 r5 r6 vbn_r vbp_r vdd vss replica_stage_even
+xreplica7 r6 r7 vbn_r vbp_r vdd vss replica_stage_odd
+xreplica8 r7 r8 vbn_r vbp_r vdd vss replica_stage_even
+xreplica9 r8 r9 vbn_r vbp_r vdd vss replica_stage_odd
+xreplica10 r9 r10 vbn_r vbp_r vdd vss replica_stage_even
+xreplica11 r10 r11 vbn_r vbp_r vdd vss replica_stage_odd
+xreplica12 r11 r12 vbn_r vbp_r vdd vss replica_stage_even
+xreplica13 r12 r13 vbn_r vbp_r vdd vss replica_stage_odd
+xreplica14 r13 r14 vbn_r vbp_r vdd vss replica_stage_even
+xreplica15 r14 r15 vbn_r vbp_r vdd vss replica_stage_odd
+xreplica16 r15 r16 vbn_r vbp_r vdd vss replica_stage_even
 * node 16 gets a dummy cell input, so it carries the same load as node 0
-xreplica_dummy r16 r_dummy vbn_s vbp_s vdd vss replica_stage
+xreplica_dummy r16 r_dummy vbn_r vbp_r vdd vss replica_stage_odd
 xtap_ref r0 ref vdd vss tap_buffer_even
 xtap_fb r16 fb vdd vss tap_buffer_even
 
@@ -75,11 +79,13 @@ xtap_fb r16 fb vdd vss tap_buffer_even
 * the PFD belongs at the middle of the replica column, so ref and fb get equal runs
 xwire_ref ref vss cparasitic c=10f
 xwire_fb fb vss cparasitic c=10f
-* bias buses along the 32 stages and the replica
+* bias buses along the 32 stages and along the replica
 xwire_vbn_s vbn_s vss cparasitic c=50f
 xwire_vbp_s vbp_s vss cparasitic c=50f
 xwire_vbn_f vbn_f vss cparasitic c=50f
 xwire_vbp_f vbp_f vss cparasitic c=50f
+xwire_vbn_r vbn_r vss cparasitic c=25f
+xwire_vbp_r vbp_r vss cparasitic c=25f
 * thermometer outputs to the encoder's input register
 xwire_t1 t1 vss cparasitic c=2f
 xwire_t2 t2 vss cparasitic c=2f

@@ -19,32 +19,36 @@ def inverted_node(fall_at, rise_at, vdd=1.2, edge=20.0, end=2000.0):
     return times, [vdd - value for value in values]
 
 
-# chain of inverting cells, rise 70 ps and fall 55 ps each
+# chain of one-edge cells: odd cells fall on the hit in 55 ps, even cells rise in 70 ps,
+# and every cell passes the reset in 90 ps
 
-RISE_PS = 70.0
 FALL_PS = 55.0
+RISE_PS = 70.0
+RESET_PS = 90.0
 
 
 def chain_edges(cells=4, launch=100.0, width=1000.0):
-    """Crossing times (rising, falling) of each node of an inverting chain."""
-    up, down = launch, launch + width
-    edges = [(up, down)]
-    for _ in range(cells):
-        up, down = down + RISE_PS, up + FALL_PS
-        edges.append((up, down))
+    """Crossing times (rising, falling) of each node, node 0 rising on the hit."""
+    hit, reset = launch, launch + width
+    edges = [(hit, reset)]
+    for k in range(1, cells + 1):
+        hit += FALL_PS if k % 2 else RISE_PS
+        reset += RESET_PS
+        edges.append((reset, hit) if k % 2 else (hit, reset))
     return edges
 
 
-def test_cell_delays_keep_rise_and_fall_apart():
-    rise, fall = tables.cell_delays(chain_edges(), range(1, 5))
-    assert rise == pytest.approx(RISE_PS, abs=1e-9)
+def test_cell_delays_keep_hit_and_reset_apart():
+    fall, rise, reset = tables.cell_delays(chain_edges(), range(1, 5))
     assert fall == pytest.approx(FALL_PS, abs=1e-9)
+    assert rise == pytest.approx(RISE_PS, abs=1e-9)
+    assert reset == pytest.approx(RESET_PS, abs=1e-9)
 
 
 def test_cell_delays_from_sampled_waveforms():
     edges = chain_edges()
     found = []
-    for node, (rising, falling) in enumerate(edges):
+    for rising, falling in edges:
         if rising < falling:
             times, values = ramp_node(rising, falling)
         else:
@@ -53,9 +57,17 @@ def test_cell_delays_from_sampled_waveforms():
     for (rising, falling), (expected_rising, expected_falling) in zip(found, edges):
         assert rising == pytest.approx(expected_rising, abs=0.01)
         assert falling == pytest.approx(expected_falling, abs=0.01)
-    rise, fall = tables.cell_delays(found, range(1, 5))
-    assert rise == pytest.approx(RISE_PS, abs=0.01)
+    fall, rise, reset = tables.cell_delays(found, range(1, 5))
     assert fall == pytest.approx(FALL_PS, abs=0.01)
+    assert rise == pytest.approx(RISE_PS, abs=0.01)
+    assert reset == pytest.approx(RESET_PS, abs=0.01)
+
+
+def test_swapped_parity_is_not_read_as_a_hit():
+    # a chain whose node 0 falls on the hit puts the reset where the hit belongs
+    edges = [(falling, rising) for rising, falling in chain_edges()]
+    with pytest.raises(ValueError):
+        tables.cell_delays(edges, range(1, 5))
 
 
 def test_edges_out_of_order_raise():
@@ -63,6 +75,11 @@ def test_edges_out_of_order_raise():
     edges[2] = (edges[2][1], edges[2][0])
     with pytest.raises(ValueError):
         tables.cell_delays(edges, range(1, 5))
+
+
+def test_cells_of_one_parity_raise():
+    with pytest.raises(ValueError):
+        tables.cell_delays(chain_edges(), [1, 3])
 
 
 def test_node_that_never_moves_raises():
@@ -135,25 +152,52 @@ def test_delay_rising_with_current_raises():
         tables.tau0_fit(CURRENTS, [100.0 - delay(current) for current in CURRENTS], 110.0)
 
 
+def rows(shift_fall, shift_rise, scale=1.0):
+    return [{"current_ua": current, "hit_fall_ps": f"{scale * delay(current) + shift_fall:.6f}",
+             "hit_rise_ps": f"{scale * delay(current) + shift_rise:.6f}"} for current in CURRENTS]
+
+
 def test_tau0_row_with_an_unreached_fast_delay():
-    points = [{"current_ua": current, "rise_ps": f"{delay(current) + 20.0:.6f}",
-               "fall_ps": f"{delay(current) + 10.0:.6f}"} for current in CURRENTS]
-    row = tables.tau0_row("slow_hot", points)
     # mean delay 45 + 3600 / I reaches 62.5 ps at 206 uA, and 46.875 ps only at 1920 uA
+    row = tables.tau0_row("slow_hot", {"slow": rows(20.0, 10.0), "fast": rows(20.0, 10.0)})
     assert float(row["current_slow_ua"]) == pytest.approx(3600.0 / 17.5, rel=1e-3)
     assert float(row["tau0_slow_ps"]) == pytest.approx(45.0, abs=0.01)
     assert row["current_fast_ua"] == "" and row["tau0_fast_ps"] == ""
-    assert "46.875 ps not reached" in row["note"]
-    assert row["ratio_slow_fast"] == ""
+    assert "fast line: 46.875 ps not reached" in row["note"]
+    assert row["ratio_fast_slow"] == ""
 
 
 def test_tau0_row_ratio():
-    points = [{"current_ua": current, "rise_ps": f"{delay(current) + 3.0:.6f}",
-               "fall_ps": f"{delay(current) - 3.0:.6f}"} for current in CURRENTS]
-    row = tables.tau0_row("typical", points)
-    assert float(row["ratio_slow_fast"]) == pytest.approx(16.875 / 32.5, abs=2e-3)
+    # the fast line carries 0.75 of the slow line's delay at every current
+    row = tables.tau0_row("typical", {"slow": rows(3.0, -3.0), "fast": rows(2.25, -2.25, 0.75)})
+    assert float(row["current_slow_ua"]) == pytest.approx(3600.0 / 32.5, rel=1e-3)
+    assert float(row["current_fast_ua"]) == pytest.approx(3600.0 / 32.5, rel=1e-3)
+    assert float(row["ratio_fast_slow"]) == pytest.approx(1.0, abs=2e-3)
     assert float(row["tau0_slow_ps"]) == pytest.approx(30.0, abs=0.01)
+    assert float(row["tau0_fast_ps"]) == pytest.approx(22.5, abs=0.01)
     assert row["note"] == ""
+
+
+def test_tau0_row_ratio_is_fast_over_slow():
+    # a fast line at 0.8 of the slow line's delay plus 5 ps needs more current than the slow one
+    fast = [{"current_ua": current, "hit_fall_ps": f"{0.8 * delay(current) + 5.0:.6f}",
+             "hit_rise_ps": f"{0.8 * delay(current) + 5.0:.6f}"} for current in CURRENTS]
+    row = tables.tau0_row("typical", {"slow": rows(0.0, 0.0), "fast": fast})
+    expected = (2880.0 / (46.875 - 29.0)) / (3600.0 / 32.5)
+    assert float(row["ratio_fast_slow"]) == pytest.approx(expected, rel=2e-3)
+    assert float(row["ratio_fast_slow"]) > 1.0
+
+
+def test_tau0_row_skips_rows_without_a_delay():
+    slow = rows(0.0, 0.0)
+    slow[0] = {"current_ua": CURRENTS[0], "hit_fall_ps": "", "hit_rise_ps": "", "note": "no delay"}
+    row = tables.tau0_row("typical", {"slow": slow, "fast": rows(0.0, 0.0, 0.75)})
+    assert float(row["current_slow_ua"]) == pytest.approx(3600.0 / 32.5, rel=1e-3)
+
+
+def test_tau0_row_needs_both_lines():
+    with pytest.raises(KeyError):
+        tables.tau0_row("typical", {"slow": rows(0.0, 0.0)})
 
 
 def test_garbled_wave_file_raises():
