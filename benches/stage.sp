@@ -73,43 +73,51 @@ save ref fb xstage1.xarbiter.tap_s xstage1.xarbiter.tap_f xstage2.xarbiter.tap_s
 * search state lives in the first plot, which later plots can still see
 let half = @vdd[dc]/2
 let n = 0
-let vlo = 0.38
-let vhi = 1.0
-let vmid = 0
-let delay_lo = 0
-let delay_hi = 0
+let v_old = 0.55
+let v_new = 0.7
+let rate_old = 0
+let rate_new = 0
+let v_next = 0
 let vfound = 0
 
 * replica delay from the second reference edge to its own feedback edge, 1 ns at lock
 * the first edge leaves a rested line and runs up to 9% fast, so it is not used
+* secant steps on the replica's edge rate (1/delay), which is close to linear in vctrl near lock;
 * the range starts at 0.38 V, since a replica starved further drops clock pulses at fast_cold
-while n < 6
-  let vmid = (vlo + vhi)/2
-  alterparam vcontrol = $&vmid
+alterparam vcontrol = $&v_old
+reset
+tran 10p 3n
+meas tran ref_edge when v(ref)=$&half rise=2 > /dev/null
+meas tran fb_edge when v(fb)=$&half rise=2 > /dev/null
+let rate_old = 1/(fb_edge - ref_edge) - 1e9
+while n < 3
+  alterparam vcontrol = $&v_new
   reset
-  tran 10p 3.6n
+  tran 10p 3n
   meas tran ref_edge when v(ref)=$&half rise=2 > /dev/null
   meas tran fb_edge when v(fb)=$&half rise=2 > /dev/null
-  let delay = fb_edge - ref_edge
-  if delay > 1e-9
-    let vlo = vmid
-    let delay_lo = delay
+  let rate_new = 1/(fb_edge - ref_edge) - 1e9
+  if abs(rate_new - rate_old) gt 1e6
+    let v_next = v_new - rate_new*(v_new - v_old)/(rate_new - rate_old)
   else
-    let vhi = vmid
-    let delay_hi = delay
+    let v_next = v_new
   end
+  if v_next lt 0.38
+    let v_next = 0.38
+  end
+  if v_next gt 1.0
+    let v_next = 1.0
+  end
+  let v_old = v_new
+  let rate_old = rate_new
+  let v_new = v_next
   let n = n + 1
 end
 
-* linear step between the last two bracket ends that were simulated
-if delay_lo > 0 & delay_hi > 0
-  let vfound = vlo + (vhi - vlo)*(delay_lo - 1e-9)/(delay_lo - delay_hi)
-else
-  let vfound = (vlo + vhi)/2
-end
+let vfound = v_new
 alterparam vcontrol = $&vfound
 reset
-tran 5p 3.6n
+tran 5p 3n
 meas tran ref_edge when v(ref)=$&half rise=2 > /dev/null
 meas tran fb_edge when v(fb)=$&half rise=2 > /dev/null
 meas tran slow1 when v(xstage1.xarbiter.tap_s)=$&half rise=1 > /dev/null
