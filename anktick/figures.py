@@ -4,6 +4,10 @@ import sys
 from anktick import measure
 
 
+# the dll bench starts its clock 2 ns after the supply ramp begins
+DLL_CLOCK_START_PS = 2000.0
+
+
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -32,8 +36,12 @@ def lock_record(path):
 
 def print_lock(delays, unpaired, times, vctrl):
     figures = measure.lock_figures(delays, unpaired)
-    for name in ("lock_cycles", "phase_monotonic", "cycle_slips", "static_phase_error_ps"):
+    for name in ("lock_cycles", "phase_monotonic", "cycle_slips"):
         print(f"{name} = {figures[name]:.6g}")
+    if figures["lock_cycles"] == measure.NO_LOCK_CYCLES:
+        print("static_phase_error_ps, vctrl_lock_v, k_lock: not measured, no lock")
+        return
+    print(f"static_phase_error_ps = {figures['static_phase_error_ps']:.4g}")
     print(f"vctrl_lock_v = {vctrl[-1]:.4f}")
     gain = measure.loop_gain(delays, figures["settled_delay_ps"])
     if gain is None:
@@ -43,7 +51,42 @@ def print_lock(delays, unpaired, times, vctrl):
 
 
 def dll():
-    print_lock(*lock_record(os.path.join(run_folder(), "dll_wave.txt")))
+    """Start, release and lock figures from a wave of time, ref, fb, vctrl, release, en
+    and node 16, with the clock starting after the supply ramp at clock_start_ps."""
+    path = os.path.join(run_folder(), "dll_wave.txt")
+    rows = measure.read_wave(path, 7)
+    times = [row[0] * 1e12 for row in rows]
+    half = threshold()
+    clock_start = DLL_CLOCK_START_PS
+
+    ref, fb = measure.edges_from(measure.crossings(times, [row[1] for row in rows], half),
+                                 measure.crossings(times, [row[2] for row in rows], half),
+                                 clock_start)
+    enable = [edge for edge in measure.crossings(times, [row[5] for row in rows], half)
+              if edge > clock_start]
+    if not enable:
+        raise ValueError(f"{path}: enable never rises")
+    release = [edge for edge in measure.crossings(times, [row[4] for row in rows], half)
+               if edge > enable[0]]
+    if not release:
+        raise ValueError(f"{path}: the PFD is never released")
+
+    after_fb, before_ref = measure.release_window(ref, fb, enable[0])
+    print(f"release_after_fb_ps = {after_fb:.1f}")
+    print(f"release_before_ref_ps = {before_ref:.1f}")
+    print(f"sync_delay_ps = {release[0] - measure.last_before(ref, release[0]):.1f}")
+    before, _ = measure.replica_delays(ref, fb, clock_start)
+    started = [delay for delay, edge in zip(before, ref) if edge < enable[0]]
+    if not started:
+        raise ValueError(f"{path}: no replica delay before the enable")
+    print(f"start_delay_ps = {started[-1]:.1f}")
+
+    high, low = measure.phase_widths(times, [row[6] for row in rows], half, clock_start)
+    print(f"phase_high_ps = {high:.1f}")
+    print(f"phase_low_ps = {low:.1f}")
+
+    delays, unpaired = measure.replica_delays(ref, fb, release[0], end=times[-1])
+    print_lock(delays, unpaired, times, [row[3] for row in rows])
 
 
 def conversions(log, label):

@@ -7,12 +7,12 @@ xarray start stop clk ref fb done t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 + vbn_s vbp_s vbn_f vbp_f vdd vss vernier_array
 
 * delay-locked loop
-xcontrol en ref vctrl vpark rst_n vdd vss dll_control
+xcontrol en ref vctrl vpark vbn_cp rst_n vdd vss dll_control
 xpfd ref fb rst_n up dn vdd vss pfd
 xpump up dn vctrl vbn_cp vdd vss charge_pump
 xfilter vctrl vss loop_filter
 
 * tracking bias
-xbias vctrl ibias vpark vbn_cp vbn_s vbp_s vbn_f vbp_f vdd vss mirror_bias
+xbias vctrl ibias vpark vbn_cp vbn_r vbp_r vbn_s vbp_s vbn_f vbp_f vdd vss mirror_bias
 
 .ends
