@@ -15,9 +15,9 @@ ribias vdd ibias 5meg
 cibias vdd ibias 0.5p
 
 * clock from 2 ns, en behind the source impedance
-* reference edges follow falling clk edges; en crosses mid-rail 0.95 ns after the
-* falling edge at 20.525 ns, after feedback edge n and before reference edge n + 1,
-* where a release taken straight from en pairs the wrong edges
+* reference edges follow falling clk edges about 0.25 ns later; en crosses mid-rail
+* 0.95 ns after the falling edge at 20.525 ns, after feedback edge n and well before
+* reference edge n + 1, where a release taken straight from en pairs the wrong edges
 vclk clk_src 0 pulse(0 1.2 2n 50p 50p 450p 1n)
 rclk clk_src clk 50
 cclk clk 0 20f

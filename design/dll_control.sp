@@ -25,7 +25,9 @@ xmp_park_source park_src park_ref vdd vdd sg13_lv_pmos w=96u l=0.5u ng=24 ad=16.
 xmp_park_gate vctrl rst_n park_src vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp_park_ctl park rst_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xmn_park_ctl park rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmn_park vctrl park vpark vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* the n switch is wider than both p devices together so that the charge they leave on
+* vctrl when they open is negative: a step up in vctrl would shorten the delay at release
+xmn_park vctrl park vpark vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=14.68u ps=16.68u
 xmp_park vctrl rst_n vpark vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 .ends

@@ -19,10 +19,10 @@ xmn_sink_ref vbn_sink vbn_sink vss vss sg13_lv_nmos w=4u l=0.5u ng=4 ad=0.68p as
 
 * clamp level, 20 uA
 xmp_clamp_ref vbn_clamp pbias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=2.72p as=2.72p pd=17.36u ps=17.36u
-xmn_clamp_ref vbn_clamp vbn_clamp vss vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmn_clamp_ref vbn_clamp vbn_clamp vss vss sg13_lv_nmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * v-to-i
-* the limit device caps the v-to-i at 22 times the 20 uA clamp level
+* the limit device caps the v-to-i at 26 times the 20 uA clamp level
 xmn_vtoi_1 vbp_ref vctrl tail vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmn_vtoi_2 vbp_ref vctrl tail vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmn_vtoi_3 vbp_ref vctrl tail vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -39,7 +39,7 @@ xmn_vtoi_13 vbp_ref vctrl tail vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd
 xmn_vtoi_14 vbp_ref vctrl tail vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmn_vtoi_15 vbp_ref vctrl tail vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmn_vtoi_16 vbp_ref vctrl tail vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmn_limit tail vbn_clamp vss vss sg13_lv_nmos w=88u l=0.5u ng=22 ad=14.96p as=14.96p pd=95.48u ps=95.48u
+xmn_limit tail vbn_clamp vss vss sg13_lv_nmos w=208u l=1u ng=26 ad=35.36p as=35.36p pd=216.8u ps=216.8u
 
 * slow p reference
 xmp_ref_1 vbp_ref vbp_ref vdd vdd sg13_lv_pmos w=24u l=0.25u ad=8.16p as=8.16p pd=48.68u ps=48.68u
@@ -87,6 +87,13 @@ xmn_shift_nf vg_nf vg_nf vbn_fref vss sg13_lv_nmos w=16u l=0.25u ad=5.44p as=5.4
 xmn_return_nf vbn_fref vbn_sink vss vss sg13_lv_nmos w=4u l=0.5u ng=4 ad=0.68p as=0.68p pd=5.36u ps=5.36u
 xmn_follow_vbn_f vdd vg_nf vbn_f vss sg13_lv_nmos w=48u l=0.25u ng=3 ad=10.88p as=10.88p pd=65.36u ps=65.36u
 xmn_sink_vbn_f vbn_f vbn_sink vss vss sg13_lv_nmos w=12u l=0.5u ng=3 ad=2.72p as=2.72p pd=17.36u ps=17.36u
+
+* line bus decoupling
+* each line bus holds its charge through a conversion while its follower restores it
+xc_vbp_s vbp_s vdd cap_cmim w=36.5u l=36.5u
+xc_vbn_s vbn_s vss cap_cmim w=36.5u l=36.5u
+xc_vbp_f vbp_f vdd cap_cmim w=36.5u l=36.5u
+xc_vbn_f vbn_f vss cap_cmim w=36.5u l=36.5u
 
 * park level
 * the park current from the loop control runs into these units, which put vctrl where
