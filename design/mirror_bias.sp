@@ -64,28 +64,28 @@ xmp_fast_2 vbp_fref vbp_fref vdd vdd sg13_lv_pmos w=24u l=0.25u ad=8.16p as=8.16
 * bus followers
 * every bus follows its reference through a level shift of the same current density
 xmp_feed_p vg_p pbias vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16 ad=10.88p as=10.88p pd=69.44u ps=69.44u
-xmn_shift_p vg_p vg_p vbp_ref vss sg13_lv_nmos w=64u l=0.25u ng=4 ad=10.88p as=10.88p pd=65.36u ps=65.36u
+xmn_shift_p vg_p vg_p vbp_ref vss sg13_lv_nmos w=24u l=0.25u ng=4 ad=4.08p as=4.08p pd=25.36u ps=25.36u
 xmn_return_p vbp_ref vbn_sink vss vss sg13_lv_nmos w=16u l=0.5u ng=16 ad=2.72p as=2.72p pd=21.44u ps=21.44u
-xmn_follow_vbp_r vdd vg_p vbp_r vss sg13_lv_nmos w=240u l=0.25u ng=15 ad=43.52p as=43.52p pd=261.4u ps=261.4u
-xmn_sink_vbp_r vbp_r vbn_sink vss vss sg13_lv_nmos w=60u l=0.5u ng=15 ad=10.88p as=10.88p pd=69.44u ps=69.44u
-xmn_follow_vbp_s vdd vg_p vbp_s vss sg13_lv_nmos w=64u l=0.25u ng=4 ad=10.88p as=10.88p pd=65.36u ps=65.36u
+xmn_follow_vbp_r vdd vg_p vbp_r vss sg13_lv_nmos w=108u l=0.25u ng=18 ad=18.36p as=18.36p pd=114.1u ps=114.1u
+xmn_sink_vbp_r vbp_r vbn_sink vss vss sg13_lv_nmos w=72u l=0.5u ng=18 ad=12.24p as=12.24p pd=78.12u ps=78.12u
+xmn_follow_vbp_s vdd vg_p vbp_s vss sg13_lv_nmos w=24u l=0.25u ng=4 ad=4.08p as=4.08p pd=25.36u ps=25.36u
 xmn_sink_vbp_s vbp_s vbn_sink vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=2.72p as=2.72p pd=17.36u ps=17.36u
 xmp_feed_n vg_n pbias vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16 ad=10.88p as=10.88p pd=69.44u ps=69.44u
-xmn_shift_n vg_n vg_n vbn_ref vss sg13_lv_nmos w=64u l=0.25u ng=4 ad=10.88p as=10.88p pd=65.36u ps=65.36u
+xmn_shift_n vg_n vg_n vbn_ref vss sg13_lv_nmos w=24u l=0.25u ng=4 ad=4.08p as=4.08p pd=25.36u ps=25.36u
 xmn_return_n vbn_ref vbn_sink vss vss sg13_lv_nmos w=16u l=0.5u ng=16 ad=2.72p as=2.72p pd=21.44u ps=21.44u
-xmn_follow_vbn_r vdd vg_n vbn_r vss sg13_lv_nmos w=128u l=0.25u ng=8 ad=21.76p as=21.76p pd=130.7u ps=130.7u
+xmn_follow_vbn_r vdd vg_n vbn_r vss sg13_lv_nmos w=48u l=0.25u ng=8 ad=8.16p as=8.16p pd=50.72u ps=50.72u
 xmn_sink_vbn_r vbn_r vbn_sink vss vss sg13_lv_nmos w=32u l=0.5u ng=8 ad=5.44p as=5.44p pd=34.72u ps=34.72u
-xmn_follow_vbn_s vdd vg_n vbn_s vss sg13_lv_nmos w=48u l=0.25u ng=3 ad=10.88p as=10.88p pd=65.36u ps=65.36u
+xmn_follow_vbn_s vdd vg_n vbn_s vss sg13_lv_nmos w=18u l=0.25u ng=3 ad=4.08p as=4.08p pd=25.36u ps=25.36u
 xmn_sink_vbn_s vbn_s vbn_sink vss vss sg13_lv_nmos w=12u l=0.5u ng=3 ad=2.72p as=2.72p pd=17.36u ps=17.36u
 xmp_feed_pf vg_pf pbias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=2.72p as=2.72p pd=17.36u ps=17.36u
-xmn_shift_pf vg_pf vg_pf vbp_fref vss sg13_lv_nmos w=16u l=0.25u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmn_shift_pf vg_pf vg_pf vbp_fref vss sg13_lv_nmos w=6u l=0.25u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xmn_return_pf vbp_fref vbn_sink vss vss sg13_lv_nmos w=4u l=0.5u ng=4 ad=0.68p as=0.68p pd=5.36u ps=5.36u
-xmn_follow_vbp_f vdd vg_pf vbp_f vss sg13_lv_nmos w=64u l=0.25u ng=4 ad=10.88p as=10.88p pd=65.36u ps=65.36u
+xmn_follow_vbp_f vdd vg_pf vbp_f vss sg13_lv_nmos w=24u l=0.25u ng=4 ad=4.08p as=4.08p pd=25.36u ps=25.36u
 xmn_sink_vbp_f vbp_f vbn_sink vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=2.72p as=2.72p pd=17.36u ps=17.36u
 xmp_feed_nf vg_nf pbias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=2.72p as=2.72p pd=17.36u ps=17.36u
-xmn_shift_nf vg_nf vg_nf vbn_fref vss sg13_lv_nmos w=16u l=0.25u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmn_shift_nf vg_nf vg_nf vbn_fref vss sg13_lv_nmos w=6u l=0.25u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xmn_return_nf vbn_fref vbn_sink vss vss sg13_lv_nmos w=4u l=0.5u ng=4 ad=0.68p as=0.68p pd=5.36u ps=5.36u
-xmn_follow_vbn_f vdd vg_nf vbn_f vss sg13_lv_nmos w=48u l=0.25u ng=3 ad=10.88p as=10.88p pd=65.36u ps=65.36u
+xmn_follow_vbn_f vdd vg_nf vbn_f vss sg13_lv_nmos w=18u l=0.25u ng=3 ad=4.08p as=4.08p pd=25.36u ps=25.36u
 xmn_sink_vbn_f vbn_f vbn_sink vss vss sg13_lv_nmos w=12u l=0.5u ng=3 ad=2.72p as=2.72p pd=17.36u ps=17.36u
 
 * line bus decoupling
