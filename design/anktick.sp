@@ -4,7 +4,7 @@
 
 * line pair, arbiters, replica and end detect
 xarray start stop clk ref fb done t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 
-+ vbn_s vbp_s vbn_f vbp_f vdd vss vernier_array
++ vbn_r vbp_r vbn_s vbp_s vbn_f vbp_f vdd vss vernier_array
 
 * delay-locked loop
 xcontrol en ref vctrl vpark vbn_cp rst_n vdd vss dll_control
