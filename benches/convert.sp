@@ -27,7 +27,7 @@ vstop8 stop_8 stop_7 pulse(0 {vdd} {first + 8*slot + 31.5*lsb} 50p 50p {width} 1
 vstop9 stop_source stop_8 pulse(0 {vdd} {first + 9*slot + 33.5*lsb} 50p 50p {width} 1)
 
 .control
-tran 20p 242n
+tran 5p 242n
 
 * lock record for the product script
 set wr_singlescale

@@ -23,7 +23,7 @@ vstop6 stop_6 stop_5 pulse(0 {vdd} {first + 6*slot + 26.5*lsb} 50p 50p {width} 1
 vstop7 stop_source stop_6 pulse(0 {vdd} {first + 7*slot + 29.5*lsb} 50p 50p {width} 1)
 
 .control
-tran 20p 174n
+tran 5p 174n
 
 * lock record for the product script
 set wr_singlescale
