@@ -1,30 +1,44 @@
 anktick ratio: fast/slow delay ratio of the line cells at the slow line's lock current
 .include ../design/input_buffer.sp
+.include ../design/tap_buffer_odd.sp
 .include ../design/tap_buffer_even.sp
 
-* ratio is the fast line's current over the slow line's (r)
+* ratio is the fast line's current over the slow line's (r), unit the current of an n finger
 .param ratio=0.86
 .param unit=40u
 .param start_level=1 clock_level=0 rail_drive=0
-* tap input of the arbiter, an inverter input
-.param tap_wn=1u tap_wp=2u tap_l=0.25u
+
+* starving finger, and the share of an n finger's current that a p finger carries, because
+* the p references have twice the units of the n references
+.param finger=4u finger_length=0.18u
+.param p_share=0.5
+.csparam p_share={p_share}
+
+* bus levels at the v-to-i clamp, a gate overdrive short of the rails
+.param clamp_margin=0.3
 
 vvdd vdd 0 {vdd}
 vhalf half 0 {vdd/2}
 
 * reference diodes, four units of one starving finger each, so the buses copy the cells'
 * fingers as the mirror bias does
+.subckt unit_n drain gate source
+xmn drain gate source source sg13_lv_nmos w={finger} l={finger_length} ad={finger*0.34} as={finger*0.34} pd={2*finger+0.68u} ps={2*finger+0.68u}
+.ends
+.subckt unit_p drain gate source
+xmp drain gate source source sg13_lv_pmos w={finger} l={finger_length} ad={finger*0.34} as={finger*0.34} pd={2*finger+0.68u} ps={2*finger+0.68u}
+.ends
 .subckt reference vbn vbp vdd vss current=40u
-xmn1 vbn vbn vss vss sg13_lv_nmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmn2 vbn vbn vss vss sg13_lv_nmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmn3 vbn vbn vss vss sg13_lv_nmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmn4 vbn vbn vss vss sg13_lv_nmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmp1 vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmp2 vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmp3 vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmp4 vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmn1 vbn vbn vss unit_n
+xmn2 vbn vbn vss unit_n
+xmn3 vbn vbn vss unit_n
+xmn4 vbn vbn vss unit_n
+xmp1 vbp vbp vdd unit_p
+xmp2 vbp vbp vdd unit_p
+xmp3 vbp vbp vdd unit_p
+xmp4 vbp vbp vdd unit_p
 iref_n vdd vbn {4*current}
-iref_p vbp vss {4*current}
+iref_p vbp vss {4*current*p_share}
 * bus drivers hold the buses through the edges; 5 pF stands in for them
 cbus_n vbn vss 5p
 cbus_p vbp vdd 5p
@@ -33,10 +47,15 @@ rrail_n vbn vdd {1/(1e-12 + rail_drive)}
 rrail_p vbp vss {1/(1e-12 + rail_drive)}
 .ends
 
-.subckt tap_input node vdd vss
-xmn tap node vss vss sg13_lv_nmos w={tap_wn} l={tap_l} ad={tap_wn*0.34e-6} as={tap_wn*0.34e-6} pd={2*tap_wn+0.68e-6} ps={2*tap_wn+0.68e-6}
-xmp tap node vdd vdd sg13_lv_pmos w={tap_wp} l={tap_l} ad={tap_wp*0.34e-6} as={tap_wp*0.34e-6} pd={2*tap_wp+0.68e-6} ps={2*tap_wp+0.68e-6}
-* the tap's second stage
+.subckt tap_odd node vdd vss
+xbuffer node tap vdd vss tap_buffer_odd
+* mutex input (estimate)
+ctap tap vss 3f
+.ends
+
+.subckt tap_even node vdd vss
+xbuffer node tap vdd vss tap_buffer_even
+* mutex input (estimate)
 ctap tap vss 3f
 .ends
 
@@ -55,29 +74,29 @@ xin_stop stop f0 vdd 0 input_buffer
 
 * eight stages of both lines with their taps; cells 3 to 6 are measured
 xpair1 s0 s1 f0 f1 vbn_s vbp_s vbn_f vbp_f vdd 0 stage_pair_odd
-xtap_s1 s1 vdd 0 tap_input
-xtap_f1 f1 vdd 0 tap_input
+xtap_s1 s1 vdd 0 tap_odd
+xtap_f1 f1 vdd 0 tap_odd
 xpair2 s1 s2 f1 f2 vbn_s vbp_s vbn_f vbp_f vdd 0 stage_pair_even
-xtap_s2 s2 vdd 0 tap_input
-xtap_f2 f2 vdd 0 tap_input
+xtap_s2 s2 vdd 0 tap_even
+xtap_f2 f2 vdd 0 tap_even
 xpair3 s2 s3 f2 f3 vbn_s vbp_s vbn_f vbp_f vdd 0 stage_pair_odd
-xtap_s3 s3 vdd 0 tap_input
-xtap_f3 f3 vdd 0 tap_input
+xtap_s3 s3 vdd 0 tap_odd
+xtap_f3 f3 vdd 0 tap_odd
 xpair4 s3 s4 f3 f4 vbn_s vbp_s vbn_f vbp_f vdd 0 stage_pair_even
-xtap_s4 s4 vdd 0 tap_input
-xtap_f4 f4 vdd 0 tap_input
+xtap_s4 s4 vdd 0 tap_even
+xtap_f4 f4 vdd 0 tap_even
 xpair5 s4 s5 f4 f5 vbn_s vbp_s vbn_f vbp_f vdd 0 stage_pair_odd
-xtap_s5 s5 vdd 0 tap_input
-xtap_f5 f5 vdd 0 tap_input
+xtap_s5 s5 vdd 0 tap_odd
+xtap_f5 f5 vdd 0 tap_odd
 xpair6 s5 s6 f5 f6 vbn_s vbp_s vbn_f vbp_f vdd 0 stage_pair_even
-xtap_s6 s6 vdd 0 tap_input
-xtap_f6 f6 vdd 0 tap_input
+xtap_s6 s6 vdd 0 tap_even
+xtap_f6 f6 vdd 0 tap_even
 xpair7 s6 s7 f6 f7 vbn_s vbp_s vbn_f vbp_f vdd 0 stage_pair_odd
-xtap_s7 s7 vdd 0 tap_input
-xtap_f7 f7 vdd 0 tap_input
+xtap_s7 s7 vdd 0 tap_odd
+xtap_f7 f7 vdd 0 tap_odd
 xpair8 s7 s8 f7 f8 vbn_s vbp_s vbn_f vbp_f vdd 0 stage_pair_even
-xtap_s8 s8 vdd 0 tap_input
-xtap_f8 f8 vdd 0 tap_input
+xtap_s8 s8 vdd 0 tap_even
+xtap_f8 f8 vdd 0 tap_even
 
 * replica from the clock buffer to the node-16 dummy, on the slow buses
 vclk clk_source 0 pulse(0 {vdd*clock_level} 0.2n 50p 50p 450p 1n)
@@ -107,14 +126,16 @@ xtap_fb r16 fb vdd 0 tap_buffer_even
 cref ref 0 10f
 cfb fb 0 10f
 
-* one unit finger of each kind with its gate at the rail, the most a reference unit can carry
-vprobe_n probe_n 0 0
-xprobe_n vdd vdd probe_n 0 sg13_lv_nmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-vprobe_p probe_p vdd 0
-xprobe_p 0 0 probe_p vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* one reference unit of each kind at the clamp's bus level, the most that a unit can carry
+vclamp_n clamp_n 0 {vdd-clamp_margin}
+vprobe_n clamp_n probe_n 0
+xprobe_n probe_n clamp_n 0 unit_n
+vclamp_p clamp_p 0 {clamp_margin}
+vprobe_p probe_p clamp_p 0
+xprobe_p probe_p clamp_p vdd unit_p
 
 .control
-save v(half) v(s2) v(s3) v(s4) v(s5) v(s6) v(f2) v(f3) v(f4) v(f5) v(f6) v(r0) v(r16) i(vprobe_n) i(vprobe_p)
+save v(half) v(vbn_s) v(vbp_s) v(s2) v(s3) v(s4) v(s5) v(s6) v(f2) v(f3) v(f4) v(f5) v(f6) v(r0) v(r16) i(vprobe_n) i(vprobe_p)
 
 * bisection on the unit current, in steps of its logarithm, for 62.5 ps a slow cell
 * the hit crosses cells 3 to 6, two falling and two rising edges; a hit that has not
@@ -166,8 +187,10 @@ let hit_f5 = -1
 let hit_f6 = -1
 let reset_f2 = -1
 let reset_f6 = -1
-let rail_n = 0
-let rail_p = 0
+let clamp_n = 0
+let clamp_p = 0
+let bus_n = 0
+let bus_p = 0
 meas tran hit_s2 when v(s2)=v(half) rise=1
 meas tran hit_s3 when v(s3)=v(half) fall=1
 meas tran hit_s4 when v(s4)=v(half) rise=1
@@ -182,8 +205,10 @@ meas tran hit_f5 when v(f5)=v(half) fall=1
 meas tran hit_f6 when v(f6)=v(half) rise=1
 meas tran reset_f2 when v(f2)=v(half) fall=1
 meas tran reset_f6 when v(f6)=v(half) fall=1
-meas tran rail_n find i(vprobe_n) at=0.1n
-meas tran rail_p find i(vprobe_p) at=0.1n
+meas tran clamp_n find i(vprobe_n) at=0.1n
+meas tran clamp_p find i(vprobe_p) at=0.1n
+meas tran bus_n find v(vbn_s) at=0.1n
+meas tran bus_p find v(vbp_s) at=0.1n
 let lock_fired = hit_s2 gt 0 and hit_s3 gt 0 and hit_s4 gt 0 and hit_s5 gt 0 and hit_s6 gt 0 and reset_s2 gt 0 and reset_s6 gt 0 and hit_f2 gt 0 and hit_f3 gt 0 and hit_f4 gt 0 and hit_f5 gt 0 and hit_f6 gt 0 and reset_f2 gt 0 and reset_f6 gt 0
 let slow_cell = (hit_s6 - hit_s2) / 4 * 1e12
 let slow_fall = ((hit_s3 - hit_s2) + (hit_s5 - hit_s4)) / 2 * 1e12
@@ -193,10 +218,16 @@ let fast_fall = ((hit_f3 - hit_f2) + (hit_f5 - hit_f4)) / 2 * 1e12
 let fast_rise = ((hit_f4 - hit_f3) + (hit_f6 - hit_f5)) / 2 * 1e12
 let slow_reset = (reset_s6 - reset_s2) / 4 * 1e12
 let fast_reset = (reset_f6 - reset_f2) / 4 * 1e12
-let rail_unit = abs(rail_n)
-if abs(rail_p) lt rail_unit
-  let rail_unit = abs(rail_p)
+let clamp_n_ua = abs(clamp_n) * 1e6
+let clamp_p_ua = abs(clamp_p) * 1e6
+let clamp_unit = abs(clamp_n)
+if abs(clamp_p) / p_share lt clamp_unit
+  let clamp_unit = abs(clamp_p) / p_share
 end
+set clamp_n_ua = "$&clamp_n_ua"
+set clamp_p_ua = "$&clamp_p_ua"
+set bus_n = "$&bus_n"
+set bus_p = "$&bus_p"
 set slow_cell = "$&slow_cell"
 set slow_fall = "$&slow_fall"
 set slow_rise = "$&slow_rise"
@@ -205,7 +236,7 @@ set fast_fall = "$&fast_fall"
 set fast_rise = "$&fast_rise"
 set slow_reset = "$&slow_reset"
 set fast_reset = "$&fast_reset"
-set rail_unit = "$&rail_unit"
+set clamp_unit = "$&clamp_unit"
 set lock_fired = "$&lock_fired"
 
 * slow cell with 15% more current, which the clamp must leave to spare
@@ -261,15 +292,14 @@ let phase_high = (replica_next_fall - replica_rise) * 1e12
 let phase_low = (replica_rise - replica_fall) * 1e12
 let replica_cell = (replica_rise - replica_r0) / 16 * 1e12
 
-if $lock_fired and $spare_fired gt 0 and $floor_fired and replica_fired
+if $lock_fired and $spare_fired gt 0 and $floor_fired
   let q = $fast_cell / $slow_cell
   let lsb = $slow_cell - $fast_cell
   let lsb_odd = $slow_fall - $fast_fall
   let lsb_even = $slow_rise - $fast_rise
   let full_scale = 32 * lsb
   let lock_ua = $lock * 1e6
-  let rail_ua = $rail_unit * 1e6
-  let spare_ratio = $rail_unit / $lock
+  let spare_ratio = $clamp_unit / $lock
   let slow_reset_minus_hit = $slow_reset - $slow_cell
   let fast_reset_minus_hit = $fast_reset - $fast_cell
   echo "q = $&q"
@@ -284,18 +314,25 @@ if $lock_fired and $spare_fired gt 0 and $floor_fired and replica_fired
   echo "lsb_even_ps = $&lsb_even"
   echo "full_scale_est_ps = $&full_scale"
   echo "lock_current_ua = $&lock_ua"
-  echo "rail_current_ua = $&rail_ua"
+  echo "clamp_n_ua = $clamp_n_ua"
+  echo "clamp_p_ua = $clamp_p_ua"
   echo "current_spare = $&spare_ratio"
+  echo "bus_n_v = $bus_n"
+  echo "bus_p_v = $bus_p"
   echo "slow_spare_ps = $spare_cell"
   echo "slow_floor_ps = $slow_floor"
   echo "fast_floor_ps = $fast_floor"
   echo "reset_minus_hit_ps = $&slow_reset_minus_hit"
   echo "fast_reset_minus_hit_ps = $&fast_reset_minus_hit"
+else
+  echo "ratio: a measure of the lines at the lock current did not fire, no line figures"
+end
+if replica_fired
   echo "replica_cell_ps = $&replica_cell"
   echo "phase_high_ps = $&phase_high"
   echo "phase_low_ps = $&phase_low"
 else
-  echo "ratio: a measure at the lock current did not fire, no figures"
+  echo "ratio: node 16 of the replica lost a clock phase, no replica figures"
 end
 .endc
 .end
