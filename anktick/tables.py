@@ -22,7 +22,7 @@ CORNERS = {
     "fast_cold": {"mos": "mos_ff", "cap": "cap_bcs", "res": "res_bcs", "vdd": 1.32, "temp": -40},
 }
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-PARALLEL_RUNS = 3
+PARALLEL_RUNS = 2
 
 LENGTHS_UM = (0.13, 0.25, 0.5, 1.0)
 VGS_FIRST = 0.2
@@ -36,8 +36,10 @@ MEASURED_CELLS = range(3, 7)
 MEASURED_NODES = range(MEASURED_CELLS[0] - 1, MEASURED_CELLS[-1] + 1)
 LONG_PULSE_BELOW_UA = 12
 REFERENCE_UNITS = 4
-# the arbiter's tap input, an inverter input (um)
-TAP_INPUT = {"wn": 1.0, "wp": 2.0, "l": 0.25}
+# a p finger carries this share of an n finger's current, as the p references have twice the units
+P_SHARE = 0.5
+# the mutex input behind each tap buffer (fF, estimate)
+MUTEX_INPUT_FF = 3
 FIT_POINTS = 4
 
 
@@ -187,23 +189,24 @@ def chain_deck(corner, current_ua, load_ff):
     p_width, p_length = sizes["xmp_starve"]
     # below 12 uA a finger the chain takes more than 3 ns, so both edges get 6 ns
     width = 6 if current_ua < LONG_PULSE_BELOW_UA else 3
-    tap = TAP_INPUT
     lines = [f"* delay cell chains, {corner}, {current_ua} uA a finger, {load_ff} fF", header(corner),
              f".include {DESIGN}/stage_pair_odd.sp",
              f".include {DESIGN}/stage_pair_even.sp",
+             f".include {DESIGN}/tap_buffer_odd.sp",
+             f".include {DESIGN}/tap_buffer_even.sp",
              f".include {DESIGN}/input_buffer.sp",
              "vdd vdd 0 {vdd}",
              f"vin a 0 pulse(0 {{vdd}} 0.2n 50p 50p {width}n {3 * width}n)",
-             "",
-             ".subckt tap_input node vdd vss",
-             f"xmn tap node vss vss sg13_lv_nmos w={tap['wn']}u l={tap['l']}u {junctions(tap['wn'])}",
-             f"xmp tap node vdd vdd sg13_lv_pmos w={tap['wp']}u l={tap['l']}u {junctions(tap['wp'])}",
-             "ctap tap vss 3f",
-             ".ends",
-             "",
+             ""]
+    for parity in ("odd", "even"):
+        lines += [f".subckt tap_{parity} node vdd vss",
+                  f"xbuffer node tap vdd vss tap_buffer_{parity}",
+                  f"ctap tap vss {MUTEX_INPUT_FF}f",
+                  ".ends"]
+    lines += ["",
              "* reference diodes, units of one starving finger",
              f"iref_n vdd vbn {REFERENCE_UNITS * current_ua}u",
-             f"iref_p vbp 0 {REFERENCE_UNITS * current_ua}u",
+             f"iref_p vbp 0 {REFERENCE_UNITS * current_ua * P_SHARE}u",
              "* the mirror's bus drivers hold the buses through the edges",
              "cbus_n vbn 0 5p",
              "cbus_p vbp vdd 5p"]
@@ -219,7 +222,7 @@ def chain_deck(corner, current_ua, load_ff):
                      f"vbn vbp vbn vbp vdd 0 stage_pair_{parity}")
         if index <= CHAIN_STAGES:
             for line in ("s", "f"):
-                lines.append(f"xtap_{line}{index} {line}{index} vdd 0 tap_input")
+                lines.append(f"xtap_{line}{index} {line}{index} vdd 0 tap_{parity}")
                 if load_ff:
                     lines.append(f"xload_{line}{index} {line}{index} 0 cparasitic c={load_ff}f")
     nodes = " ".join(f"v({line}{index})" for line in ("s", "f") for index in MEASURED_NODES)

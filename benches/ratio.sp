@@ -4,7 +4,7 @@ anktick ratio: fast/slow delay ratio of the line cells at the slow line's lock c
 .include ../design/tap_buffer_even.sp
 
 * ratio is the fast line's current over the slow line's (r), unit the current of an n finger
-.param ratio=0.86
+.param ratio=0.93
 .param unit=40u
 .param start_level=1 clock_level=0 rail_drive=0
 
