@@ -7,20 +7,22 @@ arbiter offset, odd and even arbiters each driven by a stage pair on the slow bi
 
 vdd vdd 0 {vdd}
 
-* slow bias references, copies of the starving devices
+* slow bias references, four units of one starving finger each, held by 5 pF as the bus drivers hold the buses
 ibias_n vdd vbn {islow}
-xmd_n1 vbn vbn 0 0 sg13_lv_nmos w=3u l=0.25u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xmd_n2 vbn vbn 0 0 sg13_lv_nmos w=3u l=0.25u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xmd_n3 vbn vbn 0 0 sg13_lv_nmos w=3u l=0.25u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xmd_n4 vbn vbn 0 0 sg13_lv_nmos w=3u l=0.25u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmd_n1 vbn vbn 0 0 sg13_lv_nmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmd_n2 vbn vbn 0 0 sg13_lv_nmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmd_n3 vbn vbn 0 0 sg13_lv_nmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmd_n4 vbn vbn 0 0 sg13_lv_nmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+cbus_n vbn 0 5p
 ibias_p vbp 0 {islow}
-xmd_p1 vbp vbp vdd vdd sg13_lv_pmos w=6u l=0.25u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xmd_p2 vbp vbp vdd vdd sg13_lv_pmos w=6u l=0.25u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xmd_p3 vbp vbp vdd vdd sg13_lv_pmos w=6u l=0.25u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xmd_p4 vbp vbp vdd vdd sg13_lv_pmos w=6u l=0.25u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xmd_p1 vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmd_p2 vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmd_p3 vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmd_p4 vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+cbus_p vbp vdd 5p
 
-* odd arbiter, falling launch edges so its nodes fall
-* a lead pair with tap loads shapes the edges as in the line; its nodes rise, so they carry even tap buffers
+* odd arbiter, falling launch edges into an even lead pair, so the arbiter's nodes fall
+* the lead nodes rise and carry even tap buffers, as the line's even nodes do
 vstart_odd start_src_odd 0 pulse({vdd} 0 100p 50p 50p {width} 10n)
 rstart_odd start_src_odd start_pad_odd 50
 cstart_odd start_pad_odd 0 20f
@@ -29,14 +31,14 @@ rstop_odd stop_src_odd stop_pad_odd 50
 cstop_odd stop_pad_odd 0 20f
 xbuf_start_odd start_pad_odd start_odd vdd 0 input_buffer
 xbuf_stop_odd stop_pad_odd stop_odd vdd 0 input_buffer
-xlead_odd start_odd lead_s_odd stop_odd lead_f_odd vbn vbp vbn vbp vdd 0 stage_pair
+xlead_odd start_odd lead_s_odd stop_odd lead_f_odd vbn vbp vbn vbp vdd 0 stage_pair_even
 xtap_s_odd lead_s_odd tap_s_odd vdd 0 tap_buffer_even
 xtap_f_odd lead_f_odd tap_f_odd vdd 0 tap_buffer_even
-xcells_odd lead_s_odd s_odd lead_f_odd f_odd vbn vbp vbn vbp vdd 0 stage_pair
-xnext_odd s_odd next_s_odd f_odd next_f_odd vbn vbp vbn vbp vdd 0 stage_pair
+xcells_odd lead_s_odd s_odd lead_f_odd f_odd vbn vbp vbn vbp vdd 0 stage_pair_odd
+xnext_odd s_odd next_s_odd f_odd next_f_odd vbn vbp vbn vbp vdd 0 stage_pair_even
 xarbiter_odd s_odd f_odd t_odd vdd 0 arbiter_odd
 
-* even arbiter, rising launch edges so its nodes rise; the lead nodes fall and carry odd tap buffers
+* even arbiter, rising launch edges into an odd lead pair, so the arbiter's nodes rise
 vstart_even start_src_even 0 pulse(0 {vdd} 100p 50p 50p {width} 10n)
 rstart_even start_src_even start_pad_even 50
 cstart_even start_pad_even 0 20f
@@ -45,11 +47,11 @@ rstop_even stop_src_even stop_pad_even 50
 cstop_even stop_pad_even 0 20f
 xbuf_start_even start_pad_even start_even vdd 0 input_buffer
 xbuf_stop_even stop_pad_even stop_even vdd 0 input_buffer
-xlead_even start_even lead_s_even stop_even lead_f_even vbn vbp vbn vbp vdd 0 stage_pair
+xlead_even start_even lead_s_even stop_even lead_f_even vbn vbp vbn vbp vdd 0 stage_pair_odd
 xtap_s_even lead_s_even tap_s_even vdd 0 tap_buffer_odd
 xtap_f_even lead_f_even tap_f_even vdd 0 tap_buffer_odd
-xcells_even lead_s_even s_even lead_f_even f_even vbn vbp vbn vbp vdd 0 stage_pair
-xnext_even s_even next_s_even f_even next_f_even vbn vbp vbn vbp vdd 0 stage_pair
+xcells_even lead_s_even s_even lead_f_even f_even vbn vbp vbn vbp vdd 0 stage_pair_even
+xnext_even s_even next_s_even f_even next_f_even vbn vbp vbn vbp vdd 0 stage_pair_odd
 xarbiter_even s_even f_even t_even vdd 0 arbiter_even
 
 * encoder flip-flop inputs
@@ -69,16 +71,22 @@ let half = @vdd[dc]/2
 let settled = 0.9*@vdd[dc]
 let failures = 0
 let n = 0
-let i_old = 250e-6
-let i_new = 500e-6
+let i_old = 120e-6
+let i_new = 200e-6
 let error_old = 0
 let error_new = 0
 let i_next = 0
 let islow_found = 0
-let lo_odd = -12e-12
-let hi_odd = 12e-12
-let lo_even = -12e-12
-let hi_even = 12e-12
+let lo_odd = 0
+let hi_odd = 0
+let lo_even = 0
+let hi_even = 0
+let centre_odd = 0
+let centre_even = 0
+let offset = 0
+let offset_even = 0
+let resolve_odd = 0
+let resolve_even = 0
 let mid_odd = 0
 let mid_even = 0
 let lead_odd = 0
@@ -121,6 +129,20 @@ let islow_found = i_new
 alterparam islow = $&islow_found
 
 * bisection on the launch skew, 24 ps / 2^7 = 0.19 ps
+* the fast cells carry no line load, so the bracket is centred where both nodes arrive together
+reset
+tran 10p 0.6n
+meas tran lead_s_odd_edge when v(s_odd)=$&half fall=1 > /dev/null
+meas tran lead_f_odd_edge when v(f_odd)=$&half fall=1 > /dev/null
+meas tran lead_s_even_edge when v(s_even)=$&half rise=1 > /dev/null
+meas tran lead_f_even_edge when v(f_even)=$&half rise=1 > /dev/null
+let centre_odd = lead_s_odd_edge - lead_f_odd_edge
+let centre_even = lead_s_even_edge - lead_f_even_edge
+let lo_odd = centre_odd - 12e-12
+let hi_odd = centre_odd + 12e-12
+let lo_even = centre_even - 12e-12
+let hi_even = centre_even + 12e-12
+
 * the nands are read in place of the grants, since their sign is set long before a close call resolves;
 * a grant that disagrees with a settled nand pair counts as a failure
 let n = 0
@@ -165,11 +187,11 @@ while n < 7
 end
 
 * the flip must lie inside the starting bracket
-if hi_odd gt 11.9e-12 | lo_odd lt -11.9e-12
+if hi_odd gt centre_odd + 11.9e-12 | lo_odd lt centre_odd - 11.9e-12
   let failures = failures + 1
   echo "odd arbiter does not flip inside the skew bracket"
 end
-if hi_even gt 11.9e-12 | lo_even lt -11.9e-12
+if hi_even gt centre_even + 11.9e-12 | lo_even lt centre_even - 11.9e-12
   let failures = failures + 1
   echo "even arbiter does not flip inside the skew bracket"
 end
@@ -208,13 +230,38 @@ if both_even gt half*half
   echo "even arbiter grants both inputs"
 end
 
-let islow_ua = islow_found*1e6
 let offset = (arrive_f_odd - arrive_s_odd)*1e12
 let offset_even = (arrive_f_even - arrive_s_even)*1e12
+
+* resolution time with START 1 ps past the flip, from the later node to the start grant
+let mid_odd = mid_odd + 1e-12
+let mid_even = mid_even + 1e-12
+alterparam skew_odd = $&mid_odd
+alterparam skew_even = $&mid_even
+reset
+tran 5p 0.8n
+meas tran late_s_odd when v(s_odd)=$&half fall=1 > /dev/null
+meas tran late_f_odd when v(f_odd)=$&half fall=1 > /dev/null
+meas tran late_s_even when v(s_even)=$&half rise=1 > /dev/null
+meas tran late_f_even when v(f_even)=$&half rise=1 > /dev/null
+meas tran grant_odd when v(t_odd)=$&half rise=1 > /dev/null
+meas tran grant_even when v(t_even)=$&half rise=1 > /dev/null
+let resolve_odd = (grant_odd - late_s_odd)*1e12
+if late_f_odd gt late_s_odd
+  let resolve_odd = (grant_odd - late_f_odd)*1e12
+end
+let resolve_even = (grant_even - late_s_even)*1e12
+if late_f_even gt late_s_even
+  let resolve_even = (grant_even - late_f_even)*1e12
+end
+
+let islow_ua = islow_found*1e6
 echo "islow_ua = $&islow_ua"
 if failures = 0
   echo "offset_ps = $&offset"
   echo "offset_even_ps = $&offset_even"
+  echo "resolve_odd_ps = $&resolve_odd"
+  echo "resolve_even_ps = $&resolve_even"
 else
   echo "arbiter check failed: $&failures wrong or double grants, or grants held after release"
 end

@@ -1,6 +1,8 @@
 stage lsb, three Vernier stages with the slow bias locked on a 16-cell replica
 .include ../design/input_buffer.sp
 .include ../design/tap_buffer_even.sp
+.include ../design/replica_stage_odd.sp
+.include ../design/replica_stage_even.sp
 
 .include ../design/vernier_stage_odd.sp
 .include ../design/vernier_stage_even.sp
@@ -14,32 +16,36 @@ vctrl vctrl 0 {vcontrol}
 ibias vdd ibias 20u
 rbias vdd ibias 5meg
 cbias vdd ibias 0.5p
-xbias vctrl ibias vpark vbn_cp vbn_s vbp_s vbn_f vbp_f vdd 0 mirror_bias
+xbias vctrl ibias vpark vbn_cp vbn_r vbp_r vbn_s vbp_s vbn_f vbp_f vdd 0 mirror_bias
 
-* replica clock path
+* replica clock path on its own buses, as in the array
+* the lead cell passes the clock's falling edge as a rising hit, so node 0 and node 16 rise
 vclk clk_src 0 pulse(0 {vdd} 100p 50p 50p 450p 1n)
 rclk clk_src clk_pad 50
 cclk clk_pad 0 20f
 xbuf_clk clk_pad clk vdd 0 input_buffer
-xlead clk node0 vbn_s vbp_s vdd 0 replica_stage
-xrep1 node0 node1 vbn_s vbp_s vdd 0 replica_stage
-xrep2 node1 node2 vbn_s vbp_s vdd 0 replica_stage
-xrep3 node2 node3 vbn_s vbp_s vdd 0 replica_stage
-xrep4 node3 node4 vbn_s vbp_s vdd 0 replica_stage
-xrep5 node4 node5 vbn_s vbp_s vdd 0 replica_stage
-xrep6 node5 node6 vbn_s vbp_s vdd 0 replica_stage
-xrep7 node6 node7 vbn_s vbp_s vdd 0 replica_stage
-xrep8 node7 node8 vbn_s vbp_s vdd 0 replica_stage
-xrep9 node8 node9 vbn_s vbp_s vdd 0 replica_stage
-xrep10 node9 node10 vbn_s vbp_s vdd 0 replica_stage
-xrep11 node10 node11 vbn_s vbp_s vdd 0 replica_stage
-xrep12 node11 node12 vbn_s vbp_s vdd 0 replica_stage
-xrep13 node12 node13 vbn_s vbp_s vdd 0 replica_stage
-xrep14 node13 node14 vbn_s vbp_s vdd 0 replica_stage
-xrep15 node14 node15 vbn_s vbp_s vdd 0 replica_stage
-xrep16 node15 node16 vbn_s vbp_s vdd 0 replica_stage
+xlead clk node0 vbn_r vbp_r vdd 0 replica_stage_even
+xrep1 node0 node1 vbn_r vbp_r vdd 0 replica_stage_odd
+xrep2 node1 node2 vbn_r vbp_r vdd 0 replica_stage_even
+xrep3 node2 node3 vbn_r vbp_r vdd 0 replica_stage_odd
+xrep4 node3 node4 vbn_r vbp_r vdd 0 replica_stage_even
+xrep5 node4 node5 vbn_r vbp_r vdd 0 replica_stage_odd
+xrep6 node5 node6 vbn_r vbp_r vdd 0 replica_stage_even
+xrep7 node6 node7 vbn_r vbp_r vdd 0 replica_stage_odd
+xrep8 node7 node8 vbn_r vbp_r vdd 0 replica_stage_even
+xrep9 node8 node9 vbn_r vbp_r vdd 0 replica_stage_odd
+xrep10 node9 node10 vbn_r vbp_r vdd 0 replica_stage_even
+xrep11 node10 node11 vbn_r vbp_r vdd 0 replica_stage_odd
+xrep12 node11 node12 vbn_r vbp_r vdd 0 replica_stage_even
+xrep13 node12 node13 vbn_r vbp_r vdd 0 replica_stage_odd
+xrep14 node13 node14 vbn_r vbp_r vdd 0 replica_stage_even
+xrep15 node14 node15 vbn_r vbp_r vdd 0 replica_stage_odd
+xrep16 node15 node16 vbn_r vbp_r vdd 0 replica_stage_even
+xrep_dummy node16 node_dummy vbn_r vbp_r vdd 0 replica_stage_odd
 xtap_ref node0 ref vdd 0 tap_buffer_even
 xtap_fb node16 fb vdd 0 tap_buffer_even
+xwire_ref ref 0 cparasitic c=10f
+xwire_fb fb 0 cparasitic c=10f
 
 * line piece, launched together
 vstart start_src 0 pulse(0 {vdd} 200p 50p 50p 3n 10n)
@@ -53,8 +59,7 @@ xbuf_stop stop_pad f0 vdd 0 input_buffer
 xstage1 s0 s1 f0 f1 t1 vbn_s vbp_s vbn_f vbp_f vdd 0 vernier_stage_odd
 xstage2 s1 s2 f1 f2 t2 vbn_s vbp_s vbn_f vbp_f vdd 0 vernier_stage_even
 xstage3 s2 s3 f2 f3 t3 vbn_s vbp_s vbn_f vbp_f vdd 0 vernier_stage_odd
-xnext_s s3 s4 vbn_s vbp_s vdd 0 replica_stage
-xnext_f f3 f4 vbn_f vbp_f vdd 0 replica_stage
+xnext s3 s4 f3 f4 vbn_s vbp_s vbn_f vbp_f vdd 0 stage_pair_even
 
 * encoder flip-flop inputs
 xmp_load1 load1 t1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
@@ -70,54 +75,46 @@ xwire3 t3 0 cparasitic c=2f
 .control
 save ref fb xstage1.xarbiter.tap_s xstage1.xarbiter.tap_f xstage2.xarbiter.tap_s xstage2.xarbiter.tap_f xstage3.xarbiter.tap_s xstage3.xarbiter.tap_f
 
-* search state lives in the first plot, which later plots can still see
+* bisection of vctrl on the replica delay from the second reference edge to its own feedback edge,
+* 1 ns at lock; the first edge leaves a rested replica and runs fast, so it is not used
+* a feedback edge that has not come by the end of a run counts as too slow
+* bounds are kept as strings, because every run starts a new plot in which older vectors are not found
 let half = @vdd[dc]/2
-let n = 0
-let v_old = 0.55
-let v_new = 0.7
-let rate_old = 0
-let rate_new = 0
-let v_next = 0
-let vfound = 0
-
-* replica delay from the second reference edge to its own feedback edge, 1 ns at lock
-* the first edge leaves a rested line and runs up to 9% fast, so it is not used
-* secant steps on the replica's edge rate (1/delay), which is close to linear in vctrl near lock;
-* the range starts at 0.38 V, since a replica starved further drops clock pulses at fast_cold
-alterparam vcontrol = $&v_old
-reset
-tran 10p 3n
-meas tran ref_edge when v(ref)=$&half rise=2 > /dev/null
-meas tran fb_edge when v(fb)=$&half rise=2 > /dev/null
-let rate_old = 1/(fb_edge - ref_edge) - 1e9
-while n < 3
-  alterparam vcontrol = $&v_new
+let top = @vdd[dc]
+set low = 0.4
+set high = "$&top"
+set iteration = 0
+while $iteration < 8
+  let middle = ($low + $high)/2
+  alterparam vcontrol = $&middle
   reset
   tran 10p 3n
-  meas tran ref_edge when v(ref)=$&half rise=2 > /dev/null
-  meas tran fb_edge when v(fb)=$&half rise=2 > /dev/null
-  let rate_new = 1/(fb_edge - ref_edge) - 1e9
-  if abs(rate_new - rate_old) gt 1e6
-    let v_next = v_new - rate_new*(v_new - v_old)/(rate_new - rate_old)
+  let middle = ($low + $high)/2
+  let half = @vdd[dc]/2
+  let search_ref = -1
+  let search_fb = -1
+  meas tran search_ref when v(ref)=$&half rise=2 > /dev/null
+  meas tran search_fb when v(fb)=$&half rise=2 > /dev/null
+  let delay = search_fb - search_ref
+  if search_fb lt 0
+    set low = "$&middle"
   else
-    let v_next = v_new
+    if delay gt 1n
+      set low = "$&middle"
+    else
+      set high = "$&middle"
+    end
   end
-  if v_next lt 0.38
-    let v_next = 0.38
-  end
-  if v_next gt 1.0
-    let v_next = 1.0
-  end
-  let v_old = v_new
-  let rate_old = rate_new
-  let v_new = v_next
-  let n = n + 1
+  let next = $iteration + 1
+  set iteration = "$&next"
 end
 
-let vfound = v_new
-alterparam vcontrol = $&vfound
+let vfound = ($low + $high)/2
+set found = "$&vfound"
+alterparam vcontrol = $found
 reset
 tran 5p 3n
+let half = @vdd[dc]/2
 meas tran ref_edge when v(ref)=$&half rise=2 > /dev/null
 meas tran fb_edge when v(fb)=$&half rise=2 > /dev/null
 meas tran slow1 when v(xstage1.xarbiter.tap_s)=$&half rise=1 > /dev/null
@@ -131,7 +128,7 @@ let replica = (fb_edge - ref_edge)*1e12
 let tau_s = replica/16
 let lsb = ((slow3 - slow2) - (fast3 - fast2))*1e12
 let lsb_even = ((slow2 - slow1) - (fast2 - fast1))*1e12
-let vctrl_mv = vfound*1e3
+let vctrl_mv = $found*1e3
 echo "replica_delay_ps = $&replica"
 echo "tau_s_ps = $&tau_s"
 echo "vctrl_mv = $&vctrl_mv"
