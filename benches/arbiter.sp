@@ -233,19 +233,32 @@ end
 let offset = (arrive_f_odd - arrive_s_odd)*1e12
 let offset_even = (arrive_f_even - arrive_s_even)*1e12
 
-* resolution time with START 1 ps past the flip, from the later node to the start grant
+* resolution time with START 1 ps past the flip, from the later node to the start grant,
+* within the 0.95 ns before START falls
 let mid_odd = mid_odd + 1e-12
 let mid_even = mid_even + 1e-12
 alterparam skew_odd = $&mid_odd
 alterparam skew_even = $&mid_even
 reset
-tran 5p 0.8n
+tran 5p 1.1n
+let grant_odd = -1
+let grant_even = -1
 meas tran late_s_odd when v(s_odd)=$&half fall=1 > /dev/null
 meas tran late_f_odd when v(f_odd)=$&half fall=1 > /dev/null
 meas tran late_s_even when v(s_even)=$&half rise=1 > /dev/null
 meas tran late_f_even when v(f_even)=$&half rise=1 > /dev/null
 meas tran grant_odd when v(t_odd)=$&half rise=1 > /dev/null
 meas tran grant_even when v(t_even)=$&half rise=1 > /dev/null
+
+* a grant that has not come before the inputs start to fall counts from the end of the run
+if grant_odd lt 0
+  let grant_odd = 1.1e-9
+  echo "odd arbiter unresolved 1 ps past its flip"
+end
+if grant_even lt 0
+  let grant_even = 1.1e-9
+  echo "even arbiter unresolved 1 ps past its flip"
+end
 let resolve_odd = (grant_odd - late_s_odd)*1e12
 if late_f_odd gt late_s_odd
   let resolve_odd = (grant_odd - late_f_odd)*1e12

@@ -6,22 +6,23 @@ xtap_s s tap_s vdd vss tap_buffer_even
 xtap_f f tap_f vdd vss tap_buffer_even
 
 * nand mutex
-* stacks in two repeated halves, since the kit draws length mismatch per instance
+* stacks in two repeated halves, since the kit draws length mismatch per instance; the 1 um
+* pull-ups return both nands high within the 1 ns that the inputs stay low at 250 MS/s
 xmn_req_s1 mid_s tap_s vss vss sg13_lv_nmos w=1u l=0.13u ad=0.21p as=0.34p pd=2.42u ps=2.68u
 xmn_req_s2 mid_s tap_s vss vss sg13_lv_nmos w=1u l=0.13u ad=0.21p as=0.34p pd=2.42u ps=2.68u
 xmn_cross_s1 q_s q_f mid_s vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.21p pd=2.68u ps=2.42u
 xmn_cross_s2 q_s q_f mid_s vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.21p pd=2.68u ps=2.42u
-xmp_req_s q_s tap_s vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmp_cross_s1 q_s q_f vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmp_cross_s2 q_s q_f vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmp_req_s q_s tap_s vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmp_cross_s1 q_s q_f vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmp_cross_s2 q_s q_f vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 xmn_req_f1 mid_f tap_f vss vss sg13_lv_nmos w=1u l=0.13u ad=0.21p as=0.34p pd=2.42u ps=2.68u
 xmn_req_f2 mid_f tap_f vss vss sg13_lv_nmos w=1u l=0.13u ad=0.21p as=0.34p pd=2.42u ps=2.68u
 xmn_cross_f1 q_f q_s mid_f vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.21p pd=2.68u ps=2.42u
 xmn_cross_f2 q_f q_s mid_f vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.21p pd=2.68u ps=2.42u
-xmp_req_f q_f tap_f vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmp_cross_f1 q_f q_s vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmp_cross_f2 q_f q_s vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmp_req_f q_f tap_f vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmp_cross_f1 q_f q_s vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmp_cross_f2 q_f q_s vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * metastability filters
 * each grant is pulled up from the other nand, so it stays low until the two nands differ by a threshold;

@@ -1,5 +1,7 @@
 * end of conversion from node 32 of both lines
-.include delay_cell.sp
+.include delay_cell_odd.sp
+.include delay_cell_even.sp
+.include line_load.sp
 .include tap_buffer_odd.sp
 .include tap_buffer_even.sp
 
@@ -21,9 +23,12 @@ xmp_both both both_n vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=
 xmn_both both both_n vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * resolution time for the arbiters
-* slow cells on the slow bias, each node loaded with a tap buffer, so that the wait follows the line delay
-xwait1 both wait vbn_s vbp_s vdd vss delay_cell
-xwait2 wait late vbn_s vbp_s vdd vss delay_cell
+* two slow cells on the slow bias, each passing its hit edge and loaded as a slow line node,
+* so that the wait follows the line delay
+xwait1 both wait vbn_s vbp_s vdd vss delay_cell_odd
+xwait2 wait late vbn_s vbp_s vdd vss delay_cell_even
+xslow_load1 wait vdd vss line_load
+xslow_load2 late vdd vss line_load
 xload1 wait load1 vdd vss tap_buffer_odd
 xload2 late load2 vdd vss tap_buffer_even
 

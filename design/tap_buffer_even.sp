@@ -3,10 +3,10 @@
 .subckt tap_buffer_even in out vdd vss
 
 * input stage, skewed low
-* a strong n trips it on the steep lower half of the rising node; the gate area equals the odd
-* buffer's
+* a strong n trips it early on the rising node; the gate area equals the odd buffer's
 xmn_in mid in vss vss sg13_lv_nmos w=3.4u l=0.25u ad=1.156p as=1.156p pd=7.48u ps=7.48u
-xmp_in mid in vdd vdd sg13_lv_pmos w=0.5u l=0.25u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* reset pull-up at minimum length, since at 0.25 um the grants took 0.9 ns to release at slow_hot
+xmp_in mid in vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * output stage, strong p for the rising request into the mutex
 xmp_out out mid vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
