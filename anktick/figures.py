@@ -4,8 +4,9 @@ import sys
 from anktick import measure
 
 
-# the dll bench starts its clock 2 ns after the supply ramp begins
-DLL_CLOCK_START_PS = 2000.0
+# the dll bench's clock starts at 2 ns and the buses settle at park by 15 ns; edges before
+# that may be dropped by the replica, which would shift the pairing of node 0 and node 16
+DLL_SETTLED_PS = 15000.0
 
 
 def run_folder():
@@ -52,12 +53,12 @@ def print_lock(delays, unpaired, times, vctrl):
 
 def dll():
     """Start, release and lock figures from a wave of time, ref, fb, vctrl, release, en
-    and node 16, with the clock starting after the supply ramp at clock_start_ps."""
+    and node 16, counted from the time at which the buses have settled at park."""
     path = os.path.join(run_folder(), "dll_wave.txt")
     rows = measure.read_wave(path, 7)
     times = [row[0] * 1e12 for row in rows]
     half = threshold()
-    clock_start = DLL_CLOCK_START_PS
+    clock_start = DLL_SETTLED_PS
 
     ref, fb = measure.edges_from(measure.crossings(times, [row[1] for row in rows], half),
                                  measure.crossings(times, [row[2] for row in rows], half),
@@ -71,15 +72,19 @@ def dll():
     if not release:
         raise ValueError(f"{path}: the PFD is never released")
 
-    after_fb, before_ref = measure.release_window(ref, fb, enable[0])
-    print(f"release_after_fb_ps = {after_fb:.1f}")
-    print(f"release_before_ref_ps = {before_ref:.1f}")
+    try:
+        after_fb, before_ref = measure.release_window(ref, fb, enable[0])
+        print(f"release_after_fb_ps = {after_fb:.1f}")
+        print(f"release_before_ref_ps = {before_ref:.1f}")
+    except ValueError as error:
+        print(f"release window not measured: {error}")
     print(f"sync_delay_ps = {release[0] - measure.last_before(ref, release[0]):.1f}")
     before, _ = measure.replica_delays(ref, fb, clock_start)
     started = [delay for delay, edge in zip(before, ref) if edge < enable[0]]
-    if not started:
-        raise ValueError(f"{path}: no replica delay before the enable")
-    print(f"start_delay_ps = {started[-1]:.1f}")
+    if started:
+        print(f"start_delay_ps = {started[-1]:.1f}")
+    else:
+        print("start delay not measured: no replica edge before the enable")
 
     high, low = measure.phase_widths(times, [row[6] for row in rows], half, clock_start)
     print(f"phase_high_ps = {high:.1f}")

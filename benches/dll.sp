@@ -3,48 +3,58 @@
 .include ../design/tap_buffer_even.sp
 
 * supplies from 0 V, split for the power figures
-vdd vdd 0 pwl(0 0 1n {vdd})
-vdd_bias vdd_bias 0 pwl(0 0 1n {vdd})
-vdd_pump vdd_pump 0 pwl(0 0 1n {vdd})
-vdd_logic vdd_logic 0 pwl(0 0 1n {vdd})
-vdd_replica vdd_replica 0 pwl(0 0 1n {vdd})
+* the dc values serve the small-signal run after the transient
+vdd vdd 0 dc {vdd} pwl(0 0 1n {vdd})
+vdd_bias vdd_bias 0 dc {vdd} pwl(0 0 1n {vdd})
+vdd_pump vdd_pump 0 dc {vdd} pwl(0 0 1n {vdd})
+vdd_logic vdd_logic 0 dc {vdd} pwl(0 0 1n {vdd})
+vdd_replica vdd_replica 0 dc {vdd} pwl(0 0 1n {vdd})
 
 * bias current, ramped with the supply
-ibias vdd ibias pwl(0 0 1n 20u)
+ibias vdd ibias dc 20u pwl(0 0 1n 20u)
 ribias vdd ibias 5meg
 cibias vdd ibias 0.5p
 
-* clock from 2 ns, en behind the source impedance
-* reference edges follow falling clk edges about 0.25 ns later; en crosses mid-rail
-* 0.95 ns after the falling edge at 20.525 ns, after feedback edge n and well before
-* reference edge n + 1, where a release taken straight from en pairs the wrong edges
-vclk clk_src 0 pulse(0 1.2 2n 50p 50p 450p 1n)
+* clock from 2 ns
+vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p 450p 1n)
 rclk clk_src clk 50
 cclk clk 0 20f
-ven en_src 0 pwl(0 0 21.45n 0 21.5n 1.2)
+
+* enable
+* en rises just after the first feedback edge past 20.6 ns, where a release taken straight
+* from en would pair feedback edge n with reference edge n + 2; that window is only about
+* 60 ps wide at ss and 1.08 V, so no fixed clock phase finds it at every corner; a replica
+* with no feedback edge is enabled at 40 ns
+barm 0 arm i = (time > 20.6n) * (v(fb) < {vdd/2}) * (v(arm) < 1) * 1m
+carm arm 0 1p
+rarm arm 0 1g
+bset 0 set i = max((v(arm) > 0.5) * (v(fb) > {vdd/2}), time > 40n) * (v(set) < {vdd}) * 24m
+cset set 0 1p
+rset set 0 1g
+ben en_src 0 v = min(v(set), {vdd})
 ren en_src en 50
 cen en 0 20f
 
 * replica: clock buffer, lead cell, 16 cells, a dummy input on node 16, equal taps
 xclk_buffer clk clk_buffered vdd_replica 0 input_buffer
-xlead clk_buffered node0 vbn_r vbp_r vdd_replica 0 replica_stage
-xreplica1 node0 node1 vbn_r vbp_r vdd_replica 0 replica_stage
-xreplica2 node1 node2 vbn_r vbp_r vdd_replica 0 replica_stage
-xreplica3 node2 node3 vbn_r vbp_r vdd_replica 0 replica_stage
-xreplica4 node3 node4 vbn_r vbp_r vdd_replica 0 replica_stage
-xreplica5 node4 node5 vbn_r vbp_r vdd_replica 0 replica_stage
-xreplica6 node5 node6 vbn_r vbp_r vdd_replica 0 replica_stage
-xreplica7 node6 node7 vbn_r vbp_r vdd_replica 0 replica_stage
-xreplica8 node7 node8 vbn_r vbp_r vdd_replica 0 replica_stage
-xreplica9 node8 node9 vbn_r vbp_r vdd_replica 0 replica_stage
-xreplica10 node9 node10 vbn_r vbp_r vdd_replica 0 replica_stage
-xreplica11 node10 node11 vbn_r vbp_r vdd_replica 0 replica_stage
-xreplica12 node11 node12 vbn_r vbp_r vdd_replica 0 replica_stage
-xreplica13 node12 node13 vbn_r vbp_r vdd_replica 0 replica_stage
-xreplica14 node13 node14 vbn_r vbp_r vdd_replica 0 replica_stage
-xreplica15 node14 node15 vbn_r vbp_r vdd_replica 0 replica_stage
-xreplica16 node15 node16 vbn_r vbp_r vdd_replica 0 replica_stage
-xreplica_dummy node16 node_dummy vbn_r vbp_r vdd_replica 0 replica_stage
+xlead clk_buffered node0 vbn_r vbp_r vdd_replica 0 replica_stage_even
+xreplica1 node0 node1 vbn_r vbp_r vdd_replica 0 replica_stage_odd
+xreplica2 node1 node2 vbn_r vbp_r vdd_replica 0 replica_stage_even
+xreplica3 node2 node3 vbn_r vbp_r vdd_replica 0 replica_stage_odd
+xreplica4 node3 node4 vbn_r vbp_r vdd_replica 0 replica_stage_even
+xreplica5 node4 node5 vbn_r vbp_r vdd_replica 0 replica_stage_odd
+xreplica6 node5 node6 vbn_r vbp_r vdd_replica 0 replica_stage_even
+xreplica7 node6 node7 vbn_r vbp_r vdd_replica 0 replica_stage_odd
+xreplica8 node7 node8 vbn_r vbp_r vdd_replica 0 replica_stage_even
+xreplica9 node8 node9 vbn_r vbp_r vdd_replica 0 replica_stage_odd
+xreplica10 node9 node10 vbn_r vbp_r vdd_replica 0 replica_stage_even
+xreplica11 node10 node11 vbn_r vbp_r vdd_replica 0 replica_stage_odd
+xreplica12 node11 node12 vbn_r vbp_r vdd_replica 0 replica_stage_even
+xreplica13 node12 node13 vbn_r vbp_r vdd_replica 0 replica_stage_odd
+xreplica14 node13 node14 vbn_r vbp_r vdd_replica 0 replica_stage_even
+xreplica15 node14 node15 vbn_r vbp_r vdd_replica 0 replica_stage_odd
+xreplica16 node15 node16 vbn_r vbp_r vdd_replica 0 replica_stage_even
+xreplica_dummy node16 node_dummy vbn_r vbp_r vdd_replica 0 replica_stage_odd
 xtap_ref node0 ref vdd_replica 0 tap_buffer_even
 xtap_fb node16 fb vdd_replica 0 tap_buffer_even
 xwire_ref ref 0 cparasitic c=10f
@@ -57,27 +67,32 @@ xpump up dn vctrl vbn_cp vdd_pump 0 charge_pump
 xfilter vctrl 0 loop_filter
 xbias vctrl ibias vpark vbn_cp vbn_r vbp_r vbn_s vbp_s vbn_f vbp_f vdd_bias 0 mirror_bias
 
+* vctrl probe
+* open during the transient; the small-signal run closes it to hold vctrl at its lock level
+vprobe probe 0 dc 0 ac 1
+rprobe probe vctrl 1e13
+
 * bus wires (estimate)
-xwire_vbn_r vbn_r 0 cparasitic c=50f
-xwire_vbp_r vbp_r 0 cparasitic c=50f
+xwire_vbn_r vbn_r 0 cparasitic c=25f
+xwire_vbp_r vbp_r 0 cparasitic c=25f
 xwire_vbn_s vbn_s 0 cparasitic c=50f
 xwire_vbp_s vbp_s 0 cparasitic c=50f
 xwire_vbn_f vbn_f 0 cparasitic c=50f
 xwire_vbp_f vbp_f 0 cparasitic c=50f
 
 * idle lines
-* an idle cell's starving devices sit in triode with drain at their rail, so each line
-* loads its buses as one gate per bus with source and drain on the rail: 35 slow cells
-* (32 stages, end dummy, two end-detect waits) and 33 fast ones
-xload_p_s vdd vbp_s vdd vdd sg13_lv_pmos w=915u l=0.25u ng=35 ad=155.6p as=155.6p pd=938.8u ps=938.8u
-xload_n_s 0 vbn_s 0 0 sg13_lv_nmos w=481u l=0.25u ng=35 ad=81.8p as=81.8p pd=504.8u ps=504.8u
-xload_p_f vdd vbp_f vdd vdd sg13_lv_pmos w=863u l=0.25u ng=33 ad=146.7p as=146.7p pd=885.4u ps=885.4u
-xload_n_f 0 vbn_f 0 0 sg13_lv_nmos w=453u l=0.25u ng=33 ad=77.0p as=77.0p pd=475.4u ps=475.4u
+* an idle cell's starving devices sit in triode with drain at their rail, so each line loads
+* its buses as the starving gates with source and drain on the rail: 35 slow cells (32 stages,
+* end dummy, two end-detect waits) and 33 fast ones, 20 n and 24 p fingers of 4 um a cell
+xload_n_s 0 vbn_s 0 0 sg13_lv_nmos w=2800u l=0.18u ng=700 ad=532p as=574p pd=3066u ps=3367u
+xload_p_s vdd vbp_s vdd vdd sg13_lv_pmos w=3360u l=0.18u ng=840 ad=638.4p as=680.4p pd=3679u ps=3980u
+xload_n_f 0 vbn_f 0 0 sg13_lv_nmos w=2640u l=0.18u ng=660 ad=501.6p as=541.2p pd=2891u ps=3175u
+xload_p_f vdd vbp_f vdd vdd sg13_lv_pmos w=3168u l=0.18u ng=792 ad=601.9p as=641.5p pd=3468u ps=3752u
 
 .option klu
 
 .control
-save v(vdd) v(ref) v(fb) v(vctrl) v(release) v(en) v(node16) v(vpark) i(vdd_bias) i(vdd_pump) i(vdd_logic) i(vdd_replica)
+save v(vdd) v(ref) v(fb) v(vctrl) v(release) v(en) v(node16) v(vbn_r) v(vbp_r) i(vdd_bias) i(vdd_pump) i(vdd_logic) i(vdd_replica)
 tran 5p 200n uic
 set wr_singlescale
 set wr_vecnames
@@ -85,7 +100,7 @@ wrdata dll_wave.txt v(ref) v(fb) v(vctrl) v(release) v(en) v(node16)
 
 * park level before the release
 let vpark_level = -1
-meas tran vpark_level find v(vctrl) at=21.4n
+meas tran vpark_level find v(vctrl) at=20.5n
 if vpark_level > 0
   echo "vctrl_park_v = $&vpark_level"
 else
@@ -99,7 +114,9 @@ let pump_a = 1
 let logic_a = 1
 let replica_a = 1
 let supply = -1
+let vctrl_end = -1
 meas tran supply find v(vdd) at=199n
+meas tran vctrl_end avg v(vctrl) from=180n to=200n
 meas tran bias_a avg i(vdd_bias) from=180n to=200n
 meas tran pump_a avg i(vdd_pump) from=180n to=200n
 meas tran logic_a avg i(vdd_logic) from=180n to=200n
@@ -109,12 +126,36 @@ if bias_a < 0 & pump_a < 0 & logic_a < 0 & replica_a < 0 & supply > 0
   let pump_uw = -pump_a*supply*1e6
   let logic_uw = -logic_a*supply*1e6
   let replica_uw = -replica_a*supply*1e6
+  let dll_mw = (bias_uw + pump_uw + logic_uw + replica_uw)/1000
   echo "bias_uw = $&bias_uw"
   echo "pump_uw = $&pump_uw"
   echo "control_uw = $&logic_uw"
   echo "replica_uw = $&replica_uw"
+  echo "dll_power_mw = $&dll_mw"
 else
   echo "error: supply averages not measured"
+end
+
+* lag from vctrl to the replica's gates
+* vctrl is held at its mean over the last 20 cycles with the clock stopped, and the lag is
+* the group delay of each bus at low frequency
+if vctrl_end > 0
+  alter vprobe dc = vctrl_end
+  alter rprobe = 1
+  op
+  ac lin 3 1meg 21meg
+  let phase_n = cph(v(vbn_r)/v(vctrl))
+  let phase_p = cph(v(vbp_r)/v(vctrl))
+  let lag_n = -(phase_n[2] - phase_n[0])/(2*pi*20e6)*1e9
+  let lag_p = -(phase_p[2] - phase_p[0])/(2*pi*20e6)*1e9
+  let gain_n = vecmax(mag(v(vbn_r)/v(vctrl)))
+  let gain_p = vecmax(mag(v(vbp_r)/v(vctrl)))
+  echo "lag_vbn_r_ns = $&lag_n"
+  echo "lag_vbp_r_ns = $&lag_p"
+  echo "gain_vbn_r = $&gain_n"
+  echo "gain_vbp_r = $&gain_p"
+else
+  echo "error: lock level of vctrl not measured"
 end
 .endc
 

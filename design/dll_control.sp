@@ -16,12 +16,12 @@ xff_sync_1 en clock en sync vdd vss flip_flop
 xff_sync_2 sync clock en rst_n vdd vss flip_flop
 
 * park while not released
-* 240 uA from ibias charges the loop capacitor within 15 ns of power-up and holds vctrl
+* 480 uA from ibias charges the loop capacitor within 15 ns of power-up and holds vctrl
 * where the park units of the mirror bias sink it; it is switched off on release
 xmn_park_ref_1 park_ref vbn_cp vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmn_park_ref_2 park_ref vbn_cp vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmp_park_ref park_ref park_ref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmp_park_source park_src park_ref vdd vdd sg13_lv_pmos w=96u l=0.5u ng=24 ad=16.3p as=16.3p pd=112.3u ps=112.3u
+xmp_park_source park_src park_ref vdd vdd sg13_lv_pmos w=192u l=0.5u ng=48 ad=32.6p as=32.6p pd=224.6u ps=224.6u
 xmp_park_gate vctrl rst_n park_src vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp_park_ctl park rst_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xmn_park_ctl park rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u

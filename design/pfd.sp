@@ -4,28 +4,31 @@
 
 * input buffers
 * both inputs see one fixed gate load whatever the state; fb also carries a copy of the
-* synchroniser's clock input that hangs on ref, so that the two taps are loaded alike
-xmp_ref_in ref_b ref vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xmn_ref_in ref_b ref vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_ref_buf ref_i ref_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-xmn_ref_buf ref_i ref_b vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xmp_fb_in fb_b fb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xmn_fb_in fb_b fb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_fb_buf fb_i fb_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-xmn_fb_buf fb_i fb_b vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* synchroniser's clock input that hangs on ref, so that the two taps are loaded alike;
+* the inputs trip near 0.9 V because the tap's falling edge is slow and the
+* low phase at node 16 is short, so fb may turn back up before it reaches the rail
+xmp_ref_in ref_b ref vdd vdd sg13_lv_pmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xmn_ref_in ref_b ref vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmp_ref_buf ref_i ref_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xmn_ref_buf ref_i ref_b vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xmp_fb_in fb_b fb vdd vdd sg13_lv_pmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xmn_fb_in fb_b fb vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmp_fb_buf fb_i fb_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xmn_fb_buf fb_i fb_b vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xmp_fb_dummy fb_dummy fb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xmn_fb_dummy fb_dummy fb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * reset level
-xmp_hold hold rst_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xmn_hold hold rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_hold hold rst_n vdd vdd sg13_lv_pmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xmn_hold hold rst_n vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 
 * up cell
 * the arm node is precharged while ref is low and cleared by up and dn together;
-* the precharge pair is wide so that an edge 0.1 ns after a release is already armed;
+* the precharge pair is wide so that an edge 0.1 ns after a release is already armed and a
+* low phase of 50 ps at the buffered input still arms the cell;
 * the three-gate clear path sets the overlap of up and dn near 90 ps at typical
-xmp_up_hold up_pre hold vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.252p as=0.408p pd=2.82u ps=3.08u
-xmp_up_pre up_arm ref_i up_pre vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.252p pd=3.08u ps=2.82u
+xmp_up_hold up_pre hold vdd vdd sg13_lv_pmos w=3.6u l=0.13u ad=0.756p as=1.224p pd=7.62u ps=7.88u
+xmp_up_pre up_arm ref_i up_pre vdd sg13_lv_pmos w=3.6u l=0.13u ad=1.224p as=0.756p pd=7.88u ps=7.62u
 xmn_up_clear_a up_arm up up_clear vss sg13_lv_nmos w=1.8u l=0.13u ad=0.612p as=0.378p pd=4.28u ps=4.02u
 xmn_up_clear_b up_clear dn vss vss sg13_lv_nmos w=1.8u l=0.13u ad=0.378p as=0.612p pd=4.02u ps=4.28u
 xmn_up_reset up_arm hold vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
@@ -36,8 +39,8 @@ xmp_up_out up up_b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u 
 xmn_up_out up up_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * dn cell
-xmp_dn_hold dn_pre hold vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.252p as=0.408p pd=2.82u ps=3.08u
-xmp_dn_pre dn_arm fb_i dn_pre vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.252p pd=3.08u ps=2.82u
+xmp_dn_hold dn_pre hold vdd vdd sg13_lv_pmos w=3.6u l=0.13u ad=0.756p as=1.224p pd=7.62u ps=7.88u
+xmp_dn_pre dn_arm fb_i dn_pre vdd sg13_lv_pmos w=3.6u l=0.13u ad=1.224p as=0.756p pd=7.88u ps=7.62u
 xmn_dn_clear_a dn_arm dn dn_clear vss sg13_lv_nmos w=1.8u l=0.13u ad=0.612p as=0.378p pd=4.28u ps=4.02u
 xmn_dn_clear_b dn_clear up vss vss sg13_lv_nmos w=1.8u l=0.13u ad=0.378p as=0.612p pd=4.02u ps=4.28u
 xmn_dn_reset dn_arm hold vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
