@@ -149,3 +149,23 @@ The whole circuit finds no operating point at slow_cold (gmin and source steppin
 the transient start stops with 'timestep too small' at ibias), so the convert run stops there.
 The array bench met the same failure with the mirror bias and cured it with a ``.nodeset`` on
 the four bias buses. The convert bench has no such start-up aid yet.
+
+Time step of the convert benches
+--------------------------------
+
+The convert benches run the whole circuit for 174 ns (convert_fast) and 242 ns (convert), so
+their step sets most of the CI time. With KLU, convert_fast on the first circuit at typical took
+23.0 CPU minutes at a 5 ps step, 17.9 at 10 ps, 15.5 at 20 ps with ``trtol=1`` and 8.9 at 20 ps
+(``signoff sim`` runs outside CI). The 5 ps run read codes 2 6 11 15 19 23 28 31. Every coarser
+step changed the code at 22.5 LSB to 24, and 20 ps also changed the code at 18.5 LSB to 20.
+With a full scale of 479 ps the stop at 22.5 LSB lies within 0.01 LSB of a code edge, so these
+changes are of about 1 ps, but they change the rows. Both convert benches keep the 5 ps step.
+
+Convert benches start from a supply ramp
+----------------------------------------
+
+The convert benches now ramp the supply, the bias supply and IBIAS from 0 V in 2 ns with EN
+low, so that no operating point is needed. On the first circuit the parked replica then passed
+no edges from 9.2 ns to 20 ns (convert_fast at typical), so counting feedback edges from the
+start of the run paired each reference edge with the feedback edge of a clock ten periods
+earlier. The lock record now pairs edges from the release on.
