@@ -168,4 +168,6 @@ The convert benches now ramp the supply, the bias supply and IBIAS from 0 V in 2
 low, so that no operating point is needed. On the first circuit the parked replica then passed
 no edges from 9.2 ns to 20 ns (convert_fast at typical), so counting feedback edges from the
 start of the run paired each reference edge with the feedback edge of a clock ten periods
-earlier. The lock record now pairs edges from the release on.
+earlier. The lock record now pairs edges from the release on. The first circuit's replica still
+passes no edge for 7.4 ns after its release at 12.7 ns, so its lock record reads no lock
+although the codes are right.
