@@ -132,8 +132,14 @@ let vctrl_mv = $found*1e3
 echo "replica_delay_ps = $&replica"
 echo "tau_s_ps = $&tau_s"
 echo "vctrl_mv = $&vctrl_mv"
-echo "lsb_ps = $&lsb"
-echo "lsb_even_ps = $&lsb_even"
+
+* the stage is judged at lock only, so a search that ends away from 1 ns gives no lsb
+if abs(replica - 1000) lt 20
+  echo "lsb_ps = $&lsb"
+  echo "lsb_even_ps = $&lsb_even"
+else
+  echo "stage: the replica ends at $&replica ps, not within 20 ps of 1 ns, so no lsb is taken"
+end
 .endc
 
 .end

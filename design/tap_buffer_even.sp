@@ -3,9 +3,9 @@
 .subckt tap_buffer_even in out vdd vss
 
 * input stage, skewed low
-* a strong n trips it early on the rising node; the gate area equals the odd buffer's
-xmn_in mid in vss vss sg13_lv_nmos w=3.4u l=0.25u ad=1.156p as=1.156p pd=7.48u ps=7.48u
-* reset pull-up at minimum length, since at 0.25 um the grants took 0.9 ns to release at slow_hot
+* a strong n trips it early on the rising node; the input carries 9.4 fF, as the odd buffer's
+xmn_in mid in vss vss sg13_lv_nmos w=2.5u l=0.25u ad=0.85p as=0.85p pd=5.68u ps=5.68u
+* reset pull-up at minimum length; at 0.25 um it missed the replica's 314 ps low phase at node 16
 xmp_in mid in vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * output stage, strong p for the rising request into the mutex
