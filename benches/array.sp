@@ -18,9 +18,7 @@ iibias bias_supply ibias 20u
 rbias_source bias_supply ibias 5meg
 cbias_source bias_supply ibias 0.5p
 vvctrl vctrl 0 {vctrl}
-xbias vctrl ibias vpark vbn_cp vbn_s vbp_s vbn_f vbp_f vdd 0 mirror_bias
-* starting point for the bias buses; without it the operating point fails at some VCTRL
-.nodeset v(vbn_s)=0.48 v(vbp_s)={vdd-0.7} v(vbn_f)=0.58 v(vbp_f)={vdd-0.87}
+xbias vctrl ibias vpark vbn_cp vbn_r vbp_r vbn_s vbp_s vbn_f vbp_f vdd 0 mirror_bias
 
 * clock, START and STOP, 50 ps edges behind 50 ohm and 20 fF
 vclk clk_source 0 pulse(0 {vdd} 0.2n 50p 50p 450p 1n)
@@ -33,11 +31,9 @@ vstop stop_source 0 pulse(0 {vdd} {launch} 50p 50p 4n 20n)
 rstop stop_source stop 50
 cstop stop 0 20f
 
-* the present mirror bias has no replica buses of its own yet, so the replica's buses are tied
-* to the slow line's
 xarray start stop clk ref fb done
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32
-+ vbn_s vbp_s vbn_s vbp_s vbn_f vbp_f vdd 0 vernier_array
++ vbn_r vbp_r vbn_s vbp_s vbn_f vbp_f vdd 0 vernier_array
 
 * PFD inputs
 xmp_ref ref_n ref vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
