@@ -4,11 +4,10 @@
 
 * starving pair
 * 4 um fingers at 0.18 um, each one unit of the mirror's references; a p finger carries half
-* an n finger's current, so the p bus stays 0.3 V clear of vss at the ss lock
-* the n pair reaches 62.5 ps at ss and 1.08 V with 40% of current below the clamp; the
-* p pair only passes the reset, and fewer fingers close the replica's low phase at ss
+* an n finger's current, so the p bus stays above 0.3 V at the ss lock with 25% to spare
+* the p pair passes only the reset; below 24 fingers the replica's low phase closes at ss
 xmn_starve nmid vbn vss vss sg13_lv_nmos w=48u l=0.18u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u
-xmp_starve pmid vbp vdd vdd sg13_lv_pmos w=144u l=0.18u ng=36 ad=27.36p as=28.56p pd=157.7u ps=166.3u
+xmp_starve pmid vbp vdd vdd sg13_lv_pmos w=96u l=0.18u ng=24 ad=18.24p as=19.44p pd=105.1u ps=113.7u
 
 * hit switch
 xmn_switch out in nmid vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
