@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from anktick import tables
@@ -209,3 +211,31 @@ def test_garbled_wave_file_raises():
         tables.table_rows("time v(n0)\n", 2)
     with pytest.raises(ValueError):
         tables.table_rows("time v(n0)\n1e-12 nan\n", 2)
+
+
+# chain deck
+
+def chain_deck(monkeypatch, current_ua=40):
+    monkeypatch.setattr(tables, "header", lambda corner: "* kit")
+    return tables.chain_deck("typical", current_ua, 0)
+
+
+def test_reference_units_are_one_starving_finger():
+    fingers = tables.starving_fingers()
+    assert fingers["xmn_starve"] == fingers["xmp_starve"]
+    assert fingers["xmn_starve"] == (4.0, 0.18)
+
+
+def test_p_units_carry_half_an_n_unit(monkeypatch):
+    deck = chain_deck(monkeypatch, current_ua=40)
+    n_current = re.search(r"^iref_n vdd vbn ([\d.]+)u$", deck, re.MULTILINE)
+    p_current = re.search(r"^iref_p vbp 0 ([\d.]+)u$", deck, re.MULTILINE)
+    assert float(n_current.group(1)) == pytest.approx(160.0)
+    assert float(p_current.group(1)) == pytest.approx(80.0)
+
+
+def test_taps_follow_the_node_parity(monkeypatch):
+    taps = re.findall(r"^xtap_[sf](\d+) \S+ vdd 0 tap_(\w+)$", chain_deck(monkeypatch), re.MULTILINE)
+    assert len(taps) == 2 * tables.CHAIN_STAGES
+    for node, parity in taps:
+        assert parity == ("odd" if int(node) % 2 else "even")
