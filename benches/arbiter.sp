@@ -83,6 +83,7 @@ let lo_even = 0
 let hi_even = 0
 let centre_odd = 0
 let centre_even = 0
+let cell_delay = 0
 let offset = 0
 let offset_even = 0
 let resolve_odd = 0
@@ -132,6 +133,9 @@ alterparam islow = $&islow_found
 * the fast cells carry no line load, so the bracket is centred where both nodes arrive together
 reset
 tran 10p 0.6n
+meas tran delay_fall trig v(lead_s_odd) val=$&half rise=1 targ v(s_odd) val=$&half fall=1 > /dev/null
+meas tran delay_rise trig v(lead_s_even) val=$&half fall=1 targ v(s_even) val=$&half rise=1 > /dev/null
+let cell_delay = (delay_fall + delay_rise)/2*1e12
 meas tran lead_s_odd_edge when v(s_odd)=$&half fall=1 > /dev/null
 meas tran lead_f_odd_edge when v(f_odd)=$&half fall=1 > /dev/null
 meas tran lead_s_even_edge when v(s_even)=$&half rise=1 > /dev/null
@@ -270,6 +274,7 @@ end
 
 let islow_ua = islow_found*1e6
 echo "islow_ua = $&islow_ua"
+echo "cell_delay_ps = $&cell_delay"
 if failures = 0
   echo "offset_ps = $&offset"
   echo "offset_even_ps = $&offset_even"
