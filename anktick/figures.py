@@ -58,13 +58,13 @@ def dll():
     rows = measure.read_wave(path, 7)
     times = [row[0] * 1e12 for row in rows]
     half = threshold()
-    clock_start = DLL_SETTLED_PS
+    settled = DLL_SETTLED_PS
 
     ref, fb = measure.edges_from(measure.crossings(times, [row[1] for row in rows], half),
                                  measure.crossings(times, [row[2] for row in rows], half),
-                                 clock_start)
+                                 settled)
     enable = [edge for edge in measure.crossings(times, [row[5] for row in rows], half)
-              if edge > clock_start]
+              if edge > settled]
     if not enable:
         raise ValueError(f"{path}: enable never rises")
     release = [edge for edge in measure.crossings(times, [row[4] for row in rows], half)
@@ -79,14 +79,14 @@ def dll():
     except ValueError as error:
         print(f"release window not measured: {error}")
     print(f"sync_delay_ps = {release[0] - measure.last_before(ref, release[0]):.1f}")
-    before, _ = measure.replica_delays(ref, fb, clock_start)
+    before, _ = measure.replica_delays(ref, fb, settled)
     started = [delay for delay, edge in zip(before, ref) if edge < enable[0]]
     if started:
         print(f"start_delay_ps = {started[-1]:.1f}")
     else:
         print("start delay not measured: no replica edge before the enable")
 
-    high, low = measure.phase_widths(times, [row[6] for row in rows], half, clock_start)
+    high, low = measure.phase_widths(times, [row[6] for row in rows], half, settled)
     print(f"phase_high_ps = {high:.1f}")
     print(f"phase_low_ps = {low:.1f}")
 

@@ -81,13 +81,14 @@ xwire_vbn_f vbn_f 0 cparasitic c=50f
 xwire_vbp_f vbp_f 0 cparasitic c=50f
 
 * idle lines
-* an idle cell's starving devices sit in triode with drain at their rail, so each line loads
-* its buses as the starving gates with source and drain on the rail: 35 slow cells (32 stages,
-* end dummy, two end-detect waits) and 33 fast ones, 20 n and 24 p fingers of 4 um a cell
-xload_n_s 0 vbn_s 0 0 sg13_lv_nmos w=2800u l=0.18u ng=700 ad=532p as=574p pd=3066u ps=3367u
-xload_p_s vdd vbp_s vdd vdd sg13_lv_pmos w=3360u l=0.18u ng=840 ad=638.4p as=680.4p pd=3679u ps=3980u
-xload_n_f 0 vbn_f 0 0 sg13_lv_nmos w=2640u l=0.18u ng=660 ad=501.6p as=541.2p pd=2891u ps=3175u
-xload_p_f vdd vbp_f vdd vdd sg13_lv_pmos w=3168u l=0.18u ng=792 ad=601.9p as=641.5p pd=3468u ps=3752u
+* an idle cell's starving devices sit in triode with drain at their rail, so each line loads its
+* buses as the starving gates with source and drain on the rail: 35 slow cells (32 stages, the
+* end dummy and two end-detect waits, 19 odd and 16 even) and 33 fast ones (17 odd, 16 even),
+* 12 n and 36 p fingers of 4 um an odd cell, 14 and 40 an even one
+xload_n_s 0 vbn_s 0 0 sg13_lv_nmos w=1808u l=0.18u ng=452 ad=343.5p as=388.7p pd=1980u ps=2304u
+xload_p_s vdd vbp_s vdd vdd sg13_lv_pmos w=5296u l=0.18u ng=1324 ad=1006p as=1139p pd=5799u ps=6749u
+xload_n_f 0 vbn_f 0 0 sg13_lv_nmos w=1712u l=0.18u ng=428 ad=325.3p as=368.1p pd=1875u ps=2181u
+xload_p_f vdd vbp_f vdd vdd sg13_lv_pmos w=5008u l=0.18u ng=1252 ad=951.5p as=1077p pd=5484u ps=6381u
 
 .option klu
 

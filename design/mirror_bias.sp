@@ -22,25 +22,28 @@ xmp_clamp_ref vbn_clamp pbias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=2.72p as
 xmn_clamp_ref vbn_clamp vbn_clamp vss vss sg13_lv_nmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * v-to-i
-* the limit device caps the v-to-i at 51 times the clamp level, 170 uA a reference finger,
-* 1.6 times the largest lock current (slow_cold)
+* two units keep vctrl at lock inside the pump's range from fast_cold (45 uA an n finger)
+* to slow_cold (130 uA); the limit device caps them at 42 times the clamp level, 210 uA an
+* n finger, 1.6 times the largest lock current
 xmn_vtoi_1 vbp_ref vctrl tail vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmn_vtoi_2 vbp_ref vctrl tail vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmn_vtoi_3 vbp_ref vctrl tail vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmn_limit tail vbn_clamp vss vss sg13_lv_nmos w=408u l=1u ng=51 ad=69.4p as=69.4p pd=428.4u ps=428.4u
+xmn_limit tail vbn_clamp vss vss sg13_lv_nmos w=336u l=1u ng=42 ad=57.1p as=57.1p pd=352.8u ps=352.8u
 
 * p reference
-* every reference device is one starving finger of the cell
+* every reference device is one starving finger of the cell, and every p diode has twice the
+* units of the n diode that it copies, so a p finger carries half an n finger's current
 xmp_ref_1 vbp_ref vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp_ref_2 vbp_ref vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp_ref_3 vbp_ref vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp_ref_4 vbp_ref vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp_ref_5 vbp_ref vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp_ref_6 vbp_ref vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmp_ref_7 vbp_ref vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmp_ref_8 vbp_ref vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * replica n bus
-* a diode of 16 fingers drives the bus itself: an n follower has no headroom at ss and
-* 1.08 V, where the bus sits near 0.65 V
+* a diode of eight fingers drives the bus itself, because an n follower has no headroom at ss
+* and 1.08 V, where the bus sits near 0.67 V
 xmp_replica_copy_1 vbn_r vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp_replica_copy_2 vbn_r vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp_replica_copy_3 vbn_r vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -65,33 +68,35 @@ xmn_replica_5 vbn_r vbn_r vss vss sg13_lv_nmos w=4u l=0.18u ad=1.36p as=1.36p pd
 xmn_replica_6 vbn_r vbn_r vss vss sg13_lv_nmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmn_replica_7 vbn_r vbn_r vss vss sg13_lv_nmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmn_replica_8 vbn_r vbn_r vss vss sg13_lv_nmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmn_replica_9 vbn_r vbn_r vss vss sg13_lv_nmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmn_replica_10 vbn_r vbn_r vss vss sg13_lv_nmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmn_replica_11 vbn_r vbn_r vss vss sg13_lv_nmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmn_replica_12 vbn_r vbn_r vss vss sg13_lv_nmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmn_replica_13 vbn_r vbn_r vss vss sg13_lv_nmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmn_replica_14 vbn_r vbn_r vss vss sg13_lv_nmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmn_replica_15 vbn_r vbn_r vss vss sg13_lv_nmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmn_replica_16 vbn_r vbn_r vss vss sg13_lv_nmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * slow line n bus
 xmp_slow_copy_1 vbn_s vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp_slow_copy_2 vbn_s vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp_slow_copy_3 vbn_s vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp_slow_copy_4 vbn_s vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmp_slow_copy_5 vbn_s vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmp_slow_copy_6 vbn_s vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmp_slow_copy_7 vbn_s vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmp_slow_copy_8 vbn_s vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmn_slow_1 vbn_s vbn_s vss vss sg13_lv_nmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmn_slow_2 vbn_s vbn_s vss vss sg13_lv_nmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmn_slow_3 vbn_s vbn_s vss vss sg13_lv_nmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmn_slow_4 vbn_s vbn_s vss vss sg13_lv_nmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * fast line n bus
-* six copies into seven diodes set the fast line's current to 6/7 of the slow line's
+* twelve copies into seven diodes set the fast line's current to 6/7 of the slow line's
 xmp_fast_copy_1 vbn_f vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp_fast_copy_2 vbn_f vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp_fast_copy_3 vbn_f vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp_fast_copy_4 vbn_f vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp_fast_copy_5 vbn_f vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp_fast_copy_6 vbn_f vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmp_fast_copy_7 vbn_f vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmp_fast_copy_8 vbn_f vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmp_fast_copy_9 vbn_f vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmp_fast_copy_10 vbn_f vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmp_fast_copy_11 vbn_f vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmp_fast_copy_12 vbn_f vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmn_fast_1 vbn_f vbn_f vss vss sg13_lv_nmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmn_fast_2 vbn_f vbn_f vss vss sg13_lv_nmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmn_fast_3 vbn_f vbn_f vss vss sg13_lv_nmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -109,6 +114,10 @@ xmp_fast_1 vbp_fref vbp_fref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p
 xmp_fast_2 vbp_fref vbp_fref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp_fast_3 vbp_fref vbp_fref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp_fast_4 vbp_fref vbp_fref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmp_fast_5 vbp_fref vbp_fref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmp_fast_6 vbp_fref vbp_fref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmp_fast_7 vbp_fref vbp_fref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmp_fast_8 vbp_fref vbp_fref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * p bus followers
 * each p bus follows its reference through a level shift of the same current density
@@ -134,7 +143,7 @@ xc_vbn_f vbn_f vss cap_cmim w=36.5u l=36.5u
 
 * park level
 * the park current from the loop control runs into one unit of the v-to-i, which puts vctrl
-* where the v-to-i would draw 1.5 times its clamp
+* where the v-to-i would draw 1.2 times its clamp
 xmp_park vpark pbias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=2.72p as=2.72p pd=17.36u ps=17.36u
 xmn_park vpark vpark vss vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
