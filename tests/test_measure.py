@@ -3,6 +3,7 @@ import math
 import pytest
 
 from anktick import measure
+from anktick import figures
 from anktick.figures import conversions
 
 
@@ -286,3 +287,36 @@ def test_conversion_lines_of_a_log(tmp_path):
     log.write_text(f"conversion 2.5 {bits} 1\n")
     with pytest.raises(ValueError):
         conversions(log, "conversion")
+
+
+# dll figures from a whole wave
+
+def dll_wave_without_feedback(path):
+    """A wave of time, ref, fb, vctrl, release, en and node 16 at 1 GHz, with fb stuck high."""
+    lines = ["time v(ref) v(fb) v(vctrl) v(release) v(en) v(node16)"]
+    for step in range(0, 60000, 10):
+        phase = step % 1000
+        ref = 1.2 if phase >= 700 or phase < 200 else 0.0
+        release = 1.2 if step >= 30000 else 0.0
+        enable = 1.2 if step >= 28000 else 0.0
+        lines.append(f"{step * 1e-12:.6e} {ref} 1.2 0.5 {release} {enable} {ref}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_dll_without_feedback_edges_is_no_lock(tmp_path, monkeypatch, capsys):
+    dll_wave_without_feedback(tmp_path / "dll_wave.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    figures.dll()
+    printed = capsys.readouterr().out
+    assert "lock_cycles = 999" in printed
+    assert "phase_monotonic = 0" in printed
+    assert "release window not measured" in printed
+    assert "phase_high_ps = 500.0" in printed
+
+
+def test_dll_missing_wave_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(OSError):
+        figures.dll()
