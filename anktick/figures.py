@@ -67,18 +67,12 @@ def dll():
               if edge > settled]
     if not enable:
         raise ValueError(f"{path}: enable never rises")
-    release = [edge for edge in measure.crossings(times, [row[4] for row in rows], half)
-               if edge > enable[0]]
-    if not release:
-        raise ValueError(f"{path}: the PFD is never released")
-
     try:
         after_fb, before_ref = measure.release_window(ref, fb, enable[0])
         print(f"release_after_fb_ps = {after_fb:.1f}")
         print(f"release_before_ref_ps = {before_ref:.1f}")
     except ValueError as error:
         print(f"release window not measured: {error}")
-    print(f"sync_delay_ps = {release[0] - measure.last_before(ref, release[0]):.1f}")
     before, _ = measure.replica_delays(ref, fb, settled)
     started = [delay for delay, edge in zip(before, ref) if edge < enable[0]]
     if started:
@@ -89,6 +83,15 @@ def dll():
     high, low = measure.phase_widths(times, [row[6] for row in rows], half, settled)
     print(f"phase_high_ps = {high:.1f}")
     print(f"phase_low_ps = {low:.1f}")
+
+    release = [edge for edge in measure.crossings(times, [row[4] for row in rows], half)
+               if edge > enable[0]]
+    if not release:
+        print("the PFD is never released")
+        print_lock([], max(1, len(ref)), times, [row[3] for row in rows])
+        return
+
+    print(f"sync_delay_ps = {release[0] - measure.last_before(ref, release[0]):.1f}")
 
     delays, unpaired = measure.replica_delays(ref, fb, release[0], end=times[-1])
     print_lock(delays, unpaired, times, [row[3] for row in rows])
