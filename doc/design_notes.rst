@@ -171,3 +171,48 @@ start of the run paired each reference edge with the feedback edge of a clock te
 earlier. The lock record now pairs edges from the release on. The first circuit's replica still
 passes no edge for 7.4 ns after its release at 12.7 ns, so its lock record reads no lock
 although the codes are right.
+
+Cell sized for its hit edge and the fast/slow ratio
+---------------------------------------------------
+
+The cell was redesigned so that the slow line reaches 62.5 ps at ss and 1.08 V. Each parity has
+its own cell (``delay_cell_odd`` passes a falling hit edge, ``delay_cell_even`` a rising one),
+and the starving devices are 4 um / 0.18 um fingers, so the mirror's units can be one finger
+each. A p finger carries about half an n finger's current at the same gate drive (23 uA/um at
+ss, 1.08 V and 0.3 V from the rail), so the p side has twice the fingers: 12 n and 24 p in the
+odd cell, 14 n and 30 p in the even cell. The ratio q of fast to slow delay is set by the
+mirror ratio r and by a dummy load on each slow node (``line_load``, the drains of two off
+devices of 8.9 um). The ratio bench locks the slow cell at 62.5 ps with ideal references of the
+cell's fingers and reads q at each corner (``signoff sim`` runs outside CI).
+
+.. list-table:: q at lock, typical / slow_hot / slow_cold / fast_cold
+   :header-rows: 1
+
+   * - attempt
+     - q
+     - result
+   * - inverter dummy (1.9/3.8 um at 0.25 um), r 0.86
+     - 0.766 / 0.756 / 0.761 / 0.739
+     - 3.6% spread; the gate dummy follows the tap's gate but not the cell's drains
+   * - inverter dummy, r 0.92
+     - 0.740 / 0.747 / 0.750 / 0.710
+     - r moves the mean of q, not its spread
+   * - drains of 8 um, r 0.92
+     - 0.778 / 0.768 / 0.776 / 0.777
+     - spread 1.3%, mean high
+   * - drains of 10 um, r 0.92
+     - 0.734 / 0.723 / 0.732 / 0.731
+     - spread 1.5%, mean low
+   * - drains of 8.9 um, r 0.93, 24 and 30 p fingers (kept)
+     - 0.7535 / 0.7453 / 0.7536 / 0.7514
+     - within +0.48% and -0.62% of 0.75
+
+The remaining 1.1% between slow_cold and slow_hot barely moves with the dummy type or r, so
+the design sits within 0.7% by a thin margin. At the clamp (n gate 0.3 V below the supply, p
+gate 0.3 V above ground) the p units carry 1.25 times the lock current at slow_cold and 1.44
+times at slow_hot, so 15% more current shortens the slow cell by only 2.4% at ss, where tau_0
+is about 82% of the cell. The step between odd and even LSBs is at most 0.04 LSB except at
+fast_cold, where the slow fall (67.1 ps) and rise (57.9 ps) differ and the step is 3.2 ps
+(0.2 LSB, against a design target of 0.05 LSB). The starving gates load each bus with about
+55 fF (n) and 128 fF (p) per cell at the lock bias, so the replica's 18 cells put about 1.0 pF
+and 2.3 pF on its buses and each line's 35 cells about 2.0 pF and 4.5 pF.
