@@ -193,10 +193,10 @@ cell's fingers and reads q at each corner (``signoff sim`` runs outside CI).
      - result
    * - inverter dummy (1.9/3.8 um at 0.25 um), r 0.86
      - 0.766 / 0.756 / 0.761 / 0.739
-     - 3.6% spread; the gate dummy follows the tap's gate but not the cell's drains
+     - spread 3.6%, fast_cold lowest
    * - inverter dummy, r 0.92
      - 0.740 / 0.747 / 0.750 / 0.710
-     - r moves the mean of q, not its spread
+     - spread 5.4%; with a gate dummy fast_cold falls furthest as r rises
    * - drains of 8 um, r 0.92
      - 0.778 / 0.768 / 0.776 / 0.777
      - spread 1.3%, mean high
