@@ -21,10 +21,10 @@ rclk clk_src clk 50
 cclk clk 0 20f
 
 * enable
-* en rises just after the first feedback edge past 20.6 ns, where a release taken straight
-* from en would pair feedback edge n with reference edge n + 2; that window is only about
-* 60 ps wide at ss and 1.08 V, so no fixed clock phase finds it at every corner; a replica
-* with no feedback edge is enabled at 40 ns
+* en rises just after the first feedback edge past 20.6 ns. A release taken straight from en
+* would then pair each reference edge with the feedback edge of its own clock edge and drive
+* the loop to its least delay. That window is only about 60 ps wide at ss and 1.08 V, so no
+* fixed clock phase finds it at every corner. Without feedback edges en rises at 40 ns.
 barm 0 arm i = (time > 20.6n) * (v(fb) < {vdd/2}) * (v(arm) < 1) * 1m
 carm arm 0 1p
 rarm arm 0 1g
