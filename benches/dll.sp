@@ -84,11 +84,11 @@ xwire_vbp_f vbp_f 0 cparasitic c=50f
 * an idle cell's starving devices sit in triode with drain at their rail, so each line loads its
 * buses as the starving gates with source and drain on the rail: 35 slow cells (32 stages, the
 * end dummy and two end-detect waits, 19 odd and 16 even) and 33 fast ones (17 odd, 16 even),
-* 12 n and 36 p fingers of 4 um an odd cell, 14 and 40 an even one
+* 12 n and 24 p fingers of 4 um an odd cell, 14 and 30 an even one
 xload_n_s 0 vbn_s 0 0 sg13_lv_nmos w=1808u l=0.18u ng=452 ad=343.5p as=388.7p pd=1980u ps=2304u
-xload_p_s vdd vbp_s vdd vdd sg13_lv_pmos w=5296u l=0.18u ng=1324 ad=1006p as=1139p pd=5799u ps=6749u
+xload_p_s vdd vbp_s vdd vdd sg13_lv_pmos w=3744u l=0.18u ng=936 ad=711.4p as=758.2p pd=4100u ps=4437u
 xload_n_f 0 vbn_f 0 0 sg13_lv_nmos w=1712u l=0.18u ng=428 ad=325.3p as=368.1p pd=1875u ps=2181u
-xload_p_f vdd vbp_f vdd vdd sg13_lv_pmos w=5008u l=0.18u ng=1252 ad=951.5p as=1077p pd=5484u ps=6381u
+xload_p_f vdd vbp_f vdd vdd sg13_lv_pmos w=3552u l=0.18u ng=888 ad=674.9p as=719.3p pd=3889u ps=4209u
 
 .option klu
 
