@@ -36,7 +36,7 @@ def lock_record(path):
     if not release:
         raise ValueError(f"{path}: the PFD is never released")
     ref, fb = measure.edges_from(ref, fb, release[0])
-    delays, unpaired = measure.replica_delays(ref, fb, release[0])
+    delays, unpaired = measure.replica_delays(ref, fb, release[0], end=times[-1])
     vctrl = [row[3] for row in rows]
     return delays, unpaired, times, vctrl
 
