@@ -16,15 +16,21 @@ def threshold():
 
 
 def lock_record(path):
-    """Replica delays after the release, from a wave of time, ref, fb, vctrl, release."""
-    rows = measure.read_wave(path, 5)
+    """Replica delays after the release, from a wave of time, ref, fb, vctrl, release, en.
+    Edges are paired from the release on, because a parked replica may drop edges before it."""
+    rows = measure.read_wave(path, 6)
     times = [row[0] * 1e12 for row in rows]
     half = threshold()
     ref = measure.crossings(times, [row[1] for row in rows], half)
     fb = measure.crossings(times, [row[2] for row in rows], half)
-    release = measure.crossings(times, [row[4] for row in rows], half)
+    enable = measure.crossings(times, [row[5] for row in rows], half)
+    if not enable:
+        raise ValueError(f"{path}: enable never rises")
+    release = [edge for edge in measure.crossings(times, [row[4] for row in rows], half)
+               if edge > enable[0]]
     if not release:
         raise ValueError(f"{path}: the PFD is never released")
+    ref, fb = measure.edges_from(ref, fb, release[0])
     delays, unpaired = measure.replica_delays(ref, fb, release[0])
     vctrl = [row[3] for row in rows]
     return delays, unpaired, times, vctrl
@@ -60,26 +66,34 @@ def conversions(log, label):
     return stops, codes
 
 
-def convert():
-    folder = run_folder()
-    log = os.path.join(folder, "run.log")
-    print_lock(*lock_record(os.path.join(folder, "convert_wave.txt")))
-
-    stops, codes = conversions(log, "conversion")
+def print_conversions(log, label):
+    stops, codes = conversions(log, label)
     if len(stops) != len(measure.STOPS_LSB):
         raise ValueError(f"{log}: {len(stops)} conversions, expected {len(measure.STOPS_LSB)}")
     print("codes " + " ".join(f"{stop:g}:{code}" for stop, code in zip(stops, codes)))
     print(f"code_error_lsb = {measure.code_error_lsb(stops, codes):.3f}")
 
-    for label in ("overrange", "fast"):
-        extra_stops, extra_codes = conversions(log, label)
-        print(f"{label} codes " + " ".join(f"{stop:g}:{code}" for stop, code in zip(extra_stops, extra_codes)))
-        if label == "fast" and extra_stops:
-            print(f"fast_code_error_lsb = {measure.code_error_lsb(extra_stops, extra_codes):.3f}")
+
+def convert():
+    folder = run_folder()
+    log = os.path.join(folder, "run.log")
+    print_lock(*lock_record(os.path.join(folder, "convert_wave.txt")))
+    print_conversions(log, "conversion")
+
+    stops, codes = conversions(log, "overrange")
+    if not stops:
+        raise ValueError(f"{log}: no conversion past full scale")
+    print("overrange codes " + " ".join(f"{stop:g}:{code}" for stop, code in zip(stops, codes)))
+
+
+def convert_fast():
+    folder = run_folder()
+    print_lock(*lock_record(os.path.join(folder, "convert_wave.txt")))
+    print_conversions(os.path.join(folder, "run.log"), "conversion")
 
 
 if __name__ == "__main__":
-    commands = {"dll": dll, "convert": convert}
+    commands = {"dll": dll, "convert": convert, "convert_fast": convert_fast}
     if len(sys.argv) != 2 or sys.argv[1] not in commands:
         raise SystemExit(f"usage: python3 -m anktick.figures {'|'.join(commands)}")
     commands[sys.argv[1]]()

@@ -53,12 +53,64 @@ def crossings(times, values, threshold, rising=True):
     return found
 
 
-def replica_delays(ref_edges, fb_edges, release):
-    """Delay from node 0 to node 16 for each clock edge after the release, and the
-    number of replica edges that have no reference edge to pair with.
+def edges_from(ref_edges, fb_edges, start):
+    """Reference edges after start, and the feedback edges after the first of them,
+    so that edge i of each list comes from the same clock edge while the start
+    delay is under one period."""
+    ref = [edge for edge in ref_edges if edge > start]
+    if not ref:
+        raise ValueError(f"no reference edge after {start} ps")
+    fb = [edge for edge in fb_edges if edge > ref[0]]
+    return ref, fb
 
-    Edge i of the feedback is the same clock edge as edge i of the reference,
-    counted from the start of the run, as both taps start from the same state."""
+
+def release_window(ref_edges, fb_edges, enable):
+    """Time from feedback edge n to an enable at the given time, and from the enable to
+    reference edge n + 1, where reference edge n is the last one before the enable.
+    Both are positive when a release taken straight from the enable would pair
+    reference edge n + 1 with feedback edge n + 1, one cycle late, and not with n."""
+    before = [index for index, edge in enumerate(ref_edges) if edge <= enable]
+    if not before:
+        raise ValueError("no reference edge before the enable")
+    index = before[-1]
+    if index >= len(fb_edges) or index + 1 >= len(ref_edges):
+        raise ValueError("no feedback edge or next reference edge around the enable")
+    return enable - fb_edges[index], ref_edges[index + 1] - enable
+
+
+def last_before(edges, time):
+    """Last edge at or before time."""
+    earlier = [edge for edge in edges if edge <= time]
+    if not earlier:
+        raise ValueError(f"no edge before {time} ps")
+    return earlier[-1]
+
+
+def phase_widths(times, values, threshold, start):
+    """Narrowest high and narrowest low phase, each between two crossings after start."""
+    rises = [edge for edge in crossings(times, values, threshold) if edge > start]
+    falls = [edge for edge in crossings(times, values, threshold, rising=False) if edge > start]
+    high = []
+    for rise in rises:
+        later = [fall for fall in falls if fall > rise]
+        if later:
+            high.append(later[0] - rise)
+    low = []
+    for fall in falls:
+        later = [rise for rise in rises if rise > fall]
+        if later:
+            low.append(later[0] - fall)
+    if not high or not low:
+        raise ValueError("no complete phase after the start")
+    return min(high), min(low)
+
+
+def replica_delays(ref_edges, fb_edges, release, end=math.inf):
+    """Delay from node 0 to node 16 for each clock edge after the release, and the
+    number of edges that have no partner: replica edges without a reference edge,
+    and reference edges more than two periods before the end without a replica edge.
+
+    Edge i of the feedback is the same clock edge as edge i of the reference."""
     delays = []
     unpaired = 0
     for index, fb in enumerate(fb_edges):
@@ -71,12 +123,22 @@ def replica_delays(ref_edges, fb_edges, release):
         if not ref < fb < ref + 2 * PERIOD_PS:
             unpaired += 1
         delays.append(fb - ref)
+    unpaired += sum(1 for ref in ref_edges[len(fb_edges):]
+                    if release <= ref < end - 2 * PERIOD_PS)
     return delays, unpaired
 
 
 def lock_figures(delays, unpaired=0):
     """lock_cycles, phase_monotonic, cycle_slips and static_phase_error_ps of a record
     of replica delays in ps, one per reference cycle from the release."""
+    if len(delays) < 2 * SETTLE_CYCLES and unpaired:
+        return {
+            "lock_cycles": NO_LOCK_CYCLES,
+            "phase_monotonic": 0,
+            "cycle_slips": unpaired,
+            "static_phase_error_ps": math.nan,
+            "settled_delay_ps": math.nan,
+        }
     if len(delays) < 2 * SETTLE_CYCLES:
         raise ValueError(f"{len(delays)} cycles recorded, at least {2 * SETTLE_CYCLES} needed")
     if any(not math.isfinite(delay) for delay in delays):

@@ -118,6 +118,98 @@ def test_replica_edge_without_reference_is_unpaired():
     assert unpaired == 1
 
 
+def test_stuck_feedback_is_no_lock():
+    ref = [100.0 + 1000.0 * n for n in range(200)]
+    delays, unpaired = measure.replica_delays(ref, [700.0, 1700.0], release=1000.0, end=200000.0)
+    assert delays == pytest.approx([600.0])
+    assert unpaired == 196
+    figures = measure.lock_figures(delays, unpaired)
+    assert figures["lock_cycles"] == measure.NO_LOCK_CYCLES
+    assert figures["phase_monotonic"] == 0
+    assert figures["cycle_slips"] == 196
+
+
+def test_reference_edges_near_the_end_need_no_partner():
+    ref = [100.0, 1100.0, 2100.0, 3100.0]
+    delays, unpaired = measure.replica_delays(ref, [1050.0, 2050.0], release=0.0, end=3300.0)
+    assert delays == pytest.approx([950.0, 950.0])
+    assert unpaired == 0
+
+
+def test_edges_from_drop_the_power_up():
+    ref, fb = measure.edges_from([300.0, 2150.0, 3150.0], [350.0, 2700.0, 3720.0], start=2000.0)
+    assert ref == [2150.0, 3150.0]
+    assert fb == [2700.0, 3720.0]
+    with pytest.raises(ValueError):
+        measure.edges_from([300.0], [350.0], start=2000.0)
+
+
+def test_release_window_between_feedback_n_and_reference_n_plus_1():
+    ref = [2150.0, 3150.0, 4150.0]
+    fb = [2750.0, 3750.0, 4750.0]
+    after_fb, before_ref = measure.release_window(ref, fb, enable=3950.0)
+    assert after_fb == pytest.approx(200.0)
+    assert before_ref == pytest.approx(200.0)
+    # an enable before feedback edge n reads negative after it
+    after_fb, before_ref = measure.release_window(ref, fb, enable=3500.0)
+    assert after_fb == pytest.approx(-250.0)
+    assert before_ref == pytest.approx(650.0)
+    with pytest.raises(ValueError):
+        measure.release_window(ref, fb, enable=4500.0)
+    with pytest.raises(ValueError):
+        measure.release_window(ref, fb, enable=2000.0)
+
+
+def test_last_edge_before():
+    assert measure.last_before([100.0, 1100.0, 2100.0], 1500.0) == 1100.0
+    with pytest.raises(ValueError):
+        measure.last_before([100.0], 50.0)
+
+
+def square(high, low, cycles, start=0.0, edge=10.0):
+    times, values = [start], [0.0]
+    time = start
+    for _ in range(cycles):
+        times += [time + edge, time + edge + high]
+        values += [1.2, 1.2]
+        time += edge + high
+        times += [time + edge, time + edge + low]
+        values += [0.0, 0.0]
+        time += edge + low
+    return times, values
+
+
+def test_phase_widths_of_a_square_wave():
+    # crossings at mid-edge, so each phase reads its flat part plus one edge
+    times, values = square(high=300.0, low=680.0, cycles=5)
+    high, low = measure.phase_widths(times, values, 0.6, start=0.0)
+    assert high == pytest.approx(310.0)
+    assert low == pytest.approx(690.0)
+    times, values = square(high=680.0, low=300.0, cycles=5)
+    high, low = measure.phase_widths(times, values, 0.6, start=0.0)
+    assert high == pytest.approx(690.0)
+    assert low == pytest.approx(310.0)
+
+
+def test_narrowest_phase_is_taken():
+    first_times, first_values = square(high=500.0, low=480.0, cycles=3)
+    second_times, second_values = square(high=140.0, low=840.0, cycles=3, start=first_times[-1] + 1.0)
+    times = first_times + second_times
+    values = first_values + second_values
+    high, low = measure.phase_widths(times, values, 0.6, start=0.0)
+    assert high == pytest.approx(150.0)
+    assert low == pytest.approx(490.0)
+    high, low = measure.phase_widths(second_times + [second_times[-1] + 1.0 + t for t in first_times],
+                                     second_values + first_values, 0.6, start=0.0)
+    assert high == pytest.approx(150.0)
+    assert low == pytest.approx(490.0)
+
+
+def test_phase_widths_of_a_stuck_node_fail():
+    with pytest.raises(ValueError):
+        measure.phase_widths([0.0, 1000.0, 2000.0], [1.2, 1.2, 1.2], 0.6, start=0.0)
+
+
 def test_read_wave(tmp_path):
     good = tmp_path / "wave.txt"
     good.write_text("time v(a) v(b)\n0 0 1.2\n1e-12 0.6 1.1\n")
