@@ -31,15 +31,19 @@ def lock_record(path):
     if not release:
         raise ValueError(f"{path}: the PFD is never released")
     ref, fb = measure.edges_from(ref, fb, release[0])
-    delays, unpaired = measure.replica_delays(ref, fb, release[0])
+    delays, unpaired = measure.replica_delays(ref, fb, release[0], end=times[-1])
     vctrl = [row[3] for row in rows]
     return delays, unpaired, times, vctrl
 
 
 def print_lock(delays, unpaired, times, vctrl):
     figures = measure.lock_figures(delays, unpaired)
-    for name in ("lock_cycles", "phase_monotonic", "cycle_slips", "static_phase_error_ps"):
+    for name in ("lock_cycles", "phase_monotonic", "cycle_slips"):
         print(f"{name} = {figures[name]:.6g}")
+    if figures["lock_cycles"] == measure.NO_LOCK_CYCLES:
+        print("static_phase_error_ps, vctrl_lock_v, k_lock: not measured, no lock")
+        return
+    print(f"static_phase_error_ps = {figures['static_phase_error_ps']:.4g}")
     print(f"vctrl_lock_v = {vctrl[-1]:.4f}")
     gain = measure.loop_gain(delays, figures["settled_delay_ps"])
     if gain is None:

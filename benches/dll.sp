@@ -126,11 +126,11 @@ xfast_load32 vdd fast_load32 vbn_f vbp_f vdd 0 delay_cell
 .option klu
 
 .control
-save v(vdd) v(ref) v(fb) v(vctrl) v(release) v(vpark) i(vdd_bias) i(vdd_pump) i(vdd_logic) i(vdd_replica)
+save v(vdd) v(ref) v(fb) v(vctrl) v(release) v(en) v(vpark) i(vdd_bias) i(vdd_pump) i(vdd_logic) i(vdd_replica)
 tran 5p 251n
 set wr_singlescale
 set wr_vecnames
-wrdata dll_wave.txt v(ref) v(fb) v(vctrl) v(release)
+wrdata dll_wave.txt v(ref) v(fb) v(vctrl) v(release) v(en)
 
 * park level and replica delay before release
 * the eighth rising edges of ref and fb come from the same clock edge whatever the delay

@@ -148,4 +148,163 @@ No operating point at slow_cold
 The whole circuit finds no operating point at slow_cold (gmin and source stepping fail, then
 the transient start stops with 'timestep too small' at ibias), so the convert run stops there.
 The array bench met the same failure with the mirror bias and cured it with a ``.nodeset`` on
-the four bias buses. The convert bench has no such start-up aid yet.
+the four bias buses. The convert benches now power the circuit up from a supply ramp and need no
+operating point, so they run at slow_cold (convert_fast took 24 CPU minutes), where the loop
+does not lock and the codes read 0 to 7.
+
+Time step of the convert benches
+--------------------------------
+
+The convert benches run the whole circuit for 174 ns (convert_fast) and 242 ns (convert), so
+their step sets most of the CI time. With KLU, convert_fast on the first circuit at typical took
+23.0 CPU minutes at a 5 ps step, 17.9 at 10 ps, 15.5 at 20 ps with ``trtol=1`` and 8.9 at 20 ps
+(``signoff sim`` runs outside CI). The 5 ps run read codes 2 6 11 15 19 23 28 31. Every coarser
+step changed the code at 22.5 LSB to 24, and 20 ps also changed the code at 18.5 LSB to 20.
+With a full scale of 479 ps the stop at 22.5 LSB lies within 0.01 LSB of a code edge, so these
+changes are of about 1 ps, but they change the rows. Both convert benches keep the 5 ps step.
+
+Convert benches start from a supply ramp
+----------------------------------------
+
+The convert benches now ramp the supply, the bias supply and IBIAS from 0 V in 2 ns with EN
+low, so that no operating point is needed. On the first circuit the parked replica then passed
+no edges from 9.2 ns to 20 ns (convert_fast at typical), so counting feedback edges from the
+start of the run paired each reference edge with the feedback edge of a clock ten periods
+earlier. The lock record now pairs edges from the release on. The first circuit's replica still
+passes no edge for 7.4 ns after its release at 12.7 ns, so its lock record reads no lock
+although the codes are right.
+
+Cell sized for its hit edge and the fast/slow ratio
+---------------------------------------------------
+
+A new cell was designed so that the slow line reaches 62.5 ps at ss and 1.08 V. It is not in
+the circuit yet, for the reasons in the next three entries. Each parity has
+its own cell (``delay_cell_odd`` passes a falling hit edge, ``delay_cell_even`` a rising one),
+and the starving devices are 4 um / 0.18 um fingers, so the mirror's units can be one finger
+each. A p finger carries about half an n finger's current at the same gate drive (23 uA/um at
+ss, 1.08 V and 0.3 V from the rail), so the p side has twice the fingers: 12 n and 24 p in the
+odd cell, 14 n and 30 p in the even cell. The ratio q of fast to slow delay is set by the
+mirror ratio r and by a dummy load on each slow node (``line_load``, the drains of two off
+devices of 8.9 um). The ratio bench locks the slow cell at 62.5 ps with ideal references of the
+cell's fingers and reads q at each corner (``signoff sim`` runs outside CI).
+
+.. list-table:: q at lock, typical / slow_hot / slow_cold / fast_cold
+   :header-rows: 1
+
+   * - attempt
+     - q
+     - result
+   * - inverter dummy (1.9/3.8 um at 0.25 um), r 0.86
+     - 0.766 / 0.756 / 0.761 / 0.739
+     - spread 3.6%, fast_cold lowest
+   * - inverter dummy, r 0.92
+     - 0.740 / 0.747 / 0.750 / 0.710
+     - spread 5.4%; with a gate dummy fast_cold falls furthest as r rises
+   * - drains of 8 um, r 0.92
+     - 0.778 / 0.768 / 0.776 / 0.777
+     - spread 1.3%, mean high
+   * - drains of 10 um, r 0.92
+     - 0.734 / 0.723 / 0.732 / 0.731
+     - spread 1.5%, mean low
+   * - drains of 8.9 um, r 0.93, 24 and 30 p fingers (kept)
+     - 0.7535 / 0.7453 / 0.7536 / 0.7514
+     - within +0.48% and -0.62% of 0.75
+
+The remaining 1.1% between slow_cold and slow_hot barely moves with the dummy type or r, so
+the design sits within 0.7% by a thin margin. At the clamp (n gate 0.3 V below the supply, p
+gate 0.3 V above ground) the p units carry 1.25 times the lock current at slow_cold and 1.44
+times at slow_hot, so 15% more current shortens the slow cell by only 2.4% at ss, where tau_0
+is about 82% of the cell. The step between odd and even LSBs is at most 0.04 LSB except at
+fast_cold, where the slow fall (67.1 ps) and rise (57.9 ps) differ and the step is 3.2 ps
+(0.2 LSB, against a design target of 0.05 LSB). The starving gates load each bus with about
+55 fF (n) and 128 fF (p) per cell at the lock bias, so the replica's 18 cells put about 1.0 pF
+and 2.3 pF on its buses and each line's 35 cells about 2.0 pF and 4.5 pF.
+
+Bias and loop for the new cell
+------------------------------
+
+A mirror for the new cell was built of single 4 um / 0.18 um fingers, with twice the units in
+each p diode. Its V-to-I (two 4 um / 0.5 um units) is capped at 42 times IBIAS, 210 uA per n
+finger or 1.6 times the slow_cold lock current. An n source follower on the replica's n bus had
+no headroom at ss and 1.08 V, where the bus sits near 0.67 V, so the replica stopped at
+slow_cold, and the n buses are now driven by diodes. The PFD never armed its down cell on the
+short, shallow low phase of the feedback tap, so VCTRL ran to the rail until its input threshold
+was raised to about 0.9 V. The results on the dll bench, revised for the new cell (``signoff
+sim`` runs outside CI):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - fast_cold
+     - slow_hot, slow_cold
+   * - lock_cycles
+     - 77, then 999 after the last cell change (settles at 1016.7 ps)
+     - 77
+     - 999, the PFD is never released
+   * - static phase error
+     - +1.2 ps
+     - -3.7 ps
+     - none
+   * - K at lock, lag vbn_r / vbp_r
+     - 0.15, 0.60 / 0.95 ns
+     - 0.18, 0.58 / 0.60 ns
+     - none
+   * - DLL power (bias, replica, control, pump)
+     - 5.4 mW (3.04, 1.98, 0.24, 0.10)
+     - 6.1 mW
+     - 6.0 and 6.9 mW
+
+The DLL alone draws 5.4 mW at typical against 3 mW for the whole circuit. A reference finger
+carries about 70 uA at the typical lock, which puts the bias at 3 mW, and the replica's cells
+draw 2.0 mW at 1 GHz. At ss the fastest replica cell is 52.6 ps, so the start delay stays at or
+above 0.84 ns. At both slow corners the even tap buffer's 0.15 um reset pull-up cannot follow the
+replica's 1 GHz clock, the feedback tap never falls below 1.03 V, and the synchroniser never
+clocks. The planted fault gave 999 at typical and fast_cold, where the loop locked in 77 cycles.
+With diode-driven n buses the line cells moved by up to 0.48 ps within a conversion at
+250 MS/s and drifted 0.30 ps over a burst (a scratch run of 32 stage pairs against ideal
+buses), against 0.3 ps.
+
+Tap buffers and arbiters for the new cell
+-----------------------------------------
+
+The first stage on each line node was skewed against the line edge, with 0.25 um devices on the
+strong side (odd: p 2.9 um, n 0.3 um; even: n 2.5 um, p 0.6 um, then p 3 um, n 1 um). Small
+repeated units were worse, because the kit draws width and length mismatch for each device.
+Each tap loads its node with 9.4 fF. Stage-bench mismatch runs at two sizes (``signoff sim``,
+sigma of the odd / even LSB, before the last cell change):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 9.4 fF taps
+     - twice the input width (23 to 25 fF)
+   * - typical
+     - 3.53 / 2.36 ps (20 samples)
+     - 2.94 / 2.75 ps (10 samples)
+   * - fast_cold
+     - 3.92 / 2.61 ps (18 of 20 locked)
+     - 3 of 10 locked, no sigma
+   * - slow_hot, slow_cold
+     - no sample locked
+     - no sample locked
+
+Doubling the input hardly moves the sigma. With mismatch switched on in one group at a time (12
+seeds, typical, fixed bias, plain ngspice runs) the taps gave 0.92 / 0.88 ps, the mutex 0.26 /
+0.23 ps, the delay cells 2.27 / 1.44 ps and the mirror 2.62 / 0.34 ps, so the cells and the
+mirror's ratio now dominate. The arbiter offset sigma with the last cell was 2.10 / 1.20 ps at
+typical, 2.10 / 1.71 ps at slow_hot, 1.92 / 1.72 ps at slow_cold and 1.83 / 0.86 ps at
+fast_cold (20 samples each), so the odd arbiter is just over 2 ps at typical and slow_hot.
+
+First whole-circuit run of the new cell
+---------------------------------------
+
+convert_fast at typical, on the new cell with a mirror ratio of 6/7 (the ratio bench wants 0.93)
+and before the last PFD and tap changes, locked in 66 cycles with a static phase error of
+-0.36 ps and K of 0.13, and read codes 2 7 12 16 21 25 30 32. The LSB is about 13.4 ps, as the
+low mirror ratio predicts, and the last code is out of range, so ``code_error_lsb`` is 32. The
+run took 27 CPU minutes. Because the new cell's circuit misses the power limit by its DLL alone
+and does not lock at the slow corners, the circuit in the project keeps the first cell, which
+meets conversion at typical (0.481 LSB) and power (2.31 mW) from a supply ramp.

@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan of anktick was reviewed before design work by reading and hand calculation, and a
-second reading of the plan and the specification added five cases (S1 to S5). Each finding
+second reading of the plan and the specification added five cases (S1 to S5). The first
+circuit showed that the kit's cells are far slower than the plan assumed, so the cell and the
+way the fast/slow ratio is set were revised, and a review of the revision added R14 to R19. Each finding
 below has its failing case, its severity, the fix and the test or run that covers it. A
 covering item is marked done when it exists in the project and runs, and planned when it
 belongs to a part that is not built yet. Planned items are listed in ``signoff/pending``.
@@ -143,3 +145,55 @@ belongs to a part that is not built yet. Planned items are listed in ``signoff/p
      - Two arbiter leaves, ``arbiter_odd`` and ``arbiter_even``, and the stage and arbiter
        benches sample both parities, the even one held to the same limits by project rows.
      - done for the schematics and benches. Planned: both leaves drawn, with LVS and extraction.
+   * - R14
+     - Matched loads at equal current held the slow/fast ratio only to 1.24 to 1.36 over corners
+       and currents. A ratio 2% off its centre gives 470 or 529 ps, so q alone uses the whole
+       full-scale limit, and a fixed r moves the mean of q but not its spread.
+     - serious
+     - The cell, its node loads and r are designed together on a ratio bench, with q at each
+       corner's lock current as the first figure of the design (0.75 within 0.7%). No servo on
+       r.
+     - planned: a ratio bench with a cell of 4 um fingers gave q of 0.7453 to 0.7536 at the four
+       corners in runs outside CI (design notes). Neither is in the project yet.
+   * - R15
+     - The replica carries both clock edges. An unstarved reset edge moves a clock phase by
+       t_r - t_m at each of 17 cells, so the low phase closes at ss and 1.08 V, or a runt is
+       left at fast_cold.
+     - serious
+     - The reset edge is starved from the same bus, so that both phases at node 16 stay at least
+       150 ps wide and 32 (t_r - t_m) stays under 0.9 ns for 250 MS/s.
+     - planned: with that cell the ratio bench read node 16's low phase at 227 ps or more, and
+       a dll bench that prints both phase widths comes with it.
+   * - R16
+     - Tap inputs large enough for 0.8 ps of stage sigma load each node with 66 to 220 fF, and
+       the 17 replica nodes at 1 GHz alone would draw about 2.3 mW.
+     - serious
+     - The tap input is sized from stage-bench mismatch runs at two sizes, and its node
+       capacitance is carried into the cell current, the start delay and the power.
+     - planned: stage-bench mismatch runs at two tap sizes on the new cell are recorded in the
+       design notes (3.5 and 2.9 ps odd at typical); the delay cells and the mirror dominate.
+   * - R17
+     - With 0.8 ns of summed lag from VCTRL to the replica's gates the loop's roots turn complex
+       above K = 0.23, and the delay overshoots inside the allowed K window.
+     - serious
+     - The replica gets bus drivers of its own. The summed lag stays at most 0.4 ns, or K at
+       lock at most 0.2 where it is longer.
+     - planned: a mirror with replica buses of its own was built for the new cell and gave K at
+       lock of 0.15 to 0.18 with 0.6 to 0.95 ns of lag (dll runs outside CI); not in the circuit
+       yet.
+   * - R18
+     - EN raised 0.5 ns after a CLK edge releases an unsynchronised PFD before replica edge n,
+       so the planted fault pairs the right edges and locks in 40 to 80% of cases.
+     - serious
+     - The dll bench raises EN so that an unsynchronised release falls after replica edge n and
+       before reference edge n+1 at every corner, and prints the release against both edges.
+     - planned: a dll bench revised for the new cell took EN just after a feedback edge and
+       printed the release against both edges (25 ps after feedback n and 340 ps before
+       reference n+1 at typical). It comes with that cell.
+   * - R19
+     - The CPU table summed to about 300 CPU minutes without the 250 MS/s conversions.
+     - minor
+     - The 250 MS/s conversions get a bench of their own (``convert_fast``), and each convert
+       bench is held to 12 CPU minutes a corner.
+     - done: ``convert_fast`` has its own bench. Not met: convert takes 33 and convert_fast
+       23 CPU minutes at typical, against 12.

@@ -53,3 +53,14 @@ def test_lock_record_without_enable_fails(tmp_path, supply):
     write_record(path, ref, [edge + 700.0 for edge in ref], release=10500.0, enable=1e9)
     with pytest.raises(ValueError):
         figures.lock_record(str(path))
+
+
+def test_lock_record_needs_no_partner_for_the_last_reference_edge(tmp_path, supply):
+    # locked at one period, the last reference edge's partner falls after the end of the run
+    ref = [1000.0 + 1000.0 * n for n in range(59)]
+    fb = [edge + 1000.0 for edge in ref[:-1]]
+    path = tmp_path / "convert_wave.txt"
+    write_record(path, ref, fb, release=10500.0, enable=10000.0)
+    delays, unpaired, _, _ = figures.lock_record(str(path))
+    assert unpaired == 0
+    assert delays[-1] == pytest.approx(1000.0, abs=1.0)

@@ -32,7 +32,7 @@ Every row of the specification, with the figure that `signoff run` measured in C
 | conversion | at most 1 LSB, every corner | 0.48 typical; 32 (flat or short transfer) slow_hot and fast_cold; no operating point at slow_cold | schematic | convert, every corner | pending |
 | conversion_lock | at most 200 cycles | 999 at every corner (conversions move the locked delay by 2.5 ps) | schematic | convert, every corner | pending |
 | power | at most 3 mW, typical | 2.31 mW | schematic | convert, typical | met |
-| conversion_250msps (stretch) | at most 1 LSB | 0.48 LSB at typical | schematic | convert, every corner | printed |
+| conversion_250msps (stretch) | at most 1 LSB | 0.48 LSB at typical (codes 2 6 11 15 19 23 28 31); 32 at slow_cold (no lock) | schematic | convert_fast, typical and slow_cold | printed |
 | full_scale | 470 to 530 ps | 479 typical, 179 slow_hot, 352 slow_cold, 627 fast_cold | schematic (extracted is required) | array, every corner | pending |
 | lsb_sigma | at most 1.5 ps, 20 samples | 6.4 typical, 8.6 slow_hot, 10.7 slow_cold, 6.1 fast_cold | schematic (extracted is required) | stage, every corner | pending |
 | arbiter_offset_sigma | at most 2 ps, 20 samples | 2.8 typical, 4.0 slow_hot, 4.5 slow_cold, 2.4 fast_cold | schematic (extracted is required) | arbiter, every corner | pending |
@@ -95,13 +95,14 @@ On a fresh clone:
 
 | bench | deck | what it runs |
 |---|---|---|
-| convert | `benches/convert.sp` | whole circuit: lock, eight stops at 100 MS/s, codes registered on DONE, two stops past full scale, eight stops at 250 MS/s |
+| convert | `benches/convert.sp` | whole circuit from a supply ramp with EN low: lock, eight stops at 100 MS/s with codes registered on DONE, two stops past full scale |
+| convert_fast | `benches/convert_fast.sp` | the same start, then eight stops at 250 MS/s |
 | dll | `benches/dll.sp` | replica, loop and bias with the lines' cells as bus load, 240 cycles from EN |
 | array | `benches/array.sp` | the array with the replica locked by a VCTRL search, full scale |
 | stage | `benches/stage.sp` | a replica-locked bias search and three stages, per-stage LSB of an odd and an even stage |
 | arbiter | `benches/arbiter.sp` | odd and even arbiters driven by delay cells, offset search |
 
-The convert and dll benches write waveforms that `anktick/figures.py` reads, and the lock and code figures are computed by `anktick/measure.py` (tests in `tests/test_measure.py`).
+The convert and dll benches write waveforms that `anktick/figures.py` reads, and the lock and code figures are computed by `anktick/measure.py` (tests in `tests/test_measure.py` and `tests/test_figures.py`).
 
 ## Run times
 
@@ -109,10 +110,11 @@ CPU time of one run on one thread, from `signoff sim` runs outside CI while seve
 
 | bench | typical | slow_hot | slow_cold | fast_cold | plan's budget |
 |---|---|---|---|---|---|
-| convert (whole circuit, 274 ns) | about 51 min (CI) | about 37 min (CI) | stops at the operating point | about 51 min (CI) | 25 min |
+| convert (whole circuit, 242 ns) | 33 min | not timed | not timed | not timed | 12 min |
+| convert_fast (whole circuit, 174 ns) | 23 min | not timed | 24 min | not timed | 12 min |
 | dll (240 cycles) | 8.2 min | 7.4 min | 7.7 min | 8.5 min | 4 min |
 | array | 4.4 min | 4.3 min | 4.5 min | 4.7 min | 5 min |
 | stage, one sample | 26 s | 28 s | 25 s | 24 s | 30 s |
 | arbiter, one sample | 15 s | 16 s | 15 s | 15 s | 15 s |
 
-The dll bench spends about half its time in the 66 idle line cells that load the bias buses. The convert bench runs with a 5 ps step for the lock record. One whole `.ci/run` on a clean clone took 64 minutes on eight cores, with the convert bench at typical and fast_cold as the longest path; the planted fault adds 8 minutes after the rows. `.ci/run` prints `CI time` when it passes.
+The dll bench spends about half its time in the 66 idle line cells that load the bias buses. Both convert benches share `benches/whole_circuit.sp` and run with KLU and a 5 ps step, because coarser steps moved a code near its edge (design notes). The last recorded `.ci/run` on a clean clone took 64 minutes on eight cores, with the convert bench as the longest path. `.ci/run` prints `CI time` when it passes.
