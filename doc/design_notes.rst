@@ -308,3 +308,42 @@ low mirror ratio predicts, and the last code is out of range, so ``code_error_ls
 run took 27 CPU minutes. Because the new cell's circuit misses the power limit by its DLL alone
 and does not lock at the slow corners, the circuit in the project keeps the first cell, which
 meets conversion at typical (0.481 LSB) and power (2.31 mW) from a supply ramp.
+
+Stage sigma and the copies of the bias
+--------------------------------------
+
+With the new cell, its 4 um mirror and the 9.4 fF taps, the stage bench gave a per-stage LSB
+sigma of 2.96 ps (odd) and 2.13 ps (even) at typical, and the arbiter bench an offset sigma of
+2.10 ps (odd) and 1.20 ps (even), 20 samples each. Variants were run against that state
+(``signoff sim`` at typical, schematic, outside CI):
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - stage sigma, odd / even
+     - other figures
+   * - both lines on the slow line's buses (r = 1)
+     - 1.88 / 2.12 ps
+     - q on the ratio bench 0.730 / 0.741 / 0.748 / 0.721 at typical / slow_hot / slow_cold /
+       fast_cold, a spread of 3.7%
+   * - one bus, fast cells with fewer starving fingers (11 of 12 and 22 of 24 odd, 13 of 14
+       and 28 of 30 even)
+     - not run
+     - q 0.769 / 0.753 / 0.762 / 0.773, a spread of 2.6%
+   * - every starving finger a device of its own
+     - 2.52 / 1.86 ps (17 samples)
+     - 3 of 20 samples did not finish within 5 minutes
+   * - odd tap buffer's reset pull-down 0.9 um / 0.39 um in place of 0.3 um / 0.13 um
+     - not run
+     - arbiter offset 2.18 ps (odd), one sample at 8.5 ps
+
+The separate diodes that copy the bias to the fast line account for about 2.3 ps of the odd
+sigma in quadrature. A shared line bus removes that part but loses the tracking of q that a
+current ratio below 1 gives, and a ratio set by finger counts does not restore it, because the
+fast cells then run at the slow cells' overdrive. The kit draws length and width mismatch once
+a device, so a starving device of twelve fingers carries one length draw of 2 nm on 180 nm
+(1.1%). A device a finger lowered the sigma by about 15% but made the bench too slow for CI.
+Halving the copy error would need four times the reference current, which the power row does
+not leave, so lsb_sigma stays unmet. The odd arbiter's offset sigma is set by one sample of
+the twenty in both runs and did not follow the tap's pull-down.
