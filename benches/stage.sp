@@ -24,26 +24,24 @@ vclk clk_src 0 pulse(0 {vdd} 100p 50p 50p 450p 1n)
 rclk clk_src clk_pad 50
 cclk clk_pad 0 20f
 xbuf_clk clk_pad clk vdd 0 input_buffer
-xlead clk node0 vbn_r vbp_r vdd 0 replica_stage_even
-xrep1 node0 node1 vbn_r vbp_r vdd 0 replica_stage_odd
-xrep2 node1 node2 vbn_r vbp_r vdd 0 replica_stage_even
-xrep3 node2 node3 vbn_r vbp_r vdd 0 replica_stage_odd
-xrep4 node3 node4 vbn_r vbp_r vdd 0 replica_stage_even
-xrep5 node4 node5 vbn_r vbp_r vdd 0 replica_stage_odd
-xrep6 node5 node6 vbn_r vbp_r vdd 0 replica_stage_even
-xrep7 node6 node7 vbn_r vbp_r vdd 0 replica_stage_odd
-xrep8 node7 node8 vbn_r vbp_r vdd 0 replica_stage_even
-xrep9 node8 node9 vbn_r vbp_r vdd 0 replica_stage_odd
-xrep10 node9 node10 vbn_r vbp_r vdd 0 replica_stage_even
-xrep11 node10 node11 vbn_r vbp_r vdd 0 replica_stage_odd
-xrep12 node11 node12 vbn_r vbp_r vdd 0 replica_stage_even
-xrep13 node12 node13 vbn_r vbp_r vdd 0 replica_stage_odd
-xrep14 node13 node14 vbn_r vbp_r vdd 0 replica_stage_even
-xrep15 node14 node15 vbn_r vbp_r vdd 0 replica_stage_odd
-xrep16 node15 node16 vbn_r vbp_r vdd 0 replica_stage_even
-xrep_dummy node16 node_dummy vbn_r vbp_r vdd 0 replica_stage_odd
-xtap_ref node0 ref vdd 0 tap_buffer_even
-xtap_fb node16 fb vdd 0 tap_buffer_even
+xlead clk node0 ref vbn_r vbp_r vdd 0 replica_stage_even
+xrep1 node0 node1 node1_tap vbn_r vbp_r vdd 0 replica_stage_odd
+xrep2 node1 node2 node2_tap vbn_r vbp_r vdd 0 replica_stage_even
+xrep3 node2 node3 node3_tap vbn_r vbp_r vdd 0 replica_stage_odd
+xrep4 node3 node4 node4_tap vbn_r vbp_r vdd 0 replica_stage_even
+xrep5 node4 node5 node5_tap vbn_r vbp_r vdd 0 replica_stage_odd
+xrep6 node5 node6 node6_tap vbn_r vbp_r vdd 0 replica_stage_even
+xrep7 node6 node7 node7_tap vbn_r vbp_r vdd 0 replica_stage_odd
+xrep8 node7 node8 node8_tap vbn_r vbp_r vdd 0 replica_stage_even
+xrep9 node8 node9 node9_tap vbn_r vbp_r vdd 0 replica_stage_odd
+xrep10 node9 node10 node10_tap vbn_r vbp_r vdd 0 replica_stage_even
+xrep11 node10 node11 node11_tap vbn_r vbp_r vdd 0 replica_stage_odd
+xrep12 node11 node12 node12_tap vbn_r vbp_r vdd 0 replica_stage_even
+xrep13 node12 node13 node13_tap vbn_r vbp_r vdd 0 replica_stage_odd
+xrep14 node13 node14 node14_tap vbn_r vbp_r vdd 0 replica_stage_even
+xrep15 node14 node15 node15_tap vbn_r vbp_r vdd 0 replica_stage_odd
+xrep16 node15 node16 fb vbn_r vbp_r vdd 0 replica_stage_even
+xrep_dummy node16 node_dummy node_dummy_tap vbn_r vbp_r vdd 0 replica_stage_odd
 xwire_ref ref 0 cparasitic c=10f
 xwire_fb fb 0 cparasitic c=10f
 

@@ -3,12 +3,13 @@
 .include line_load.sp
 .include tap_buffer_even.sp
 
-.subckt replica_stage_even in out vbn vbp vdd vss
+.subckt replica_stage_even in out tap vbn vbp vdd vss
 
 xcell in out vbn vbp vdd vss delay_cell_even
 xload out vdd vss line_load
 
-* dummy tap, the arbiter's tap buffer with its mutex input (estimate)
+* tap, the arbiter's tap buffer with its mutex input (estimate)
+* nodes 0 and 16 feed the PFD from it, so they carry no load beyond a line node's
 xtap out tap vdd vss tap_buffer_even
 xwire_tap tap vss cparasitic c=3f
 

@@ -11,6 +11,8 @@ xin_start start s0 vdd vss input_buffer
 xin_stop stop f0 vdd vss input_buffer
 
 * stages
+* the start dummy gives stage 1 the neighbour that every other stage has
+xstart_dummy vss s_start_dummy vss f_start_dummy vbn_s vbp_s vbn_f vbp_f vdd vss stage_pair_even
 xstage1 s0 s1 f0 f1 t1 vbn_s vbp_s vbn_f vbp_f vdd vss vernier_stage_odd
 xstage2 s1 s2 f1 f2 t2 vbn_s vbp_s vbn_f vbp_f vdd vss vernier_stage_even
 xstage3 s2 s3 f2 f3 t3 vbn_s vbp_s vbn_f vbp_f vdd vss vernier_stage_odd
@@ -53,27 +55,25 @@ xend s32 f32 done vbn_s vbp_s vdd vss end_detect
 * the lead cell passes the clock's falling edge as a rising hit, so node 0 and node 16 rise
 * on the edges that the PFD compares and every replica cell has the parity of its line cell
 xin_clk clk clk_buffered vdd vss input_buffer
-xlead clk_buffered r0 vbn_r vbp_r vdd vss replica_stage_even
-xreplica1 r0 r1 vbn_r vbp_r vdd vss replica_stage_odd
-xreplica2 r1 r2 vbn_r vbp_r vdd vss replica_stage_even
-xreplica3 r2 r3 vbn_r vbp_r vdd vss replica_stage_odd
-xreplica4 r3 r4 vbn_r vbp_r vdd vss replica_stage_even
-xreplica5 r4 r5 vbn_r vbp_r vdd vss replica_stage_odd
-xreplica6 r5 r6 vbn_r vbp_r vdd vss replica_stage_even
-xreplica7 r6 r7 vbn_r vbp_r vdd vss replica_stage_odd
-xreplica8 r7 r8 vbn_r vbp_r vdd vss replica_stage_even
-xreplica9 r8 r9 vbn_r vbp_r vdd vss replica_stage_odd
-xreplica10 r9 r10 vbn_r vbp_r vdd vss replica_stage_even
-xreplica11 r10 r11 vbn_r vbp_r vdd vss replica_stage_odd
-xreplica12 r11 r12 vbn_r vbp_r vdd vss replica_stage_even
-xreplica13 r12 r13 vbn_r vbp_r vdd vss replica_stage_odd
-xreplica14 r13 r14 vbn_r vbp_r vdd vss replica_stage_even
-xreplica15 r14 r15 vbn_r vbp_r vdd vss replica_stage_odd
-xreplica16 r15 r16 vbn_r vbp_r vdd vss replica_stage_even
+xlead clk_buffered r0 ref vbn_r vbp_r vdd vss replica_stage_even
+xreplica1 r0 r1 r1_tap vbn_r vbp_r vdd vss replica_stage_odd
+xreplica2 r1 r2 r2_tap vbn_r vbp_r vdd vss replica_stage_even
+xreplica3 r2 r3 r3_tap vbn_r vbp_r vdd vss replica_stage_odd
+xreplica4 r3 r4 r4_tap vbn_r vbp_r vdd vss replica_stage_even
+xreplica5 r4 r5 r5_tap vbn_r vbp_r vdd vss replica_stage_odd
+xreplica6 r5 r6 r6_tap vbn_r vbp_r vdd vss replica_stage_even
+xreplica7 r6 r7 r7_tap vbn_r vbp_r vdd vss replica_stage_odd
+xreplica8 r7 r8 r8_tap vbn_r vbp_r vdd vss replica_stage_even
+xreplica9 r8 r9 r9_tap vbn_r vbp_r vdd vss replica_stage_odd
+xreplica10 r9 r10 r10_tap vbn_r vbp_r vdd vss replica_stage_even
+xreplica11 r10 r11 r11_tap vbn_r vbp_r vdd vss replica_stage_odd
+xreplica12 r11 r12 r12_tap vbn_r vbp_r vdd vss replica_stage_even
+xreplica13 r12 r13 r13_tap vbn_r vbp_r vdd vss replica_stage_odd
+xreplica14 r13 r14 r14_tap vbn_r vbp_r vdd vss replica_stage_even
+xreplica15 r14 r15 r15_tap vbn_r vbp_r vdd vss replica_stage_odd
+xreplica16 r15 r16 fb vbn_r vbp_r vdd vss replica_stage_even
 * node 16 gets a dummy cell input, so it carries the same load as node 0
-xreplica_dummy r16 r_dummy vbn_r vbp_r vdd vss replica_stage_odd
-xtap_ref r0 ref vdd vss tap_buffer_even
-xtap_fb r16 fb vdd vss tap_buffer_even
+xreplica_dummy r16 r_dummy r_dummy_tap vbn_r vbp_r vdd vss replica_stage_odd
 
 * wires (estimate)
 * the PFD belongs at the middle of the replica column, so ref and fb get equal runs
