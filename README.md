@@ -29,10 +29,10 @@ Every row of the specification, with the figure that `signoff run` measured in C
 | row | limit | figure | view | run | status |
 |---|---|---|---|---|---|
 | conversion_typical | at most 1 LSB | 0.48 LSB (codes 2 6 11 15 19 23 28 31) | schematic | convert, typical | met |
-| conversion | at most 1 LSB, every corner | 0.48 typical; 32 (flat or short transfer) slow_hot and fast_cold; no operating point at slow_cold | schematic | convert, every corner | pending |
-| conversion_lock | at most 200 cycles | 999 at every corner (conversions move the locked delay by 2.5 ps) | schematic | convert, every corner | pending |
+| conversion | at most 1 LSB, every corner | 0.48 typical; 32 at fast_cold (codes 2 to 24); 32 at slow_hot and slow_cold (no lock, codes 0 to 10) | schematic | convert, every corner | pending |
+| conversion_lock | at most 200 cycles | 999 at every corner (the parked replica passes no edge until 7.4 ns after the release, and conversions move the locked delay) | schematic | convert, every corner | pending |
 | power | at most 3 mW, typical | 2.31 mW | schematic | convert, typical | met |
-| conversion_250msps (stretch) | at most 1 LSB | 0.48 LSB at typical (codes 2 6 11 15 19 23 28 31); 32 at slow_cold (no lock) | schematic | convert_fast, typical and slow_cold | printed |
+| conversion_250msps (stretch) | at most 1 LSB | 0.48 typical (codes 2 6 11 15 19 23 28 31); 32 at the other corners | schematic | convert_fast, every corner | printed |
 | full_scale | 470 to 530 ps | 479 typical, 179 slow_hot, 352 slow_cold, 627 fast_cold | schematic (extracted is required) | array, every corner | pending |
 | lsb_sigma | at most 1.5 ps, 20 samples | 6.4 typical, 8.6 slow_hot, 10.7 slow_cold, 6.1 fast_cold | schematic (extracted is required) | stage, every corner | pending |
 | arbiter_offset_sigma | at most 2 ps, 20 samples | 2.8 typical, 4.0 slow_hot, 4.5 slow_cold, 2.4 fast_cold | schematic (extracted is required) | arbiter, every corner | pending |
@@ -110,11 +110,11 @@ CPU time of one run on one thread, from `signoff sim` runs outside CI while seve
 
 | bench | typical | slow_hot | slow_cold | fast_cold | plan's budget |
 |---|---|---|---|---|---|
-| convert (whole circuit, 242 ns) | 33 min | not timed | not timed | not timed | 12 min |
-| convert_fast (whole circuit, 174 ns) | 23 min | not timed | 24 min | not timed | 12 min |
+| convert (whole circuit, 242 ns) | 33 min; 39 min (CI) | 37 min (CI) | 38 min (CI) | 41 min (CI) | 12 min |
+| convert_fast (whole circuit, 174 ns) | 23 min; 28 min (CI) | 27 min (CI) | 24 min; 27 min (CI) | 29 min (CI) | 12 min |
 | dll (240 cycles) | 8.2 min | 7.4 min | 7.7 min | 8.5 min | 4 min |
 | array | 4.4 min | 4.3 min | 4.5 min | 4.7 min | 5 min |
 | stage, one sample | 26 s | 28 s | 25 s | 24 s | 30 s |
 | arbiter, one sample | 15 s | 16 s | 15 s | 15 s | 15 s |
 
-The dll bench spends about half its time in the 66 idle line cells that load the bias buses. Both convert benches share `benches/whole_circuit.sp` and run with KLU and a 5 ps step, because coarser steps moved a code near its edge (design notes). The last recorded `.ci/run` on a clean clone took 64 minutes on eight cores, with the convert bench as the longest path. `.ci/run` prints `CI time` when it passes.
+The dll bench spends about half its time in the 66 idle line cells that load the bias buses. Both convert benches share `benches/whole_circuit.sp` and run with KLU and a 5 ps step, because coarser steps moved a code near its edge (design notes). One whole `.ci/run` on a clean clone took 61 minutes on eight cores, with the eight convert runs started together as the longest path (52 minutes for the rows, 8 for the planted fault). CI figures are wall times of runs that shared the eight cores. `.ci/run` prints `CI time` when it passes.
