@@ -174,6 +174,11 @@ earlier. The lock record now pairs edges from the release on. The first circuit'
 passes no edge for 7.4 ns after its release at 12.7 ns, so its lock record reads no lock
 although the codes are right.
 
+Pairing from the release first counted the last reference edge of the run, whose feedback
+edge falls after the end, as a slip, and the dll bench at typical read ``cycle_slips = 1``.
+Reference edges within two periods of the end of the run now need no partner, and the same
+run reads 0 again (``signoff sim``, schematic).
+
 Cell sized for its hit edge and the fast/slow ratio
 ---------------------------------------------------
 

@@ -154,7 +154,7 @@ belongs to a part that is not built yet. Planned items are listed in ``signoff/p
        corner's lock current as the first figure of the design (0.75 within 0.7%). No servo on
        r.
      - planned: a ratio bench with a cell of 4 um fingers gave q of 0.7453 to 0.7536 at the four
-       corners in runs outside CI (design notes). Neither is in the project yet.
+       corners in schematic runs outside CI (design notes). Neither is in the project yet.
    * - R15
      - The replica carries both clock edges. An unstarved reset edge moves a clock phase by
        t_r - t_m at each of 17 cells, so the low phase closes at ss and 1.08 V, or a runt is
@@ -171,7 +171,8 @@ belongs to a part that is not built yet. Planned items are listed in ``signoff/p
      - The tap input is sized from stage-bench mismatch runs at two sizes, and its node
        capacitance is carried into the cell current, the start delay and the power.
      - planned: stage-bench mismatch runs at two tap sizes on the new cell are recorded in the
-       design notes (3.5 and 2.9 ps odd at typical); the delay cells and the mirror dominate.
+       design notes (3.5 and 2.9 ps odd at typical, schematic); the delay cells and the mirror
+       dominate.
    * - R17
      - With 0.8 ns of summed lag from VCTRL to the replica's gates the loop's roots turn complex
        above K = 0.23, and the delay overshoots inside the allowed K window.
@@ -179,7 +180,7 @@ belongs to a part that is not built yet. Planned items are listed in ``signoff/p
      - The replica gets bus drivers of its own. The summed lag stays at most 0.4 ns, or K at
        lock at most 0.2 where it is longer.
      - planned: a mirror with replica buses of its own was built for the new cell and gave K at
-       lock of 0.15 to 0.18 with 0.6 to 0.95 ns of lag (dll runs outside CI); not in the circuit
+       lock of 0.15 to 0.18 with 0.6 to 0.95 ns of lag (schematic dll runs outside CI); not in the circuit
        yet.
    * - R18
      - EN raised 0.5 ns after a CLK edge releases an unsynchronised PFD before replica edge n,
@@ -189,11 +190,11 @@ belongs to a part that is not built yet. Planned items are listed in ``signoff/p
        before reference edge n+1 at every corner, and prints the release against both edges.
      - planned: a dll bench revised for the new cell took EN just after a feedback edge and
        printed the release against both edges (25 ps after feedback n and 340 ps before
-       reference n+1 at typical). It comes with that cell.
+       reference n+1 at typical, schematic). It comes with that cell.
    * - R19
      - The CPU table summed to about 300 CPU minutes without the 250 MS/s conversions.
      - minor
      - The 250 MS/s conversions get a bench of their own (``convert_fast``), and each convert
        bench is held to 12 CPU minutes a corner.
      - done: ``convert_fast`` has its own bench. Not met: convert takes 33 and convert_fast
-       23 CPU minutes at typical, against 12.
+       23 CPU minutes at typical (``signoff sim`` outside CI), against 12.
