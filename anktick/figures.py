@@ -70,11 +70,15 @@ def conversions(log, label):
     return stops, codes
 
 
+def codes_text(stops, codes):
+    return " ".join(f"{stop:g}:{code}" for stop, code in zip(stops, codes))
+
+
 def print_conversions(log, label):
     stops, codes = conversions(log, label)
     if len(stops) != len(measure.STOPS_LSB):
         raise ValueError(f"{log}: {len(stops)} conversions, expected {len(measure.STOPS_LSB)}")
-    print("codes " + " ".join(f"{stop:g}:{code}" for stop, code in zip(stops, codes)))
+    print("codes " + codes_text(stops, codes))
     print(f"code_error_lsb = {measure.code_error_lsb(stops, codes):.3f}")
 
 
@@ -87,7 +91,7 @@ def convert():
     stops, codes = conversions(log, "overrange")
     if not stops:
         raise ValueError(f"{log}: no conversion past full scale")
-    print("overrange codes " + " ".join(f"{stop:g}:{code}" for stop, code in zip(stops, codes)))
+    print("overrange codes " + codes_text(stops, codes))
 
 
 def convert_fast():

@@ -64,47 +64,6 @@ def edges_from(ref_edges, fb_edges, start):
     return ref, fb
 
 
-def release_window(ref_edges, fb_edges, enable):
-    """Time from feedback edge n to an enable at the given time, and from the enable to
-    reference edge n + 1, where reference edge n is the last one before the enable.
-    Both are positive when a release taken straight from the enable would pair
-    reference edge n + 1 with feedback edge n + 1, one cycle late, and not with n."""
-    before = [index for index, edge in enumerate(ref_edges) if edge <= enable]
-    if not before:
-        raise ValueError("no reference edge before the enable")
-    index = before[-1]
-    if index >= len(fb_edges) or index + 1 >= len(ref_edges):
-        raise ValueError("no feedback edge or next reference edge around the enable")
-    return enable - fb_edges[index], ref_edges[index + 1] - enable
-
-
-def last_before(edges, time):
-    """Last edge at or before time."""
-    earlier = [edge for edge in edges if edge <= time]
-    if not earlier:
-        raise ValueError(f"no edge before {time} ps")
-    return earlier[-1]
-
-
-def phase_widths(times, values, threshold, start):
-    """Narrowest high and narrowest low phase, each between two crossings after start."""
-    rises = [edge for edge in crossings(times, values, threshold) if edge > start]
-    falls = [edge for edge in crossings(times, values, threshold, rising=False) if edge > start]
-    high = []
-    for rise in rises:
-        later = [fall for fall in falls if fall > rise]
-        if later:
-            high.append(later[0] - rise)
-    low = []
-    for fall in falls:
-        later = [rise for rise in rises if rise > fall]
-        if later:
-            low.append(later[0] - fall)
-    if not high or not low:
-        raise ValueError("no complete phase after the start")
-    return min(high), min(low)
-
-
 def replica_delays(ref_edges, fb_edges, release, end=math.inf):
     """Delay from node 0 to node 16 for each clock edge after the release, and the
     number of edges that have no partner: replica edges without a reference edge,
