@@ -37,26 +37,24 @@ cen en 0 20f
 
 * replica: clock buffer, lead cell, 16 cells, a dummy input on node 16, equal taps
 xclk_buffer clk clk_buffered vdd_replica 0 input_buffer
-xlead clk_buffered node0 vbn_r vbp_r vdd_replica 0 replica_stage_even
-xreplica1 node0 node1 vbn_r vbp_r vdd_replica 0 replica_stage_odd
-xreplica2 node1 node2 vbn_r vbp_r vdd_replica 0 replica_stage_even
-xreplica3 node2 node3 vbn_r vbp_r vdd_replica 0 replica_stage_odd
-xreplica4 node3 node4 vbn_r vbp_r vdd_replica 0 replica_stage_even
-xreplica5 node4 node5 vbn_r vbp_r vdd_replica 0 replica_stage_odd
-xreplica6 node5 node6 vbn_r vbp_r vdd_replica 0 replica_stage_even
-xreplica7 node6 node7 vbn_r vbp_r vdd_replica 0 replica_stage_odd
-xreplica8 node7 node8 vbn_r vbp_r vdd_replica 0 replica_stage_even
-xreplica9 node8 node9 vbn_r vbp_r vdd_replica 0 replica_stage_odd
-xreplica10 node9 node10 vbn_r vbp_r vdd_replica 0 replica_stage_even
-xreplica11 node10 node11 vbn_r vbp_r vdd_replica 0 replica_stage_odd
-xreplica12 node11 node12 vbn_r vbp_r vdd_replica 0 replica_stage_even
-xreplica13 node12 node13 vbn_r vbp_r vdd_replica 0 replica_stage_odd
-xreplica14 node13 node14 vbn_r vbp_r vdd_replica 0 replica_stage_even
-xreplica15 node14 node15 vbn_r vbp_r vdd_replica 0 replica_stage_odd
-xreplica16 node15 node16 vbn_r vbp_r vdd_replica 0 replica_stage_even
-xreplica_dummy node16 node_dummy vbn_r vbp_r vdd_replica 0 replica_stage_odd
-xtap_ref node0 ref vdd_replica 0 tap_buffer_even
-xtap_fb node16 fb vdd_replica 0 tap_buffer_even
+xlead clk_buffered node0 ref vbn_r vbp_r vdd_replica 0 replica_stage_even
+xreplica1 node0 node1 node1_tap vbn_r vbp_r vdd_replica 0 replica_stage_odd
+xreplica2 node1 node2 node2_tap vbn_r vbp_r vdd_replica 0 replica_stage_even
+xreplica3 node2 node3 node3_tap vbn_r vbp_r vdd_replica 0 replica_stage_odd
+xreplica4 node3 node4 node4_tap vbn_r vbp_r vdd_replica 0 replica_stage_even
+xreplica5 node4 node5 node5_tap vbn_r vbp_r vdd_replica 0 replica_stage_odd
+xreplica6 node5 node6 node6_tap vbn_r vbp_r vdd_replica 0 replica_stage_even
+xreplica7 node6 node7 node7_tap vbn_r vbp_r vdd_replica 0 replica_stage_odd
+xreplica8 node7 node8 node8_tap vbn_r vbp_r vdd_replica 0 replica_stage_even
+xreplica9 node8 node9 node9_tap vbn_r vbp_r vdd_replica 0 replica_stage_odd
+xreplica10 node9 node10 node10_tap vbn_r vbp_r vdd_replica 0 replica_stage_even
+xreplica11 node10 node11 node11_tap vbn_r vbp_r vdd_replica 0 replica_stage_odd
+xreplica12 node11 node12 node12_tap vbn_r vbp_r vdd_replica 0 replica_stage_even
+xreplica13 node12 node13 node13_tap vbn_r vbp_r vdd_replica 0 replica_stage_odd
+xreplica14 node13 node14 node14_tap vbn_r vbp_r vdd_replica 0 replica_stage_even
+xreplica15 node14 node15 node15_tap vbn_r vbp_r vdd_replica 0 replica_stage_odd
+xreplica16 node15 node16 fb vbn_r vbp_r vdd_replica 0 replica_stage_even
+xreplica_dummy node16 node_dummy node_dummy_tap vbn_r vbp_r vdd_replica 0 replica_stage_odd
 xwire_ref ref 0 cparasitic c=10f
 xwire_fb fb 0 cparasitic c=10f
 

@@ -103,26 +103,24 @@ vclk clk_source 0 pulse(0 {vdd*clock_level} 0.2n 50p 50p 450p 1n)
 rclk clk_source clk 50
 cclk clk 0 20f
 xin_clk clk clk_buffered vdd 0 input_buffer
-xlead clk_buffered r0 vbn_s vbp_s vdd 0 replica_stage_even
-xreplica1 r0 r1 vbn_s vbp_s vdd 0 replica_stage_odd
-xreplica2 r1 r2 vbn_s vbp_s vdd 0 replica_stage_even
-xreplica3 r2 r3 vbn_s vbp_s vdd 0 replica_stage_odd
-xreplica4 r3 r4 vbn_s vbp_s vdd 0 replica_stage_even
-xreplica5 r4 r5 vbn_s vbp_s vdd 0 replica_stage_odd
-xreplica6 r5 r6 vbn_s vbp_s vdd 0 replica_stage_even
-xreplica7 r6 r7 vbn_s vbp_s vdd 0 replica_stage_odd
-xreplica8 r7 r8 vbn_s vbp_s vdd 0 replica_stage_even
-xreplica9 r8 r9 vbn_s vbp_s vdd 0 replica_stage_odd
-xreplica10 r9 r10 vbn_s vbp_s vdd 0 replica_stage_even
-xreplica11 r10 r11 vbn_s vbp_s vdd 0 replica_stage_odd
-xreplica12 r11 r12 vbn_s vbp_s vdd 0 replica_stage_even
-xreplica13 r12 r13 vbn_s vbp_s vdd 0 replica_stage_odd
-xreplica14 r13 r14 vbn_s vbp_s vdd 0 replica_stage_even
-xreplica15 r14 r15 vbn_s vbp_s vdd 0 replica_stage_odd
-xreplica16 r15 r16 vbn_s vbp_s vdd 0 replica_stage_even
-xreplica_dummy r16 r_dummy vbn_s vbp_s vdd 0 replica_stage_odd
-xtap_ref r0 ref vdd 0 tap_buffer_even
-xtap_fb r16 fb vdd 0 tap_buffer_even
+xlead clk_buffered r0 ref vbn_s vbp_s vdd 0 replica_stage_even
+xreplica1 r0 r1 r1_tap vbn_s vbp_s vdd 0 replica_stage_odd
+xreplica2 r1 r2 r2_tap vbn_s vbp_s vdd 0 replica_stage_even
+xreplica3 r2 r3 r3_tap vbn_s vbp_s vdd 0 replica_stage_odd
+xreplica4 r3 r4 r4_tap vbn_s vbp_s vdd 0 replica_stage_even
+xreplica5 r4 r5 r5_tap vbn_s vbp_s vdd 0 replica_stage_odd
+xreplica6 r5 r6 r6_tap vbn_s vbp_s vdd 0 replica_stage_even
+xreplica7 r6 r7 r7_tap vbn_s vbp_s vdd 0 replica_stage_odd
+xreplica8 r7 r8 r8_tap vbn_s vbp_s vdd 0 replica_stage_even
+xreplica9 r8 r9 r9_tap vbn_s vbp_s vdd 0 replica_stage_odd
+xreplica10 r9 r10 r10_tap vbn_s vbp_s vdd 0 replica_stage_even
+xreplica11 r10 r11 r11_tap vbn_s vbp_s vdd 0 replica_stage_odd
+xreplica12 r11 r12 r12_tap vbn_s vbp_s vdd 0 replica_stage_even
+xreplica13 r12 r13 r13_tap vbn_s vbp_s vdd 0 replica_stage_odd
+xreplica14 r13 r14 r14_tap vbn_s vbp_s vdd 0 replica_stage_even
+xreplica15 r14 r15 r15_tap vbn_s vbp_s vdd 0 replica_stage_odd
+xreplica16 r15 r16 fb vbn_s vbp_s vdd 0 replica_stage_even
+xreplica_dummy r16 r_dummy r_dummy_tap vbn_s vbp_s vdd 0 replica_stage_odd
 cref ref 0 10f
 cfb fb 0 10f
 
