@@ -1,5 +1,5 @@
 anktick convert: start from a supply ramp, lock, then eight stops at 100 MS/s and two past full scale
-.param ramp=2n en_time=10.95n lock_wait=130n
+.param ramp=2n en_time=10.95n lock_wait=100n
 .param slot=10n width=3.95n
 .include whole_circuit.sp
 
@@ -27,7 +27,8 @@ vstop8 stop_8 stop_7 pulse(0 {vdd} {first + 8*slot + 31.5*lsb} 50p 50p {width} 1
 vstop9 stop_source stop_8 pulse(0 {vdd} {first + 9*slot + 33.5*lsb} 50p 50p {width} 1)
 
 .control
-tran 5p 242n
+* keep the forced 5 ps step: error control moves the line arrivals and DONE by picoseconds
+tran 5p 212n
 
 * lock record for the product script
 set wr_singlescale

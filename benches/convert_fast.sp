@@ -1,5 +1,5 @@
 anktick convert_fast: start from a supply ramp, lock, then eight stops at 250 MS/s
-.param ramp=2n en_time=10.95n lock_wait=130n
+.param ramp=2n en_time=10.95n lock_wait=100n
 .param slot=4n width=2.95n
 .include whole_circuit.sp
 
@@ -23,7 +23,8 @@ vstop6 stop_6 stop_5 pulse(0 {vdd} {first + 6*slot + 26.5*lsb} 50p 50p {width} 1
 vstop7 stop_source stop_6 pulse(0 {vdd} {first + 7*slot + 29.5*lsb} 50p 50p {width} 1)
 
 .control
-tran 5p 174n
+* keep the forced 5 ps step: error control moves the line arrivals and DONE by picoseconds
+tran 5p 144n
 
 * lock record for the product script
 set wr_singlescale

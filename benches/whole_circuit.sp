@@ -7,6 +7,9 @@
 .include ../design/anktick.sp
 
 .param lsb=15.625p
+
+* the lock wait covers the slowest recorded lock, 90 cycles from a release near 12.6 ns,
+* with 8 ns to spare
 .param first={en_time + lock_wait}
 
 * supply and bias from 0 V, enable low
