@@ -308,3 +308,148 @@ low mirror ratio predicts, and the last code is out of range, so ``code_error_ls
 run took 27 CPU minutes. Because the new cell's circuit misses the power limit by its DLL alone
 and does not lock at the slow corners, the circuit in the project keeps the first cell, which
 meets conversion at typical (0.481 LSB) and power (2.31 mW) from a supply ramp.
+
+CPU time of the convert benches
+-------------------------------
+
+The convert benches run the whole circuit (about 2000 MOS) through the supply ramp, the park,
+the lock and the conversions at a forced 5 ps step, and their CPU time is far over the budget of
+12 minutes (convert) and 10 minutes (convert_fast) a corner. The means below were tried on
+convert_fast at typical, schematic view, in plain ngspice runs of the deck that ``signoff sim``
+generates (scratch runs under ``build/cpu``, outside CI, one thread each). Each run also saved
+the hit edge at taps 1, 16 and 32 of both lines and DONE for every stop, and the replica delay
+of every cycle came from its lock record. A means was to be kept only if none of these moved by
+more than 0.2 ps against the 5 ps reference (run ``ref``) and the lock cycle count and static
+phase error stayed the same.
+
+The CPU time of each phase was read at pauses of the reference run:
+
+.. list-table:: Reference run, convert_fast at typical, 5 ps step
+   :header-rows: 1
+
+   * - phase
+     - simulated time
+     - CPU time
+     - CPU per simulated ns
+   * - ramp and park
+     - 0 to 11 ns
+     - 98 s
+     - 8.9 s
+   * - acquisition
+     - 11 to 80 ns
+     - 669 s
+     - 9.7 s
+   * - locked wait
+     - 80 to 141 ns
+     - 688 s
+     - 11.3 s
+   * - conversions
+     - 141 to 174 ns
+     - 388 s
+     - 11.8 s
+
+The replica's 1 GHz edges keep every time point busy, so a lock ns costs nearly as much as a
+conversion ns, and the wait for lock takes three quarters of the run. Writing the lock record
+and a raw file of 59 vectors and reading the 256 register bits took 0.3 s in all. Saving every
+node instead of the ``.save`` list changed neither the step count nor the CPU time of a 20 ns
+run beyond the scatter of the machine, but raised its memory from 210 to 490 MB, so the list is
+kept for memory. The CPU time of one Newton iteration varied from 15.6 to 20 ms with the load of
+the shared machine, so the table gives the iteration count as well. Every run shared the eight
+cores with up to five others.
+
+.. list-table:: Means tried on convert_fast at typical
+   :header-rows: 1
+
+   * - run
+     - means
+     - CPU min
+     - iterations
+     - largest arrival movement
+     - replica delay movement
+     - lock cycles, static phase error, codes
+   * - ref
+     - forced 5 ps step (``tran 5p 174n``)
+     - 30.8
+     - 118030
+     -
+     -
+     - 66, -0.356 ps, 2 7 12 16 21 25 30 32
+   * - a20
+     - error control, 20 ps cap (``tran 5p 174n 0 20p``)
+     - 13.2
+     - 47331
+     - DONE +8.4 ps, f32 +5.2 ps, s32 +2.4 ps
+     - +6.6 ps in acquisition, +0.43 ps settled
+     - 69, +0.07 ps, first code 3
+   * - a20t1
+     - the same with ``trtol=1``
+     - 26.1
+     - 97988
+     - f32 +0.80 ps, s32 -0.79 ps, DONE +0.67 ps
+     - +1.9 ps in acquisition, +0.01 ps settled
+     - 65, -0.343 ps, as ref
+   * - a100
+     - error control, 100 ps cap (``tran 100p 174n``)
+     - 10.8
+     - 44720
+     - DONE +18.1 ps, f32 +9.8 ps
+     - +16.3 ps
+     - no lock, +0.36 ps, first code 3
+   * - lw100
+     - forced 5 ps step, lock wait 100 ns (``tran 5p 144n``)
+     - 28.9
+     - 98017
+     - DONE -0.07 ps, s32 -0.07 ps
+     - 0.03 ps on the conversions, -0.004 ps settled
+     - 66, -0.360 ps, as ref
+   * - s_reltol2
+     - ``reltol=2e-3``, first 20 ns only
+     -
+     - 2.3% fewer
+     -
+     -
+     -
+   * - s_vntol
+     - ``vntol=1e-5 abstol=1e-10``, first 20 ns only
+     -
+     - 2.9% fewer
+     -
+     -
+     -
+
+Error control lets the step grow on the slow edges of the starved cells, and the delay error
+then adds up along the lines, so the arrival at tap 32 and DONE move by picoseconds. With
+``trtol=1`` the error is near 0.8 ps and 7090 time points are rejected, so it saves only 17% of
+the iterations. Looser Newton tolerances save almost nothing, because a 5 ps step needs about
+three iterations a point in any case. Both benches therefore keep the forced 5 ps step.
+
+The lock wait is the one means kept. The release comes at 12.55 ns and the slowest recorded lock
+is 90 cycles (the first circuit in CI), so a wait of 100 ns puts the first stop at 110.95 ns,
+about 8 ns after it. At 110 ns the replica delay is within 0.03 ps and the line buses within 10
+uV of their values at 140 ns. The runs are 30 ns shorter (convert 212 ns, convert_fast 144 ns),
+and the iteration count falls by 17%.
+
+A shorter park was not tried. When EN rises at 10.95 ns the park has not settled (VCTRL is at
+0.80 V and still rising), so an earlier enable would change the start of the lock and with it
+the lock record.
+
+.. list-table:: Kept means, ``signoff sim`` runs outside CI
+   :header-rows: 1
+
+   * - bench, corner
+     - CPU min
+     - budget
+     - figures
+   * - convert, typical
+     - 34.0 (run ``sim-cpu-convert-typical``, 212 ns)
+     - 12
+     - lock in 66 cycles, static phase error -0.358 ps, codes 2 7 12 16 21 25 30 32, overrange 32 32, 6.68 mW
+   * - convert_fast, slow_cold
+     - 21.7 (run ``sim-cpu-convert_fast-slow_cold``, 144 ns)
+     - 10
+     - no lock (999 cycles, 126 slips), codes 2 7 12 16 21 25 30 32
+
+The budget is not met. At the 5 ps step the whole circuit costs about 10 CPU s a simulated ns,
+so 12 minutes would cover some 70 ns, less than the release and the lock alone. A means that
+meets it must either shorten the lock itself or accept movements of about a picosecond in the
+line arrivals.
