@@ -50,7 +50,7 @@ while j < length(stops)
   end
   let k = 1
   while k <= 32
-    meas tran bit find v(q$&k) at=$&ts
+    meas tran bit find v(q$&k) at=$&ts > /dev/null
     if bit > vhalf
       set line = ( $line 1 )
     else

@@ -42,7 +42,7 @@ while j < length(stops)
   set line = ( conversion $&stop )
   let k = 1
   while k <= 32
-    meas tran bit find v(q$&k) at=$&ts
+    meas tran bit find v(q$&k) at=$&ts > /dev/null
     if bit > vhalf
       set line = ( $line 1 )
     else
