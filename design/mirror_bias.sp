@@ -84,7 +84,8 @@ xmn_slow_3 vbn_s vbn_s vss vss sg13_lv_nmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.
 xmn_slow_4 vbn_s vbn_s vss vss sg13_lv_nmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * fast line n bus
-* twelve copies into seven diodes set the fast line's current to 6/7 of the slow line's
+* thirteen copies into seven diodes set the fast line's current to 13/14 of the slow line's,
+* the ratio that holds q at 0.75 on the ratio bench
 xmp_fast_copy_1 vbn_f vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp_fast_copy_2 vbn_f vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp_fast_copy_3 vbn_f vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -97,6 +98,7 @@ xmp_fast_copy_9 vbn_f vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36
 xmp_fast_copy_10 vbn_f vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp_fast_copy_11 vbn_f vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp_fast_copy_12 vbn_f vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmp_fast_copy_13 vbn_f vbp_ref vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmn_fast_1 vbn_f vbn_f vss vss sg13_lv_nmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmn_fast_2 vbn_f vbn_f vss vss sg13_lv_nmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmn_fast_3 vbn_f vbn_f vss vss sg13_lv_nmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
