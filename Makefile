@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 CORES := $(shell nproc)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all convert tables test pytest signoff clean
+.PHONY: all convert tables test pytest signoff layout drc layout-png clean
 
 all: convert
 
@@ -30,6 +30,17 @@ signoff: $(VENV)/ready
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config -j $(CORES); \
 	done
+
+# drawn leaves of the Vernier array, into build/gds
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+LEAVES := stage_pair_odd stage_pair_even arbiter_odd arbiter_even replica_stage_odd replica_stage_even end_detect
+
+layout: $(VENV)/ready
+	$(PYTHON) layout/anktick_layout.py --out build/gds
+
+# the kit's KLayout deck on one thread, failing on any error
+drc: layout
+	$(KLAYOUT_PYTHON) layout/drc.py --out build/drc $(LEAVES:%=build/gds/%.gds)
 
 clean:
 	rm -rf build

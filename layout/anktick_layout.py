@@ -1,0 +1,671 @@
+import argparse
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+DESIGN = Path(__file__).resolve().parent.parent / "design"
+
+# layer map of the kit (sg13g2.map)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+PSD = (14, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+METAL3_PIN = (30, 2)
+NWELL = (31, 0)
+BOUNDARY = (189, 0)
+
+GRID = 0.005
+
+# device geometry
+CONT_SIZE = 0.16
+CONT_TO_GATE = 0.11
+ACTIV_OVER_CONT = 0.07
+CONT_PITCH = 0.34
+GATE_ENDCAP = 0.18
+BAR_GAP = 0.2
+BAR_HEIGHT = 0.3
+STRIP = 0.21
+GATE_STRIP_OFFSET = 0.25
+PAD_EXTENT = 0.40
+DEVICE_GAP = 0.3
+
+# wiring
+TRACK_PITCH = 0.42
+TRACK_WIDTH = 0.2
+VIA = 0.19
+VIA_END = 0.15
+M3_WIDTH = 0.2
+M3_PITCH = 0.45
+SEGMENT_SPACE = 0.25
+SEGMENT_MIN = 0.8
+
+# frame
+RAIL = 0.7
+TIE_LOW = 0.25
+TIE_HIGH = 0.55
+ROW_START = 1.05
+CHANNEL_GAP = 0.55
+CHANNEL_SPLIT = 0.1
+EDGE_MARGIN = 0.8
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def parse_value(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
+    number = float(match.group(1))
+    suffix = match.group(2).lower()
+    return number * scale.get(suffix[:1], 1.0)
+
+
+# schematic
+
+@dataclass
+class Device:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    width: float
+    length: float
+    fingers: int
+
+    @property
+    def finger_width(self):
+        return snap(self.width / self.fingers)
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    lines: list = field(default_factory=list)
+
+
+def read_subcircuits(path, found=None):
+    found = {} if found is None else found
+    lines = []
+    for raw in path.read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    current = None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".include":
+            read_subcircuits(path.parent / words[1].strip("\"'"), found)
+        elif keyword == ".subckt":
+            current = Subcircuit(words[1], [w for w in words[2:] if "=" not in w])
+            found[current.name] = current
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            current.lines.append(words)
+    return found
+
+
+def flatten(subcircuits, name, prefix="", nets=None):
+    cell = subcircuits[name]
+    nets = {port: port for port in cell.ports} if nets is None else nets
+    devices = []
+
+    def net(local):
+        return nets.get(local, prefix + local)
+
+    for words in cell.lines:
+        if not words[0].lower().startswith("x"):
+            continue
+        params = {}
+        rest = []
+        for word in words[1:]:
+            if "=" in word:
+                key, value = word.split("=", 1)
+                params[key.lower()] = value
+            else:
+                rest.append(word)
+        model = rest[-1]
+        terminals = rest[:-1]
+        if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            drain, gate, source, bulk = (net(t) for t in terminals)
+            devices.append(Device(
+                prefix + words[0], "n" if model.endswith("nmos") else "p",
+                drain, gate, source, bulk,
+                round(parse_value(params["w"]) * 1e6, 4),
+                round(parse_value(params["l"]) * 1e6, 4),
+                int(params.get("ng", "1"))))
+        elif model in subcircuits:
+            child = subcircuits[model]
+            mapping = {port: net(t) for port, t in zip(child.ports, terminals)}
+            devices += flatten(subcircuits, model, prefix + words[0] + ".", mapping)
+    return devices
+
+
+# device footprint and terminals
+
+@dataclass
+class Placed:
+    device: Device
+    x: float
+    gate_left: bool
+
+    @property
+    def pitch(self):
+        return snap(self.device.length + 2 * CONT_TO_GATE + CONT_SIZE)
+
+    @property
+    def activ_width(self):
+        return snap(self.device.fingers * self.pitch + 2 * ACTIV_OVER_CONT + CONT_SIZE)
+
+    @property
+    def width(self):
+        return snap(self.activ_width + PAD_EXTENT)
+
+    @property
+    def activ_left(self):
+        return snap(self.x + (PAD_EXTENT if self.gate_left else 0))
+
+    def columns(self):
+        first = self.activ_left + ACTIV_OVER_CONT + CONT_SIZE / 2
+        for index in range(self.device.fingers + 1):
+            net = self.device.source if index % 2 == 0 else self.device.drain
+            yield snap(first + index * self.pitch), net
+
+    def gates(self):
+        first = self.activ_left + ACTIV_OVER_CONT + CONT_SIZE + CONT_TO_GATE
+        for index in range(self.device.fingers):
+            yield snap(first + index * self.pitch)
+
+    def gate_contact(self):
+        if self.gate_left:
+            return snap(self.activ_left - GATE_STRIP_OFFSET)
+        return snap(self.activ_left + self.activ_width + GATE_STRIP_OFFSET)
+
+
+# leaf plan
+
+@dataclass
+class Row:
+    kind: str
+    placed: list = field(default_factory=list)
+
+
+@dataclass
+class Leaf:
+    name: str
+    ports: list
+    rows: dict
+    width: float
+    fixed: dict
+    edges: dict
+    exits: dict
+    exit_edges: dict = field(default_factory=dict)
+    tracks: dict = field(default_factory=dict)
+    vertical: dict = field(default_factory=dict)
+
+
+def rail(kind):
+    return "vss" if kind == "n" else "vdd"
+
+
+def place_groups(devices, groups):
+    by_name = {d.name: d for d in devices}
+    rows = {"n": Row("n"), "p": Row("p")}
+    x = EDGE_MARGIN
+    for group in groups:
+        widths = []
+        for kind in "np":
+            cursor = x
+            for name in group.get(kind, []):
+                placed = Placed(by_name.pop(name), cursor, True)
+                rows[kind].placed.append(placed)
+                cursor = snap(cursor + placed.width + DEVICE_GAP)
+            widths.append(cursor - x)
+        x = snap(x + max(widths))
+    if by_name:
+        raise ValueError(f"devices left unplaced: {sorted(by_name)}")
+    return rows, snap(x - DEVICE_GAP + EDGE_MARGIN)
+
+
+def place_mirrored(devices, pairs, axis, width):
+    by_name = {d.name: d for d in devices}
+    rows = {"n": Row("n"), "p": Row("p")}
+    for kind in "np":
+        inner = DEVICE_GAP / 2
+        for left_name, right_name in pairs[kind]:
+            span = Placed(by_name[left_name or right_name], 0, True).width
+            if left_name:
+                rows[kind].placed.append(Placed(by_name.pop(left_name), snap(axis - inner - span), True))
+            if right_name:
+                rows[kind].placed.append(Placed(by_name.pop(right_name), snap(axis + inner), False))
+            inner = snap(inner + span + DEVICE_GAP)
+        if axis - inner < EDGE_MARGIN - DEVICE_GAP or axis + inner > width - EDGE_MARGIN + DEVICE_GAP:
+            raise ValueError(f"{kind} row does not fit in {width} um")
+    if by_name:
+        raise ValueError(f"devices left unplaced: {sorted(by_name)}")
+    return rows
+
+
+def connections(leaf):
+    """Points where each net meets each channel: (net, channel) -> list of x."""
+    points = {}
+    for kind, row in leaf.rows.items():
+        for placed in row.placed:
+            device = placed.device
+            expected = rail(kind)
+            if device.bulk != expected:
+                raise ValueError(f"{device.name}: bulk {device.bulk}, drawn on {expected}")
+            for x, net in placed.columns():
+                if net != expected:
+                    points.setdefault((net, kind), []).append(x)
+            if device.gate != expected:
+                points.setdefault((device.gate, kind), []).append(placed.gate_contact())
+    return points
+
+
+def free_x(preferred, taken, low, high):
+    candidates = sorted({snap(preferred + step * M3_PITCH * sign)
+                         for step in range(0, 200) for sign in (1, -1)},
+                        key=lambda x: abs(x - preferred))
+    for x in candidates:
+        if low <= x <= high and all(abs(x - other) >= M3_PITCH for other in taken):
+            return x
+    raise ValueError("no free column for a vertical wire")
+
+
+def route(leaf):
+    points = connections(leaf)
+    nets = sorted({net for net, _ in points} | set(leaf.exits))
+
+    # vertical wires between channels and out of the tile
+    taken = [x for x in leaf.exits.values() if x is not None]
+    crossings = {}
+    for net in nets:
+        channels = [kind for kind in "np" if (net, kind) in points]
+        exit_x = leaf.exits.get(net)
+        if len(channels) < 2 and net not in leaf.exits:
+            continue
+        if exit_x is None:
+            spots = sorted(points.get((net, "n"), []) + points.get((net, "p"), []))
+            exit_x = free_x(spots[0], taken, EDGE_MARGIN, leaf.width - EDGE_MARGIN)
+            taken.append(exit_x)
+        leaf.vertical[net] = exit_x
+        if not channels:
+            raise ValueError(f"{net} leaves the tile but meets no device")
+        for kind in channels:
+            crossings[(net, kind)] = exit_x
+
+    # tracks
+    for kind in "np":
+        occupied = {}
+        segments = []
+        for (net, channel), xs in points.items():
+            if channel != kind:
+                continue
+            ends = xs + ([crossings[(net, kind)]] if (net, kind) in crossings else [])
+            low = snap(min(ends) - VIA_END)
+            high = snap(max(ends) + VIA_END)
+            edge = leaf.edges.get(net) if net in leaf.fixed.get(kind, {}) else None
+            if edge in ("left", "both"):
+                low = 0.0
+            if edge in ("right", "both"):
+                high = leaf.width
+            if high - low < SEGMENT_MIN:
+                middle = (high + low) / 2
+                low, high = snap(middle - SEGMENT_MIN / 2), snap(middle + SEGMENT_MIN / 2)
+            segments.append((net, low, high, xs))
+        segments.sort(key=lambda s: (s[0] not in leaf.fixed.get(kind, {}), s[1]))
+        for net, low, high, xs in segments:
+            fixed = leaf.fixed.get(kind, {}).get(net)
+            choices = [fixed] if fixed is not None else range(100)
+            for track in choices:
+                spans = occupied.setdefault(track, [])
+                reserved = track in leaf.fixed.get(kind, {}).values() and fixed is None
+                clash = any(low < other_high + SEGMENT_SPACE and other_low < high + SEGMENT_SPACE
+                            for other_low, other_high in spans)
+                if not clash and not reserved:
+                    spans.append((low, high))
+                    leaf.tracks[(net, kind)] = (track, low, high, sorted(set(xs)))
+                    break
+            else:
+                raise ValueError(f"{leaf.name}: fixed track of {net} is taken")
+    return leaf
+
+
+def track_count(leaf, kind):
+    used = [track for (net, channel), (track, *_rest) in leaf.tracks.items() if channel == kind]
+    reserved = list(leaf.fixed.get(kind, {}).values())
+    return max(used + reserved) + 1
+
+
+# drawing
+
+@dataclass
+class Frame:
+    n_height: float
+    p_height: float
+    n_tracks: int
+    p_tracks: int
+
+    @property
+    def n_top(self):
+        return snap(ROW_START + self.n_height)
+
+    @property
+    def n_channel(self):
+        return snap(self.n_top + CHANNEL_GAP)
+
+    @property
+    def p_channel(self):
+        # strips from the two rows end face to face between the channels
+        return snap(self.n_channel + TRACK_PITCH * (self.n_tracks + self.p_tracks) + CHANNEL_SPLIT)
+
+    @property
+    def p_bottom(self):
+        return snap(self.p_channel + CHANNEL_GAP)
+
+    @property
+    def height(self):
+        return snap(self.p_bottom + self.p_height + ROW_START)
+
+    def track_y(self, kind, track):
+        if kind == "n":
+            return snap(self.n_channel + TRACK_PITCH / 2 + TRACK_PITCH * track)
+        return snap(self.p_channel - TRACK_PITCH / 2 - TRACK_PITCH * track)
+
+    def to_global(self, kind, y):
+        return snap(self.n_top + y) if kind == "n" else snap(self.p_bottom - y)
+
+    def to_local(self, kind, y):
+        return snap(y - self.n_top) if kind == "n" else snap(self.p_bottom - y)
+
+
+class Canvas:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        self.square(layer, x, y, 0.1)
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
+
+
+def draw_device(canvas, frame, kind, placed, targets):
+    device = placed.device
+    height = device.finger_width
+
+    def box(layer, x0, y0, x1, y1):
+        canvas.box(layer, x0, frame.to_global(kind, y0), x1, frame.to_global(kind, y1))
+
+    left = placed.activ_left
+    box(ACTIV, left, -height, left + placed.activ_width, 0)
+
+    # fingers and gate bar
+    gates = list(placed.gates())
+    for x in gates:
+        box(GATPOLY, x, -height - GATE_ENDCAP, x + device.length, BAR_GAP)
+    contact = placed.gate_contact()
+    bar_low = min(gates[0], contact - 0.15)
+    bar_high = max(gates[-1] + device.length, contact + 0.15)
+    box(GATPOLY, bar_low, BAR_GAP, bar_high, BAR_GAP + BAR_HEIGHT)
+    middle = BAR_GAP + BAR_HEIGHT / 2
+    box(CONT, contact - CONT_SIZE / 2, middle - CONT_SIZE / 2, contact + CONT_SIZE / 2, middle + CONT_SIZE / 2)
+    strip_low = middle - CONT_SIZE / 2 - 0.05
+    strip_high = middle + CONT_SIZE / 2 + 0.05
+    end = targets(device.gate)
+    box(METAL1, contact - STRIP / 2, min(strip_low, end), contact + STRIP / 2, max(strip_high, end))
+
+    # source and drain columns
+    count = max(1, int((height - 2 * ACTIV_OVER_CONT - CONT_SIZE) // CONT_PITCH) + 1)
+    span = (count - 1) * CONT_PITCH
+    first = -height / 2 - span / 2
+    for x, net in placed.columns():
+        for index in range(count):
+            y = first + index * CONT_PITCH
+            box(CONT, x - CONT_SIZE / 2, y - CONT_SIZE / 2, x + CONT_SIZE / 2, y + CONT_SIZE / 2)
+        low = first - CONT_SIZE / 2 - 0.05
+        high = first + span + CONT_SIZE / 2 + 0.05
+        end = targets(net)
+        box(METAL1, x - STRIP / 2, min(low, end), x + STRIP / 2, max(high, end))
+
+
+def draw_leaf(leaf, frame):
+    cell = gdstk.Cell(leaf.name)
+    canvas = Canvas(cell)
+    width = leaf.width
+    height = frame.height
+    canvas.box(BOUNDARY, 0, 0, width, height)
+
+    # rails and ties
+    canvas.box(METAL1, 0, 0, width, RAIL)
+    canvas.box(ACTIV, 0.15, TIE_LOW, width - 0.15, TIE_HIGH)
+    canvas.box(PSD, 0, TIE_LOW - 0.03, width, TIE_HIGH + 0.03)
+    canvas.box(METAL1, 0, height - RAIL, width, height)
+    canvas.box(ACTIV, 0.3, height - TIE_HIGH, width - 0.3, height - TIE_LOW)
+    canvas.box(NWELL, 0, frame.p_bottom - 0.6, width, height)
+    canvas.box(PSD, 0, frame.p_bottom - BAR_GAP - BAR_HEIGHT - 0.05, width, height - TIE_HIGH - 0.03)
+    middle = (TIE_LOW + TIE_HIGH) / 2
+    for y, start, stop in ((middle, 0.3, width - 0.3), (height - middle, 0.5, width - 0.5)):
+        count = int((stop - start) // 0.6) + 1
+        offset = start + (stop - start - (count - 1) * 0.6) / 2
+        for index in range(count):
+            canvas.square(CONT, offset + index * 0.6, y, CONT_SIZE)
+
+    # devices
+    for kind, row in leaf.rows.items():
+        def targets(net, kind=kind):
+            if net == rail(kind):
+                edge = RAIL / 2 if kind == "n" else height - RAIL / 2
+                return frame.to_local(kind, edge)
+            track = leaf.tracks[(net, kind)][0]
+            return frame.to_local(kind, frame.track_y(kind, track)) + VIA / 2 + 0.05
+        for placed in row.placed:
+            draw_device(canvas, frame, kind, placed, targets)
+
+    # tracks and vias
+    for (net, kind), (track, low, high, xs) in leaf.tracks.items():
+        y = frame.track_y(kind, track)
+        canvas.box(METAL2, low, y - TRACK_WIDTH / 2, high, y + TRACK_WIDTH / 2)
+        for x in xs:
+            canvas.square(VIA1, x, y, VIA)
+
+    # vertical wires
+    for net, x in leaf.vertical.items():
+        ys = [frame.track_y(kind, leaf.tracks[(net, kind)][0]) for kind in "np" if (net, kind) in leaf.tracks]
+        for y in ys:
+            canvas.square(VIA2, x, y, VIA)
+        low = min(ys) - VIA / 2 - 0.05
+        high = max(ys) + VIA / 2 + 0.05
+        edge = leaf.exit_edges.get(net)
+        if edge == "top":
+            high = height
+        if edge == "bottom":
+            low = 0
+        if high - low < SEGMENT_MIN:
+            high = low + SEGMENT_MIN
+        canvas.box(METAL3, x - M3_WIDTH / 2, low, x + M3_WIDTH / 2, high)
+
+    # ports
+    for port in leaf.ports:
+        if port in ("vdd", "vss"):
+            y = RAIL / 2 if port == "vss" else height - RAIL / 2
+            canvas.label(METAL1_PIN, port, width / 2, y)
+            continue
+        kind = "n" if (port, "n") in leaf.tracks else "p"
+        track, low, high, xs = leaf.tracks[(port, kind)]
+        edge = leaf.edges.get(port)
+        x = {"left": low + 0.3, "right": high - 0.3}.get(edge, (low + high) / 2)
+        canvas.label(METAL2_PIN, port, x, frame.track_y(kind, track))
+    return cell
+
+
+# leaves
+
+LINE_TRACKS = {"n": {"bias_s": 0, "bias_f": 1, "line_s": 2, "line_f": 3},
+               "p": {"bias_s": 0, "bias_f": 1}}
+
+
+def line_fixed(names):
+    return {kind: {names[role]: track for role, track in tracks.items() if role in names}
+            for kind, tracks in LINE_TRACKS.items()}
+
+
+def cell_devices(prefix, devices):
+    groups = {"n": [], "p": []}
+    for device in devices:
+        if device.name.startswith(prefix):
+            groups[device.kind].append(device.name)
+    return groups
+
+
+def stage_pair(parity):
+    name = f"stage_pair_{parity}"
+    subcircuits = read_subcircuits(DESIGN / f"{name}.sp")
+    devices = flatten(subcircuits, name)
+    groups = [cell_devices("xslow.", devices), cell_devices("xfast.", devices), cell_devices("xload.", devices)]
+    for group in groups:
+        for kind in "np":
+            group[kind].sort(key=lambda n: ("switch" not in n, n))
+    rows, width = place_groups(devices, groups)
+
+    # line taps for the arbiter, symmetric about the tile centre
+    fast_switch = next(p for p in rows["n"].placed if p.device.name == "xfast.xmn_switch")
+    drain = min(x for x, net in fast_switch.columns() if net == "f_out")
+    centre = snap(width / 2)
+    offset = snap(max(M3_PITCH, drain - centre))
+    exits = {"s_out": snap(centre - offset), "f_out": snap(centre + offset)}
+
+    fixed = line_fixed({"bias_s": "vbn_s", "bias_f": "vbn_f", "line_s": "s_in", "line_f": "f_in"})
+    fixed["n"].update({"s_out": fixed["n"]["s_in"], "f_out": fixed["n"]["f_in"]})
+    fixed["p"] = {"vbp_s": 0, "vbp_f": 1}
+    edges = {"s_in": "left", "f_in": "left", "s_out": "right", "f_out": "right",
+             "vbn_s": "both", "vbn_f": "both", "vbp_s": "both", "vbp_f": "both"}
+    return Leaf(name, subcircuits[name].ports, rows, width, fixed, edges, exits,
+                {"s_out": "top", "f_out": "top"})
+
+
+def replica_stage(parity):
+    name = f"replica_stage_{parity}"
+    subcircuits = read_subcircuits(DESIGN / f"{name}.sp")
+    devices = flatten(subcircuits, name)
+    groups = [cell_devices("xcell.", devices), cell_devices("xload.", devices), cell_devices("xtap.", devices)]
+    for group in groups:
+        for kind in "np":
+            group[kind].sort(key=lambda n: ("switch" not in n, n))
+    rows, width = place_groups(devices, groups)
+    fixed = {"n": {"vbn": 0, "in": 2, "out": 2}, "p": {"vbp": 0}}
+    edges = {"in": "left", "out": "right", "vbn": "both", "vbp": "both"}
+    return Leaf(name, subcircuits[name].ports, rows, width, fixed, edges, {})
+
+
+def end_detect():
+    name = "end_detect"
+    subcircuits = read_subcircuits(DESIGN / f"{name}.sp")
+    devices = flatten(subcircuits, name)
+    prefixes = ["xtap_s.", "xtap_f.", "xmn_and", "xmp_and", "xmn_both", "xwait1.", "xslow_load1.", "xload1.",
+                "xwait2.", "xslow_load2.", "xload2.", "xm"]
+    groups = []
+    left = list(devices)
+    for prefix in prefixes:
+        group = {"n": [], "p": []}
+        for device in list(left):
+            if device.name.startswith(prefix):
+                group[device.kind].append(device.name)
+                left.remove(device)
+        if group["n"] or group["p"]:
+            for kind in "np":
+                group[kind].sort(key=lambda n: ("switch" not in n, n))
+            groups.append(group)
+    rows, width = place_groups(devices, groups)
+    fixed = {"n": {"vbn_s": 0, "s32": 2, "f32": 3}, "p": {"vbp_s": 0}}
+    edges = {"s32": "left", "f32": "left", "vbn_s": "both", "vbp_s": "both"}
+    return Leaf(name, subcircuits[name].ports, rows, width, fixed, edges, {})
+
+
+def arbiter(parity, pair):
+    name = f"arbiter_{parity}"
+    subcircuits = read_subcircuits(DESIGN / f"{name}.sp")
+    devices = flatten(subcircuits, name)
+    names = {d.name for d in devices}
+
+    def partner(device_name):
+        return re.sub(r"_s(?=\d|\.|$)", "_f", device_name)
+
+    # from the axis outwards, the start side mirrored onto the stop side
+    rank = {"cross": 0, "req": 1, "tap": 2, "filter": 3}
+    pairs = {}
+    for kind in "np":
+        start = [d.name for d in devices if d.kind == kind and partner(d.name) in names - {d.name}]
+        start.sort(key=lambda n: (min(r for word, r in rank.items() if word in n), n))
+        paired = set(start) | {partner(n) for n in start}
+        lone = [d.name for d in devices if d.kind == kind and d.name not in paired]
+        pairs[kind] = [(n, partner(n)) for n in start] + [(None, n) for n in lone]
+    axis = snap((pair.exits["s_out"] + pair.exits["f_out"]) / 2)
+    rows = place_mirrored(devices, pairs, axis, pair.width)
+    exits = {"s": pair.exits["s_out"], "f": pair.exits["f_out"], "t": None}
+    return Leaf(name, subcircuits[name].ports, rows, pair.width, {}, {}, exits,
+                {"s": "top", "f": "top", "t": "bottom"})
+
+
+def build():
+    pairs = {parity: stage_pair(parity) for parity in ("odd", "even")}
+    families = [
+        list(pairs.values()) + [replica_stage("odd"), replica_stage("even"), end_detect()],
+        [arbiter(parity, pairs[parity]) for parity in ("odd", "even")],
+    ]
+    leaves = []
+    for family in families:
+        for leaf in family:
+            route(leaf)
+        frame = Frame(
+            max(p.device.finger_width for leaf in family for p in leaf.rows["n"].placed),
+            max(p.device.finger_width for leaf in family for p in leaf.rows["p"].placed),
+            max(track_count(leaf, "n") for leaf in family),
+            max(track_count(leaf, "p") for leaf in family))
+        leaves += [(leaf, frame) for leaf in family]
+    return leaves
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/gds")
+    parser.add_argument("cells", nargs="*")
+    args = parser.parse_args()
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for leaf, frame in build():
+        if args.cells and leaf.name not in args.cells:
+            continue
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(draw_leaf(leaf, frame))
+        library.write_gds(out / f"{leaf.name}.gds")
+        print(f"{leaf.name}: {leaf.width:.2f} x {frame.height:.2f} um")
+
+
+if __name__ == "__main__":
+    main()
