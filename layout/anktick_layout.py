@@ -219,7 +219,8 @@ class Leaf:
     exits: dict
     exit_edges: dict = field(default_factory=dict)
     tracks: dict = field(default_factory=dict)
-    vertical: dict = field(default_factory=dict)
+    vertical: list = field(default_factory=list)
+    ties: set = field(default_factory=set)
 
 
 def rail(kind):
@@ -273,9 +274,15 @@ def connections(leaf):
             expected = rail(kind)
             if device.bulk != expected:
                 raise ValueError(f"{device.name}: bulk {device.bulk}, drawn on {expected}")
+            # one strip of each device ties the supply track, to keep strips from crossing the line
+            shielded = expected in leaf.fixed.get(kind, {})
             for x, net in placed.columns():
                 if net != expected:
                     points.setdefault((net, kind), []).append(x)
+                elif shielded:
+                    points.setdefault((net, kind), []).append(x)
+                    leaf.ties.add((kind, x))
+                    shielded = False
             if device.gate != expected:
                 points.setdefault((device.gate, kind), []).append(placed.gate_contact())
     return points
@@ -300,18 +307,32 @@ def route(leaf):
     crossings = {}
     for net in nets:
         channels = [kind for kind in "np" if (net, kind) in points]
-        exit_x = leaf.exits.get(net)
-        if len(channels) < 2 and net not in leaf.exits:
-            continue
-        if exit_x is None:
-            spots = sorted(points.get((net, "n"), []) + points.get((net, "p"), []))
-            exit_x = free_x(spots[0], taken, EDGE_MARGIN, leaf.width - EDGE_MARGIN)
-            taken.append(exit_x)
-        leaf.vertical[net] = exit_x
         if not channels:
             raise ValueError(f"{net} leaves the tile but meets no device")
-        for kind in channels:
-            crossings[(net, kind)] = exit_x
+        edge = leaf.exit_edges.get(net)
+        exit_x = leaf.exits.get(net)
+        spots = sorted(set(points.get((net, "n"), []) + points.get((net, "p"), [])))
+        joined = False
+        if len(channels) == 2:
+            if exit_x in spots or (edge and exit_x is None):
+                x, joined = exit_x if exit_x is not None else None, True
+            else:
+                x = None
+            if x is None:
+                x = free_x(spots[0], taken, EDGE_MARGIN, leaf.width - EDGE_MARGIN)
+                taken.append(x)
+            leaf.vertical.append((net, x, channels, edge if joined else None))
+            for kind in channels:
+                crossings.setdefault((net, kind), []).append(x)
+        if edge and not joined:
+            fixed = [kind for kind in channels if net in leaf.fixed.get(kind, {})]
+            near = [kind for kind in ("p" if edge == "top" else "n",) if kind in channels]
+            kind = (fixed or near or channels)[0]
+            if exit_x is None:
+                exit_x = free_x(min(points[(net, kind)]), taken, EDGE_MARGIN, leaf.width - EDGE_MARGIN)
+                taken.append(exit_x)
+            leaf.vertical.append((net, exit_x, [kind], edge))
+            crossings.setdefault((net, kind), []).append(exit_x)
 
     # tracks
     for kind in "np":
@@ -320,7 +341,7 @@ def route(leaf):
         for (net, channel), xs in points.items():
             if channel != kind:
                 continue
-            ends = xs + ([crossings[(net, kind)]] if (net, kind) in crossings else [])
+            ends = xs + crossings.get((net, kind), [])
             low = snap(min(ends) - VIA_END)
             high = snap(max(ends) + VIA_END)
             edge = leaf.edges.get(net) if net in leaf.fixed.get(kind, {}) else None
@@ -437,8 +458,8 @@ def draw_device(canvas, frame, kind, placed, targets):
     box(CONT, contact - CONT_SIZE / 2, middle - CONT_SIZE / 2, contact + CONT_SIZE / 2, middle + CONT_SIZE / 2)
     strip_low = middle - CONT_SIZE / 2 - 0.05
     strip_high = middle + CONT_SIZE / 2 + 0.05
-    end = targets(device.gate)
-    box(METAL1, contact - STRIP / 2, min(strip_low, end), contact + STRIP / 2, max(strip_high, end))
+    ends = targets(device.gate, contact, gate=True)
+    box(METAL1, contact - STRIP / 2, min(strip_low, *ends), contact + STRIP / 2, max(strip_high, *ends))
 
     # source and drain columns
     count = max(1, int((height - 2 * ACTIV_OVER_CONT - CONT_SIZE) // CONT_PITCH) + 1)
@@ -450,8 +471,8 @@ def draw_device(canvas, frame, kind, placed, targets):
             box(CONT, x - CONT_SIZE / 2, y - CONT_SIZE / 2, x + CONT_SIZE / 2, y + CONT_SIZE / 2)
         low = first - CONT_SIZE / 2 - 0.05
         high = first + span + CONT_SIZE / 2 + 0.05
-        end = targets(net)
-        box(METAL1, x - STRIP / 2, min(low, end), x + STRIP / 2, max(high, end))
+        ends = targets(net, x)
+        box(METAL1, x - STRIP / 2, min(low, *ends), x + STRIP / 2, max(high, *ends))
 
 
 def draw_leaf(leaf, frame):
@@ -478,12 +499,15 @@ def draw_leaf(leaf, frame):
 
     # devices
     for kind, row in leaf.rows.items():
-        def targets(net, kind=kind):
+        def targets(net, x, gate=False, kind=kind):
+            ends = []
             if net == rail(kind):
                 edge = RAIL / 2 if kind == "n" else height - RAIL / 2
-                return frame.to_local(kind, edge)
-            track = leaf.tracks[(net, kind)][0]
-            return frame.to_local(kind, frame.track_y(kind, track)) + VIA / 2 + 0.05
+                ends.append(frame.to_local(kind, edge))
+            if (net, kind) in leaf.tracks and (not ends or (kind, x) in leaf.ties and not gate):
+                track = leaf.tracks[(net, kind)][0]
+                ends.append(frame.to_local(kind, frame.track_y(kind, track)) + VIA / 2 + 0.05)
+            return ends
         for placed in row.placed:
             draw_device(canvas, frame, kind, placed, targets)
 
@@ -495,13 +519,12 @@ def draw_leaf(leaf, frame):
             canvas.square(VIA1, x, y, VIA)
 
     # vertical wires
-    for net, x in leaf.vertical.items():
-        ys = [frame.track_y(kind, leaf.tracks[(net, kind)][0]) for kind in "np" if (net, kind) in leaf.tracks]
+    for net, x, channels, edge in leaf.vertical:
+        ys = [frame.track_y(kind, leaf.tracks[(net, kind)][0]) for kind in channels]
         for y in ys:
             canvas.square(VIA2, x, y, VIA)
         low = min(ys) - VIA / 2 - 0.05
         high = max(ys) + VIA / 2 + 0.05
-        edge = leaf.exit_edges.get(net)
         if edge == "top":
             high = height
         if edge == "bottom":
@@ -526,45 +549,53 @@ def draw_leaf(leaf, frame):
 
 # leaves
 
-LINE_TRACKS = {"n": {"bias_s": 0, "bias_f": 1, "line_s": 2, "line_f": 3},
-               "p": {"bias_s": 0, "bias_f": 1}}
+# fixed tracks of the line tiles, counted from each row
+# the two lines lie in different channels, each with an empty track and then a supply track
+# beside it, because a neighbour at minimum space tripled the node's wire capacitance and a
+# local net there coupled the slow and fast lines
+SPACER = "(spacer)"
+LINE_TRACKS = {"n": {"line": 0, SPACER: 1, "vss": 2, "bias_s": 3, "bias_f": 4},
+               "p": {"line": 0, SPACER: 1, "vdd": 2, "bias_s": 3, "bias_f": 4}}
 
 
-def line_fixed(names):
-    return {kind: {names[role]: track for role, track in tracks.items() if role in names}
-            for kind, tracks in LINE_TRACKS.items()}
+def line_tracks(n_names, p_names):
+    fixed = {}
+    for kind, names in (("n", n_names), ("p", p_names)):
+        fixed[kind] = {}
+        for role, track in LINE_TRACKS[kind].items():
+            for net in names.get(role, [role] if role in ("vss", "vdd", SPACER) else []):
+                fixed[kind][net] = track
+    return fixed
 
 
-def cell_devices(prefix, devices):
-    groups = {"n": [], "p": []}
+def grouped(devices, prefixes):
+    order = {"switch": 0, "xload.": 1, "drain": 1}
+    group = {"n": [], "p": []}
     for device in devices:
-        if device.name.startswith(prefix):
-            groups[device.kind].append(device.name)
-    return groups
+        if any(device.name.startswith(prefix) for prefix in prefixes):
+            group[device.kind].append(device.name)
+    for kind in "np":
+        group[kind].sort(key=lambda n: (min([r for word, r in order.items() if word in n] + [2]), n))
+    return group
 
 
 def stage_pair(parity):
     name = f"stage_pair_{parity}"
     subcircuits = read_subcircuits(DESIGN / f"{name}.sp")
     devices = flatten(subcircuits, name)
-    groups = [cell_devices("xslow.", devices), cell_devices("xfast.", devices), cell_devices("xload.", devices)]
-    for group in groups:
-        for kind in "np":
-            group[kind].sort(key=lambda n: ("switch" not in n, n))
-    rows, width = place_groups(devices, groups)
+    rows, width = place_groups(devices, [grouped(devices, ["xslow.", "xload."]), grouped(devices, ["xfast."])])
 
-    # line taps for the arbiter, symmetric about the tile centre
+    # line taps for the arbiter, symmetric about the tile centre, the fast one on its switch drain
     fast_switch = next(p for p in rows["n"].placed if p.device.name == "xfast.xmn_switch")
     drain = min(x for x, net in fast_switch.columns() if net == "f_out")
     centre = snap(width / 2)
     offset = snap(max(M3_PITCH, drain - centre))
     exits = {"s_out": snap(centre - offset), "f_out": snap(centre + offset)}
 
-    fixed = line_fixed({"bias_s": "vbn_s", "bias_f": "vbn_f", "line_s": "s_in", "line_f": "f_in"})
-    fixed["n"].update({"s_out": fixed["n"]["s_in"], "f_out": fixed["n"]["f_in"]})
-    fixed["p"] = {"vbp_s": 0, "vbp_f": 1}
-    edges = {"s_in": "left", "f_in": "left", "s_out": "right", "f_out": "right",
-             "vbn_s": "both", "vbn_f": "both", "vbp_s": "both", "vbp_f": "both"}
+    fixed = line_tracks({"line": ["s_in", "s_out"], "bias_s": ["vbn_s"], "bias_f": ["vbn_f"]},
+                        {"line": ["f_in", "f_out"], "bias_s": ["vbp_s"], "bias_f": ["vbp_f"]})
+    edges = {"s_in": "left", "f_in": "left", "s_out": "right", "f_out": "right"}
+    edges.update({net: "both" for net in ("vbn_s", "vbn_f", "vbp_s", "vbp_f", "vdd", "vss")})
     return Leaf(name, subcircuits[name].ports, rows, width, fixed, edges, exits,
                 {"s_out": "top", "f_out": "top"})
 
@@ -573,13 +604,10 @@ def replica_stage(parity):
     name = f"replica_stage_{parity}"
     subcircuits = read_subcircuits(DESIGN / f"{name}.sp")
     devices = flatten(subcircuits, name)
-    groups = [cell_devices("xcell.", devices), cell_devices("xload.", devices), cell_devices("xtap.", devices)]
-    for group in groups:
-        for kind in "np":
-            group[kind].sort(key=lambda n: ("switch" not in n, n))
+    groups = [grouped(devices, ["xcell.", "xload."]), grouped(devices, ["xtap."])]
     rows, width = place_groups(devices, groups)
-    fixed = {"n": {"vbn": 0, "in": 2, "out": 2}, "p": {"vbp": 0}}
-    edges = {"in": "left", "out": "right", "vbn": "both", "vbp": "both"}
+    fixed = line_tracks({"line": ["in", "out"], "bias_s": ["vbn"]}, {"bias_s": ["vbp"]})
+    edges = {"in": "left", "out": "right", "vbn": "both", "vbp": "both", "vdd": "both", "vss": "both"}
     return Leaf(name, subcircuits[name].ports, rows, width, fixed, edges, {})
 
 
@@ -587,23 +615,17 @@ def end_detect():
     name = "end_detect"
     subcircuits = read_subcircuits(DESIGN / f"{name}.sp")
     devices = flatten(subcircuits, name)
-    prefixes = ["xtap_s.", "xtap_f.", "xmn_and", "xmp_and", "xmn_both", "xwait1.", "xslow_load1.", "xload1.",
-                "xwait2.", "xslow_load2.", "xload2.", "xm"]
+    prefixes = [["xtap_s.", "xtap_f."], ["xmn_and", "xmp_and", "xmn_both", "xmp_both"],
+                ["xwait1.", "xslow_load1.", "xload1."], ["xwait2.", "xslow_load2.", "xload2."], ["xm"]]
     groups = []
     left = list(devices)
-    for prefix in prefixes:
-        group = {"n": [], "p": []}
-        for device in list(left):
-            if device.name.startswith(prefix):
-                group[device.kind].append(device.name)
-                left.remove(device)
-        if group["n"] or group["p"]:
-            for kind in "np":
-                group[kind].sort(key=lambda n: ("switch" not in n, n))
-            groups.append(group)
+    for group_prefixes in prefixes:
+        members = [d for d in left if any(d.name.startswith(prefix) for prefix in group_prefixes)]
+        left = [d for d in left if d not in members]
+        groups.append(grouped(members, group_prefixes))
     rows, width = place_groups(devices, groups)
-    fixed = {"n": {"vbn_s": 0, "s32": 2, "f32": 3}, "p": {"vbp_s": 0}}
-    edges = {"s32": "left", "f32": "left", "vbn_s": "both", "vbp_s": "both"}
+    fixed = line_tracks({"line": ["s32"], "bias_s": ["vbn_s"]}, {"line": ["f32"], "bias_s": ["vbp_s"]})
+    edges = {"s32": "left", "f32": "left", "vbn_s": "both", "vbp_s": "both", "vdd": "both", "vss": "both"}
     return Leaf(name, subcircuits[name].ports, rows, width, fixed, edges, {})
 
 
