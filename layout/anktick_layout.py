@@ -185,8 +185,10 @@ class Placed:
 
     def columns(self):
         first = self.activ_left + ACTIV_OVER_CONT + CONT_SIZE / 2
-        for index in range(self.device.fingers + 1):
-            net = self.device.source if index % 2 == 0 else self.device.drain
+        fingers = self.device.fingers
+        for index in range(fingers + 1):
+            outer = index if self.gate_left else fingers - index
+            net = self.device.source if outer % 2 == 0 else self.device.drain
             yield snap(first + index * self.pitch), net
 
     def gates(self):
@@ -221,6 +223,9 @@ class Leaf:
     tracks: dict = field(default_factory=dict)
     vertical: list = field(default_factory=list)
     ties: set = field(default_factory=set)
+    axis: float = None
+    partners: dict = field(default_factory=dict)
+    start_side: set = field(default_factory=set)
 
 
 def rail(kind):
@@ -288,12 +293,19 @@ def connections(leaf):
     return points
 
 
-def free_x(preferred, taken, low, high):
+def free_x(preferred, taken, low, high, axis=None, partner=None):
+    """A free column near the preferred one; with an axis, its mirror image must stay free too."""
+    def free(x):
+        return low <= x <= high and all(abs(x - other) >= M3_PITCH for other in taken)
+
+    if axis is not None and partner is not None and free(snap(2 * axis - partner)):
+        return snap(2 * axis - partner)
     candidates = sorted({snap(preferred + step * M3_PITCH * sign)
                          for step in range(0, 200) for sign in (1, -1)},
                         key=lambda x: abs(x - preferred))
     for x in candidates:
-        if low <= x <= high and all(abs(x - other) >= M3_PITCH for other in taken):
+        mirror = snap(2 * axis - x) if axis is not None else None
+        if free(x) and (mirror is None or (free(mirror) and abs(mirror - x) >= M3_PITCH)):
             return x
     raise ValueError("no free column for a vertical wire")
 
@@ -305,6 +317,7 @@ def route(leaf):
     # vertical wires between channels and out of the tile
     taken = [x for x in leaf.exits.values() if x is not None]
     crossings = {}
+    placed = {}
     for net in nets:
         channels = [kind for kind in "np" if (net, kind) in points]
         if not channels:
@@ -319,8 +332,10 @@ def route(leaf):
             else:
                 x = None
             if x is None:
-                x = free_x(spots[0], taken, EDGE_MARGIN, leaf.width - EDGE_MARGIN)
+                x = free_x(spots[0], taken, EDGE_MARGIN, leaf.width - EDGE_MARGIN, leaf.axis,
+                           placed.get(leaf.partners.get(net)))
                 taken.append(x)
+            placed[net] = x
             leaf.vertical.append((net, x, channels, edge if joined else None))
             for kind in channels:
                 crossings.setdefault((net, kind), []).append(x)
@@ -353,13 +368,21 @@ def route(leaf):
                 middle = (high + low) / 2
                 low, high = snap(middle - SEGMENT_MIN / 2), snap(middle + SEGMENT_MIN / 2)
             segments.append((net, low, high, xs))
-        segments.sort(key=lambda s: (s[0] not in leaf.fixed.get(kind, {}), s[1]))
+        lows = {net: low for net, low, _high, _xs in segments}
+        # the start half takes the inner track in one channel and the outer one in the other
+        segments.sort(key=lambda s: (s[0] not in leaf.fixed.get(kind, {}),
+                                     min(s[1], lows.get(leaf.partners.get(s[0]), s[1])),
+                                     (s[0] in leaf.start_side) != (kind == "n"), s[0]))
         for net, low, high, xs in segments:
             fixed = leaf.fixed.get(kind, {}).get(net)
             choices = [fixed] if fixed is not None else range(100)
+            mate = leaf.tracks.get((leaf.partners.get(net), kind))
             for track in choices:
                 spans = occupied.setdefault(track, [])
                 reserved = track in leaf.fixed.get(kind, {}).values() and fixed is None
+                # the mirror net keeps a track between, since the two halves switch against each other
+                if mate and abs(mate[0] - track) == 1 and low < mate[2] and mate[1] < high:
+                    reserved = True
                 clash = any(low < other_high + SEGMENT_SPACE and other_low < high + SEGMENT_SPACE
                             for other_low, other_high in spans)
                 if not clash and not reserved:
@@ -579,17 +602,17 @@ def grouped(devices, prefixes):
     return group
 
 
-def stage_pair(parity):
+def stage_pair(parity, reach):
     name = f"stage_pair_{parity}"
     subcircuits = read_subcircuits(DESIGN / f"{name}.sp")
     devices = flatten(subcircuits, name)
     rows, width = place_groups(devices, [grouped(devices, ["xslow.", "xload."]), grouped(devices, ["xfast."])])
 
-    # line taps for the arbiter, symmetric about the tile centre, the fast one on its switch drain
+    # line taps for the arbiter, symmetric about the tile centre and over its input gates
     fast_switch = next(p for p in rows["n"].placed if p.device.name == "xfast.xmn_switch")
     drain = min(x for x, net in fast_switch.columns() if net == "f_out")
     centre = snap(width / 2)
-    offset = snap(max(M3_PITCH, drain - centre))
+    offset = snap(max(reach, drain - centre))
     exits = {"s_out": snap(centre - offset), "f_out": snap(centre + offset)}
 
     fixed = line_tracks({"line": ["s_in", "s_out"], "bias_s": ["vbn_s"], "bias_f": ["vbn_f"]},
@@ -629,33 +652,60 @@ def end_detect():
     return Leaf(name, subcircuits[name].ports, rows, width, fixed, edges, {})
 
 
-def arbiter(parity, pair):
+def partner(device_name):
+    return re.sub(r"_s(?=\d|\.|$)", "_f", device_name)
+
+
+def arbiter_devices(parity):
     name = f"arbiter_{parity}"
     subcircuits = read_subcircuits(DESIGN / f"{name}.sp")
     devices = flatten(subcircuits, name)
     names = {d.name for d in devices}
 
-    def partner(device_name):
-        return re.sub(r"_s(?=\d|\.|$)", "_f", device_name)
-
-    # from the axis outwards, the start side mirrored onto the stop side
-    rank = {"cross": 0, "req": 1, "tap": 2, "filter": 3}
+    # from the axis outwards, the start half mirrored onto the stop half, with the mutex and
+    # its filters innermost to keep the two mutex nodes short
+    rank = {"cross": 0, "filter": 1, "req": 2, "tap": 3}
     pairs = {}
     for kind in "np":
         start = [d.name for d in devices if d.kind == kind and partner(d.name) in names - {d.name}]
         start.sort(key=lambda n: (min(r for word, r in rank.items() if word in n), n))
         paired = set(start) | {partner(n) for n in start}
         lone = [d.name for d in devices if d.kind == kind and d.name not in paired]
-        pairs[kind] = [(n, partner(n)) for n in start] + [(None, n) for n in lone]
+        # a device of one half alone (the grant's dummy load) goes beside the filter that drives it
+        pairs[kind] = [(n, partner(n)) for n in start]
+        after = max(i for i, (n, _f) in enumerate(pairs[kind]) if "filter" in n) + 1
+        pairs[kind][after:after] = [(None, n) for n in lone]
+    return subcircuits[name].ports, devices, pairs
+
+
+def arbiter_reach(parity):
+    """Distance from the axis to the start input's p gate, where the line tap lands."""
+    _ports, devices, pairs = arbiter_devices(parity)
+    rows = place_mirrored(devices, pairs, 100.0, 200.0)
+    gate = next(p for p in rows["p"].placed if p.device.gate == "s")
+    return snap(100.0 - gate.gate_contact())
+
+
+def arbiter(parity, pair):
+    ports, devices, pairs = arbiter_devices(parity)
     axis = snap((pair.exits["s_out"] + pair.exits["f_out"]) / 2)
     rows = place_mirrored(devices, pairs, axis, pair.width)
     exits = {"s": pair.exits["s_out"], "f": pair.exits["f_out"], "t": None}
-    return Leaf(name, subcircuits[name].ports, rows, pair.width, {}, {}, exits,
+    leaf = Leaf(f"arbiter_{parity}", ports, rows, pair.width, {}, {}, exits,
                 {"s": "top", "f": "top", "t": "bottom"})
+
+    # nets of the two halves, routed as mirror images
+    leaf.axis = axis
+    nets = {n for d in devices for n in (d.drain, d.gate, d.source)}
+    mates = {"s": "f", "t": "grant_f"}
+    mates.update({net: partner(net) for net in nets if partner(net) != net})
+    leaf.partners = {**mates, **{b: a for a, b in mates.items()}}
+    leaf.start_side = set(mates)
+    return leaf
 
 
 def build():
-    pairs = {parity: stage_pair(parity) for parity in ("odd", "even")}
+    pairs = {parity: stage_pair(parity, arbiter_reach(parity)) for parity in ("odd", "even")}
     families = [
         list(pairs.values()) + [replica_stage("odd"), replica_stage("even"), end_detect()],
         [arbiter(parity, pairs[parity]) for parity in ("odd", "even")],
