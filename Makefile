@@ -31,16 +31,20 @@ signoff: $(VENV)/ready
 		signoff run $$config -j $(CORES); \
 	done
 
-# drawn leaves of the Vernier array, into build/gds
-KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+# drawn leaves of the Vernier array, and the stage tiles and core abutted from them, into build/gds
 LEAVES := stage_pair_odd stage_pair_even arbiter_odd arbiter_even replica_stage_odd replica_stage_even end_detect
+TILES := vernier_stage_odd vernier_stage_even vernier_array
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
 layout: $(VENV)/ready
-	$(PYTHON) layout/anktick_layout.py --out build/gds
+	$(PYTHON) layout/anktick_layout.py --out build/gds --core
 
 # the kit's KLayout deck on one thread, failing on any error
 drc: layout
-	$(KLAYOUT_PYTHON) layout/drc.py --out build/drc $(LEAVES:%=build/gds/%.gds)
+	$(KLAYOUT_PYTHON) layout/drc.py --out build/drc $(LEAVES:%=build/gds/%.gds) $(TILES:%=build/gds/%.gds)
+
+layout-png: layout
+	$(PYTHON) layout/plot_layout.py build/gds/vernier_array.gds --out doc
 
 clean:
 	rm -rf build

@@ -723,20 +723,84 @@ def build():
     return leaves
 
 
+def compose(cells, heights):
+    """Abut the leaves into the stage tiles and the core, the replica row mirrored below the lines."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    for cell in cells.values():
+        library.add(cell)
+
+    stages = {}
+    for parity in ("odd", "even"):
+        stage = gdstk.Cell(f"vernier_stage_{parity}")
+        pair_height = heights[f"stage_pair_{parity}"]
+        arbiter_height = heights[f"arbiter_{parity}"]
+        stage.add(gdstk.Reference(cells[f"stage_pair_{parity}"]))
+        stage.add(gdstk.Reference(cells[f"arbiter_{parity}"], (0, pair_height + arbiter_height), x_reflection=True))
+
+        # ports of the tile, in its own top cell
+        canvas = Canvas(stage)
+        for label in cells[f"stage_pair_{parity}"].labels:
+            canvas.label((label.layer, label.texttype), label.text, *label.origin)
+        for label in cells[f"arbiter_{parity}"].labels:
+            if label.text == "t":
+                x, y = label.origin
+                canvas.label((label.layer, label.texttype), "t", x, pair_height + arbiter_height - y)
+        library.add(stage)
+        stages[parity] = stage
+
+    core = gdstk.Cell("vernier_array")
+    x = 0.0
+    for index in range(1, 33):
+        stage = stages["odd" if index % 2 else "even"]
+        core.add(gdstk.Reference(stage, (x, 0)))
+        x = snap(x + stage.bounding_box()[1][0])
+    core.add(gdstk.Reference(cells["stage_pair_odd"], (x, 0)))
+    x = snap(x + cells["stage_pair_odd"].bounding_box()[1][0])
+
+    # end detect stands apart: its line inputs cannot meet node 32 by abutment
+    core.add(gdstk.Reference(cells["end_detect"], (snap(x + 5.0), 0)))
+
+    x = 0.0
+    replicas = ["even"] + ["odd", "even"] * 8 + ["odd"]
+    for parity in replicas:
+        cell = cells[f"replica_stage_{parity}"]
+        core.add(gdstk.Reference(cell, (x, 0), x_reflection=True))
+        x = snap(x + cell.bounding_box()[1][0])
+    library.add(core)
+    return library
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/gds")
+    parser.add_argument("--core", action="store_true", help="also abut the leaves into the core")
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
+    cells = {}
+    heights = {}
     for leaf, frame in build():
+        cell = draw_leaf(leaf, frame)
+        cells[leaf.name] = cell
+        heights[leaf.name] = frame.height
         if args.cells and leaf.name not in args.cells:
             continue
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(draw_leaf(leaf, frame))
+        library.add(cell)
         library.write_gds(out / f"{leaf.name}.gds")
         print(f"{leaf.name}: {leaf.width:.2f} x {frame.height:.2f} um")
+    if args.core:
+        library = compose(cells, heights)
+        library.write_gds(out / "vernier_array.gds")
+        for parity in ("odd", "even"):
+            tile = library.cells[[c.name for c in library.cells].index(f"vernier_stage_{parity}")]
+            library_tile = gdstk.Library(unit=1e-6, precision=1e-9)
+            library_tile.add(tile, *tile.dependencies(True))
+            library_tile.write_gds(out / f"vernier_stage_{parity}.gds")
+        for name in ("vernier_stage_odd", "vernier_stage_even", "vernier_array"):
+            (low_x, low_y), (high_x, high_y) = next(c for c in library.cells if c.name == name).bounding_box()
+            print(f"{name}: {high_x - low_x:.2f} x {high_y - low_y:.2f} um")
 
 
 if __name__ == "__main__":

@@ -23,8 +23,9 @@ def check(gds, run_dir):
     with open(run_dir.with_suffix(".log"), "w") as log:
         result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
     reports = sorted(run_dir.glob("*.lyrdb"))
-    if not reports:
-        raise RuntimeError(f"{gds}: no DRC report (exit {result.returncode})")
+    finished = "KLayout DRC Check" in run_dir.with_suffix(".log").read_text()
+    if not reports or not finished:
+        raise RuntimeError(f"{gds}: the deck did not finish (exit {result.returncode})")
     errors = Counter()
     for report in reports:
         errors += count(report)
