@@ -623,12 +623,15 @@ def stage_pair(parity, reach):
                 {"s_out": "top", "f_out": "top"})
 
 
-def replica_stage(parity):
+def replica_stage(parity, pair):
     name = f"replica_stage_{parity}"
     subcircuits = read_subcircuits(DESIGN / f"{name}.sp")
     devices = flatten(subcircuits, name)
     groups = [grouped(devices, ["xcell.", "xload."]), grouped(devices, ["xtap."])]
     rows, width = place_groups(devices, groups)
+
+    # as wide as the line tile, so that a replica node carries the same run of wire as a slow line node
+    width = max(width, pair.width)
     fixed = line_tracks({"line": ["in", "out"], "bias_s": ["vbn"]}, {"bias_s": ["vbp"]})
     edges = {"in": "left", "out": "right", "vbn": "both", "vbp": "both", "vdd": "both", "vss": "both"}
     return Leaf(name, subcircuits[name].ports, rows, width, fixed, edges, {})
@@ -707,7 +710,7 @@ def arbiter(parity, pair):
 def build():
     pairs = {parity: stage_pair(parity, arbiter_reach(parity)) for parity in ("odd", "even")}
     families = [
-        list(pairs.values()) + [replica_stage("odd"), replica_stage("even"), end_detect()],
+        list(pairs.values()) + [replica_stage(parity, pairs[parity]) for parity in ("odd", "even")] + [end_detect()],
         [arbiter(parity, pairs[parity]) for parity in ("odd", "even")],
     ]
     leaves = []
