@@ -308,3 +308,184 @@ low mirror ratio predicts, and the last code is out of range, so ``code_error_ls
 run took 27 CPU minutes. Because the new cell's circuit misses the power limit by its DLL alone
 and does not lock at the slow corners, the circuit in the project keeps the first cell, which
 meets conversion at typical (0.481 LSB) and power (2.31 mW) from a supply ramp.
+
+Layout
+------
+
+The Vernier leaves are drawn by ``layout/anktick_layout.py`` (``make layout``), which reads each
+leaf's schematic under ``design/``, flattens it and draws every sg13_lv device as ``ng`` fingers
+of ``w/ng`` by ``l``, so a resized schematic redraws without a change to the script. Each leaf
+has an n row on a VSS rail at the bottom and a p row in an n-well under a VDD rail at the top,
+with substrate and well ties under both rails. Every source, drain and gate comes out on a
+Metal1 strip into a routing channel beside its own row, where Metal2 tracks run across the
+tile, and Metal3 joins the two channels and leaves the tile. ``make drc`` runs the kit's KLayout
+deck (main and extra rules, one thread, density left out because no leaf alone can meet it) on
+each leaf, on both stage tiles and on the core, and fails on any error. ``make layout-png``
+plots the odd stage tile and the core into ``doc/layout_stage.png`` and ``doc/layout_core.png``.
+
+The line tiles (stage pairs, replica stages and end detect) share one frame, so they abut in any
+order. Its fixed tracks, counted from each row, are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - track
+     - n channel
+     - p channel
+   * - 0
+     - slow line (s_in, s_out; in, out; s32)
+     - fast line (f_in, f_out; f32)
+   * - 1
+     - empty
+     - empty
+   * - 2
+     - vss
+     - vdd
+   * - 3
+     - vbn_s (vbn in a replica tile)
+     - vbp_s (vbp in a replica tile)
+   * - 4
+     - vbn_f
+     - vbp_f
+
+In a stage pair the slow cell, then the fast cell, are drawn side by side in one orientation,
+the slow cell's line_load between its switch and its starving device. Each line leaves the
+pair upwards on Metal3 over the arbiter's input gates, at the same distance either side of the
+tile centre. The arbiter is drawn with its start half mirrored onto its stop half about that
+centre and is placed above the pair, flipped so that the two VDD rails meet, which makes the
+vernier_stage tile. A replica tile is as wide as the stage pair of its parity, so that a replica
+node carries the same run of line wire as a slow line node. The core abuts 32 stage tiles and
+the end dummy pair in one row and the lead, 16 replica and dummy replica tiles in a row below,
+flipped so that the VSS rails meet.
+
+.. list-table:: Drawn leaves and tiles, DRC with the kit's deck and the match of ``signoff extract`` on a scratch configuration (outside CI)
+   :header-rows: 1
+
+   * - cell
+     - size (um)
+     - DRC errors
+     - extracted against schematic
+   * - stage_pair_odd
+     - 35.73 x 27.40
+     - 0
+     - match
+   * - stage_pair_even
+     - 42.45 x 27.40
+     - 0
+     - match
+   * - arbiter_odd
+     - 35.73 x 11.74
+     - 0
+     - match
+   * - arbiter_even
+     - 42.45 x 11.74
+     - 0
+     - match
+   * - replica_stage_odd
+     - 35.73 x 27.40
+     - 0
+     - match
+   * - replica_stage_even
+     - 42.45 x 27.40
+     - 0
+     - match
+   * - end_detect
+     - 62.10 x 27.40
+     - 0
+     - match
+   * - vernier_stage_odd
+     - 35.73 x 39.14
+     - 0
+     - match (against vernier_stage_odd with its two children included)
+   * - vernier_stage_even
+     - 42.45 x 39.14
+     - 0
+     - match (as the odd tile)
+   * - vernier_array (core)
+     - 1353.71 x 66.54
+     - 0
+     - not compared, see below
+
+Failures met while drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The substrate tie first ran the full tile width under pSD of the same width, and the deck
+reported pSD.c1 (pSD enclosure of P+ Activ) at the tile ends. The tie's Activ now stops 0.15 um
+short of each end while its pSD stays full width, so abutted ties merge their pSD and keep
+0.3 um between their Activ.
+
+Strips from the n row and the p row ended face to face where the two channels met, 0.13 um
+apart (two M1.b errors in arbiter_even). A 0.1 um gap now separates the channels.
+
+The first extraction of stage_pair_odd left s_in's gates and f_out's drains open, because no
+Via1 was drawn where a Metal3 wire landed on the same column as a strip. Every strip now keeps
+its Via1 and the Metal3 wire stacks its Via2 on it, which the deck accepts.
+
+The two lines first ran on adjacent tracks of one channel across the whole tile, and the
+extraction gave 3.7 fF between f_in and s_out and 4.7 fF between f_out and s_out in
+stage_pair_odd, which couples the two edges that each arbiter compares. The lines now lie in
+different channels, each beside an empty track and then a supply track. The coupling between
+the lines fell to 0.15 fF in either pair, and the empty track cut the slow node's wire
+capacitance from 18.3 to 13.6 fF on s_out.
+
+The arbiter's mutex nodes first extracted at 11.1 fF (q_s) and 15.8 fF (q_f) in arbiter_odd,
+because the mirrored devices kept their source and drain order instead of reversing it and the
+tracks were taken in order of their left ends. With those mended, 7.7 fF remained between the
+two nodes, because the mutex sat outside the tap stages and both nodes crossed the whole
+arbiter on adjacent tracks. The mirrored half now reverses its
+columns, each vertical wire of the start half has its mirror image in the stop half, the two
+halves take the inner track in opposite channels, two mirror nets never take adjacent tracks,
+and the mutex and its filters sit innermost with the tap stages outside, under the line taps.
+
+Extracted wire capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Wire capacitance per node from ``signoff extract`` (Magic, capacitance only), in fF. A line
+node is the outgoing net of one tile plus the incoming net of the next.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - odd
+     - even
+   * - slow line node (s_out + s_in of the pair)
+     - 16.4
+     - 17.5
+   * - fast line node (f_out + f_in of the pair)
+     - 11.4
+     - 12.6
+   * - line input inside the arbiter (s, f)
+     - 1.6, 1.6
+     - 2.3, 2.3
+   * - replica node (out + in, dummy tap included)
+     - 15.8
+     - 17.3
+   * - mutex nodes (q_s, q_f)
+     - 10.4, 9.5
+     - 8.9, 10.5
+   * - between q_s and q_f
+     - 3.6
+     - 3.1
+
+These are far above the 2 fF per line node that the schematics estimate. A line node runs the
+whole tile width, and the width is set by the 24 and 30 p fingers of the starving devices. No
+extracted simulation has been run yet, so the effect on full scale and on q is not known.
+
+Open items
+~~~~~~~~~~
+
+- The mutex nodes still differ by 0.9 fF (odd) and 1.6 fF (even), in opposite directions, which
+  gives the odd and even arbiters offsets of opposite sign. The two halves see different
+  neighbours: t leaves the tile while grant_f drives its dummy load, and the mid tracks lie
+  beside only one mutex track. A crossover of the two mutex tracks at the axis would balance
+  them and needs a horizontal jog on a fourth metal.
+- A slow line node carries 2 to 2.4 fF more wire than a replica node, from its tap wire into the
+  arbiter, so the locked replica sets the line cells slightly fast.
+- The line load's single 8.9 um finger sets the height of both rows. With two fingers each row
+  would be 4.45 um lower, but the drain junction that the load is sized for would halve.
+- end_detect takes s32 and f32 on the line tracks at its left edge, where the end dummy pair's
+  outputs also leave, so it cannot abut node 32 and stands 5 um apart, unconnected. The input
+  buffers and the replica's two tap buffers (xtap_ref, xtap_fb) are not drawn, and no dummy
+  stands before stage 1 because the schematic has none. The core therefore does not match
+  vernier_array yet.
