@@ -374,11 +374,11 @@ flipped so that the VSS rails meet.
      - 0
      - match
    * - arbiter_odd
-     - 35.73 x 11.74
+     - 35.73 x 12.16
      - 0
      - match
    * - arbiter_even
-     - 42.45 x 11.74
+     - 42.45 x 12.16
      - 0
      - match
    * - replica_stage_odd
@@ -394,15 +394,15 @@ flipped so that the VSS rails meet.
      - 0
      - match
    * - vernier_stage_odd
-     - 35.73 x 39.14
+     - 35.73 x 39.56
      - 0
      - match (against vernier_stage_odd with its two children included)
    * - vernier_stage_even
-     - 42.45 x 39.14
+     - 42.45 x 39.56
      - 0
      - match (as the odd tile)
    * - vernier_array (core)
-     - 1353.71 x 66.54
+     - 1353.71 x 66.96
      - 0
      - not compared, see below
 
@@ -433,9 +433,12 @@ because the mirrored devices kept their source and drain order instead of revers
 tracks were taken in order of their left ends. With those mended, 7.7 fF remained between the
 two nodes, because the mutex sat outside the tap stages and both nodes crossed the whole
 arbiter on adjacent tracks. The mirrored half now reverses its
-columns, each vertical wire of the start half has its mirror image in the stop half, the two
-halves take the inner track in opposite channels, two mirror nets never take adjacent tracks,
-and the mutex and its filters sit innermost with the tap stages outside, under the line taps.
+columns, each vertical wire of the start half has its mirror image in the stop half, the mutex
+and its filters sit innermost with the tap stages outside, under the line taps, and the nets
+that cross the axis take the first tracks of each channel. Of a mirror pair, the start net takes
+the inner track in the n channel and the outer one in the p channel, with one track between
+them and an empty track beyond. Left with a neighbour on the outer track in one channel only,
+q_f was 1.2 fF above q_s. The mutex nodes now differ by 0.14 fF.
 
 Extracted wire capacitance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -456,17 +459,17 @@ node is the outgoing net of one tile plus the incoming net of the next.
      - 11.4
      - 12.6
    * - line input inside the arbiter (s, f)
-     - 1.6, 1.6
+     - 1.7, 1.7
      - 2.3, 2.3
    * - replica node (out + in, dummy tap included)
      - 15.8
      - 17.3
    * - mutex nodes (q_s, q_f)
-     - 10.4, 9.5
-     - 8.9, 10.5
+     - 9.1, 9.3
+     - 9.1, 9.3
    * - between q_s and q_f
-     - 3.6
-     - 3.1
+     - 2.3
+     - 2.3
 
 These are far above the 2 fF per line node that the schematics estimate. A line node runs the
 whole tile width, and the width is set by the 24 and 30 p fingers of the starving devices. No
@@ -475,11 +478,9 @@ extracted simulation has been run yet, so the effect on full scale and on q is n
 Open items
 ~~~~~~~~~~
 
-- The mutex nodes still differ by 0.9 fF (odd) and 1.6 fF (even), in opposite directions, which
-  gives the odd and even arbiters offsets of opposite sign. The two halves see different
-  neighbours: t leaves the tile while grant_f drives its dummy load, and the mid tracks lie
-  beside only one mutex track. A crossover of the two mutex tracks at the axis would balance
-  them and needs a horizontal jog on a fourth metal.
+- The two halves of an arbiter are not exact mirror images. t leaves the tile on Metal3 while
+  grant_f drives its dummy load inside, so grant_f carries 3.8 fF against 2.2 fF on t, and the
+  mutex nodes differ by 0.14 fF.
 - A slow line node carries 2 to 2.4 fF more wire than a replica node, from its tap wire into the
   arbiter, so the locked replica sets the line cells slightly fast.
 - The line load's single 8.9 um finger sets the height of both rows. With two fingers each row

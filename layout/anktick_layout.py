@@ -370,16 +370,23 @@ def route(leaf):
             segments.append((net, low, high, xs))
         lows = {net: low for net, low, _high, _xs in segments}
         # the start half takes the inner track in one channel and the outer one in the other
-        segments.sort(key=lambda s: (s[0] not in leaf.fixed.get(kind, {}),
+        axis = leaf.axis if leaf.axis is not None else -1.0
+        segments.sort(key=lambda s: (s[0] not in leaf.fixed.get(kind, {}), not s[1] < axis < s[2],
                                      min(s[1], lows.get(leaf.partners.get(s[0]), s[1])),
                                      (s[0] in leaf.start_side) != (kind == "n"), s[0]))
+        crossing = set()
         for net, low, high, xs in segments:
             fixed = leaf.fixed.get(kind, {}).get(net)
             choices = [fixed] if fixed is not None else range(100)
             mate = leaf.tracks.get((leaf.partners.get(net), kind))
+            across = low < axis < high
             for track in choices:
                 spans = occupied.setdefault(track, [])
                 reserved = track in leaf.fixed.get(kind, {}).values() and fixed is None
+                # the track beyond the nets that cross the axis stays empty, so that the outer one of
+                # a mirror pair gets no neighbour that the inner one lacks
+                if crossing and not across and track == max(crossing) + 1:
+                    reserved = True
                 # the mirror net keeps a track between, since the two halves switch against each other
                 if mate and abs(mate[0] - track) == 1 and low < mate[2] and mate[1] < high:
                     reserved = True
@@ -388,6 +395,8 @@ def route(leaf):
                 if not clash and not reserved:
                     spans.append((low, high))
                     leaf.tracks[(net, kind)] = (track, low, high, sorted(set(xs)))
+                    if across and leaf.axis is not None:
+                        crossing.add(track)
                     break
             else:
                 raise ValueError(f"{leaf.name}: fixed track of {net} is taken")
