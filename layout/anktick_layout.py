@@ -1,5 +1,4 @@
 import argparse
-import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -611,9 +610,9 @@ def grouped(devices, prefixes):
     return group
 
 
-def stage_pair(parity, reach):
+def stage_pair(design, parity, reach):
     name = f"stage_pair_{parity}"
-    subcircuits = read_subcircuits(DESIGN / f"{name}.sp")
+    subcircuits = read_subcircuits(design / f"{name}.sp")
     devices = flatten(subcircuits, name)
     rows, width = place_groups(devices, [grouped(devices, ["xslow.", "xload."]), grouped(devices, ["xfast."])])
 
@@ -632,9 +631,9 @@ def stage_pair(parity, reach):
                 {"s_out": "top", "f_out": "top"})
 
 
-def replica_stage(parity, pair):
+def replica_stage(design, parity, pair):
     name = f"replica_stage_{parity}"
-    subcircuits = read_subcircuits(DESIGN / f"{name}.sp")
+    subcircuits = read_subcircuits(design / f"{name}.sp")
     devices = flatten(subcircuits, name)
     groups = [grouped(devices, ["xcell.", "xload."]), grouped(devices, ["xtap."])]
     rows, width = place_groups(devices, groups)
@@ -646,9 +645,9 @@ def replica_stage(parity, pair):
     return Leaf(name, subcircuits[name].ports, rows, width, fixed, edges, {})
 
 
-def end_detect():
+def end_detect(design):
     name = "end_detect"
-    subcircuits = read_subcircuits(DESIGN / f"{name}.sp")
+    subcircuits = read_subcircuits(design / f"{name}.sp")
     devices = flatten(subcircuits, name)
     prefixes = [["xtap_s.", "xtap_f."], ["xmn_and", "xmp_and", "xmn_both", "xmp_both"],
                 ["xwait1.", "xslow_load1.", "xload1."], ["xwait2.", "xslow_load2.", "xload2."], ["xm"]]
@@ -668,9 +667,9 @@ def partner(device_name):
     return re.sub(r"_s(?=\d|\.|$)", "_f", device_name)
 
 
-def arbiter_devices(parity):
+def arbiter_devices(design, parity):
     name = f"arbiter_{parity}"
-    subcircuits = read_subcircuits(DESIGN / f"{name}.sp")
+    subcircuits = read_subcircuits(design / f"{name}.sp")
     devices = flatten(subcircuits, name)
     names = {d.name for d in devices}
 
@@ -690,16 +689,16 @@ def arbiter_devices(parity):
     return subcircuits[name].ports, devices, pairs
 
 
-def arbiter_reach(parity):
+def arbiter_reach(design, parity):
     """Distance from the axis to the start input's p gate, where the line tap lands."""
-    _ports, devices, pairs = arbiter_devices(parity)
+    _ports, devices, pairs = arbiter_devices(design, parity)
     rows = place_mirrored(devices, pairs, 100.0, 200.0)
     gate = next(p for p in rows["p"].placed if p.device.gate == "s")
     return snap(100.0 - gate.gate_contact())
 
 
-def arbiter(parity, pair):
-    ports, devices, pairs = arbiter_devices(parity)
+def arbiter(design, parity, pair):
+    ports, devices, pairs = arbiter_devices(design, parity)
     axis = snap((pair.exits["s_out"] + pair.exits["f_out"]) / 2)
     rows = place_mirrored(devices, pairs, axis, pair.width)
     exits = {"s": pair.exits["s_out"], "f": pair.exits["f_out"], "t": None}
@@ -716,11 +715,12 @@ def arbiter(parity, pair):
     return leaf
 
 
-def build():
-    pairs = {parity: stage_pair(parity, arbiter_reach(parity)) for parity in ("odd", "even")}
+def build(design=DESIGN):
+    pairs = {parity: stage_pair(design, parity, arbiter_reach(design, parity)) for parity in ("odd", "even")}
     families = [
-        list(pairs.values()) + [replica_stage(parity, pairs[parity]) for parity in ("odd", "even")] + [end_detect()],
-        [arbiter(parity, pairs[parity]) for parity in ("odd", "even")],
+        list(pairs.values()) + [replica_stage(design, parity, pairs[parity]) for parity in ("odd", "even")]
+        + [end_detect(design)],
+        [arbiter(design, parity, pairs[parity]) for parity in ("odd", "even")],
     ]
     leaves = []
     for family in families:
@@ -785,6 +785,7 @@ def compose(cells, heights):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/gds")
+    parser.add_argument("--design", default=str(DESIGN), help="folder of the schematics")
     parser.add_argument("--core", action="store_true", help="also abut the leaves into the core")
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args()
@@ -792,7 +793,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     cells = {}
     heights = {}
-    for leaf, frame in build():
+    for leaf, frame in build(Path(args.design)):
         cell = draw_leaf(leaf, frame)
         cells[leaf.name] = cell
         heights[leaf.name] = frame.height
