@@ -324,12 +324,9 @@ def route(leaf):
         edge = leaf.exit_edges.get(net)
         exit_x = leaf.exits.get(net)
         spots = sorted(set(points.get((net, "n"), []) + points.get((net, "p"), [])))
-        joined = False
+        joined = len(channels) == 2 and (exit_x in spots or (edge is not None and exit_x is None))
         if len(channels) == 2:
-            if exit_x in spots or (edge and exit_x is None):
-                x, joined = exit_x if exit_x is not None else None, True
-            else:
-                x = None
+            x = exit_x if joined else None
             if x is None:
                 x = free_x(spots[0], taken, EDGE_MARGIN, leaf.width - EDGE_MARGIN, leaf.axis,
                            placed.get(leaf.partners.get(net)))
@@ -367,8 +364,9 @@ def route(leaf):
                 middle = (high + low) / 2
                 low, high = snap(middle - SEGMENT_MIN / 2), snap(middle + SEGMENT_MIN / 2)
             segments.append((net, low, high, xs))
+        # fixed tracks first, then the nets across the axis; of a mirror pair, the start half
+        # takes the inner track in the n channel and the outer one in the p channel
         lows = {net: low for net, low, _high, _xs in segments}
-        # the start half takes the inner track in one channel and the outer one in the other
         axis = leaf.axis if leaf.axis is not None else -1.0
         segments.sort(key=lambda s: (s[0] not in leaf.fixed.get(kind, {}), not s[1] < axis < s[2],
                                      min(s[1], lows.get(leaf.partners.get(s[0]), s[1])),
@@ -582,8 +580,8 @@ def draw_leaf(leaf, frame):
 
 # fixed tracks of the line tiles, counted from each row
 # the two lines lie in different channels, each with an empty track and then a supply track
-# beside it, because a neighbour at minimum space tripled the node's wire capacitance and a
-# local net there coupled the slow and fast lines
+# beside it, because a supply track at minimum space added a third to a line node's wire
+# capacitance and a local net there coupled the slow and fast lines
 SPACER = "(spacer)"
 LINE_TRACKS = {"n": {"line": 0, SPACER: 1, "vss": 2, "bias_s": 3, "bias_f": 4},
                "p": {"line": 0, SPACER: 1, "vdd": 2, "bias_s": 3, "bias_f": 4}}
