@@ -25,15 +25,16 @@ pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; signoff exits non-zero on SIGNOFF FAIL or ERROR
-signoff: $(VENV)/ready
+# signoff builds nothing, so the drawn leaves and the core are made first
+signoff: $(VENV)/ready layout
 	@set -e; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config -j $(CORES); \
 	done
 
-# drawn leaves of the Vernier array, and the stage tiles and core abutted from them, into build/gds
+# drawn leaves of the Vernier array, the row-end tiles, and the stage tiles and core abutted from them, into build/gds
 LEAVES := stage_pair_odd stage_pair_even arbiter_odd arbiter_even replica_stage_odd replica_stage_even end_detect
-TILES := vernier_stage_odd vernier_stage_even vernier_array
+TILES := start_tile end_pair_odd clock_buffer vernier_stage_odd vernier_stage_even vernier_array
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
 layout: $(VENV)/ready

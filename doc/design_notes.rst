@@ -313,18 +313,20 @@ Layout
 ------
 
 The Vernier leaves are drawn by ``layout/anktick_layout.py`` (``make layout``), which reads each
-leaf's schematic under ``design/``, flattens it and draws every sg13_lv device as ``ng`` fingers
-of ``w/ng`` by ``l``, so a resized schematic redraws without a change to the script. Each leaf
-has an n row on a VSS rail at the bottom and a p row in an n-well under a VDD rail at the top,
-with substrate and well ties under both rails. Every source, drain and gate comes out on a
-Metal1 strip into a routing channel beside its own row, where Metal2 tracks run across the
-tile, and Metal3 joins the two channels and leaves the tile. ``make drc`` runs the kit's KLayout
-deck (main and extra rules, one thread, density left out because no leaf alone can meet it) on
-each leaf, on both stage tiles and on the core, and fails on any error. ``make layout-png``
-plots the odd stage tile and the core into ``doc/layout_stage.png`` and ``doc/layout_core.png``.
+leaf's schematic under ``design/`` (or another folder with ``--design``), flattens it and draws
+every sg13_lv device as ``ng`` fingers of ``w/ng`` by ``l``, so a resized schematic redraws
+without a change to the script. Each leaf has an n row on a VSS rail at the bottom and a p row
+in an n-well under a VDD rail at the top, with substrate and well ties under both rails. Every
+source, drain and gate comes out on a Metal1 strip into a routing channel beside its own row,
+where Metal2 tracks run across the tile, and Metal3 joins the two channels. The line nodes run
+on Metal4 and the line taps leave on Metal5. ``make drc`` runs the kit's KLayout deck (main and
+extra rules, one thread, density left out because no leaf alone can meet it) on each leaf, on
+the row-end tiles, on both stage tiles and on the core, and fails on any error.
+``make layout-png`` plots the odd stage tile and the core into ``doc/layout_stage.png`` and
+``doc/layout_core.png``.
 
-The line tiles (stage pairs, replica stages and end detect) share one frame, so they abut in any
-order. Its fixed tracks, counted from each row, are:
+The line tiles (stage pairs, replica stages, end detect and the row-end tiles) share one frame,
+so they abut in any order. Its fixed tracks, counted from each row, are:
 
 .. list-table::
    :header-rows: 1
@@ -333,8 +335,8 @@ order. Its fixed tracks, counted from each row, are:
      - n channel
      - p channel
    * - 0
-     - slow line (s_in, s_out; in, out; s32)
-     - fast line (f_in, f_out; f32)
+     - slow line (s_in, s_out; in, out; s0; s32), on Metal4 with Metal2 stubs at the cell
+     - fast line (f_in, f_out; f0; f32), on Metal4 with Metal2 stubs at the cell
    * - 1
      - empty
      - empty
@@ -348,17 +350,46 @@ order. Its fixed tracks, counted from each row, are:
      - vbn_f
      - vbp_f
 
-In a stage pair the slow cell, then the fast cell, are drawn side by side in one orientation,
-the slow cell's line_load between its switch and its starving device. Each line leaves the
-pair upwards on Metal3 over the arbiter's input gates, at the same distance either side of the
-tile centre. The arbiter is drawn with its start half mirrored onto its stop half about that
-centre and is placed above the pair, flipped so that the two VDD rails meet, which makes the
-vernier_stage tile. A replica tile is as wide as the stage pair of its parity, so that a replica
-node carries the same run of line wire as a slow line node. The core abuts 32 stage tiles and
-the end dummy pair in one row and the lead, 16 replica and dummy replica tiles in a row below,
-flipped so that the VSS rails meet.
+A line net is drawn on Metal2 only across its own cell's switch gates or drains (and the slow
+cell's line_load). It rises to Metal4 on the Metal3 wire that joins its two channels and runs on
+Metal4 above its Metal2 track to the tile edge, where it meets the next tile's input. Metal4
+holds nothing else in the line tiles. Each slow and fast output leaves upwards to its arbiter on
+Metal5, at the same distance either side of the tile centre, over the arbiter's input gates.
 
-.. list-table:: Drawn leaves and tiles, DRC with the kit's deck and the match of ``signoff extract`` on a scratch configuration (outside CI)
+In a stage pair the slow cell, then the fast cell, are drawn side by side in one orientation,
+the slow cell's line_load between its switch and its starving device. The arbiter is drawn with
+its start half mirrored onto its stop half about the tile centre and is placed above the pair,
+flipped so that the two VDD rails meet, which makes the vernier_stage tile. A replica tile is as
+wide as the stage pair of its parity, has its dummy tap buffer past the cell and carries a Metal5
+stub where the slow line rises to its arbiter, so that a replica node and a slow line node carry
+nearly the same wire. The dummy tap's output is the replica's ``tap`` port.
+
+The core is drawn against the array schematic in which the replica's taps at node 0 and node 16
+are the PFD's inputs and a start dummy stands before stage 1. It holds two rows, whose VSS rails
+meet:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tiles, from the left
+   * - lines
+     - start tile (START and STOP buffers, then the start dummy pair with its inputs on VSS and
+       its outputs left inside), 32 stage tiles, end tile (the end dummy pair with end_detect
+       placed above it, flipped as an arbiter is)
+   * - replica, mirrored below
+     - clock buffer, lead cell, 16 replica cells, dummy replica cell
+
+The buffers drive s0 and f0 on the line tracks that leave the start tile at its right edge, so
+stage 1 sees its input and a dummy neighbour as every other stage does. In the end tile node 32
+rises on Metal3 from the inputs of the end dummy pair into end_detect, and vbn_s and vbp_s rise
+beside it, because end_detect has no neighbour that carries the slow buses at its height. The
+start tile and the clock buffer each carry a Metal5 VDD strap from their VDD rail to their VSS
+edge, where the two meet, because the two rows have separate wells. Every wire between leaves
+lies inside the leaves, and the core's top cell holds only its ports' labels (the leaves are
+placed as copies without labels).
+
+.. list-table:: Drawn leaves and tiles, DRC with the kit's deck and the match of ``signoff extract``
    :header-rows: 1
 
    * - cell
@@ -366,11 +397,11 @@ flipped so that the VSS rails meet.
      - DRC errors
      - extracted against schematic
    * - stage_pair_odd
-     - 35.73 x 27.40
+     - 35.73 x 27.82
      - 0
      - match
    * - stage_pair_even
-     - 42.45 x 27.40
+     - 42.45 x 27.82
      - 0
      - match
    * - arbiter_odd
@@ -382,29 +413,50 @@ flipped so that the VSS rails meet.
      - 0
      - match
    * - replica_stage_odd
-     - 35.73 x 27.40
+     - 35.73 x 27.82
      - 0
-     - match
+     - match (with and without the tap port)
    * - replica_stage_even
-     - 42.45 x 27.40
+     - 42.45 x 27.82
      - 0
-     - match
+     - match (with and without the tap port)
    * - end_detect
-     - 62.10 x 27.40
+     - 62.10 x 27.82
      - 0
      - match
-   * - vernier_stage_odd
-     - 35.73 x 39.56
+   * - start_tile
+     - 48.49 x 27.82
      - 0
-     - match (against vernier_stage_odd with its two children included)
+     - in the core
+   * - end_pair_odd
+     - 35.73 x 27.82
+     - 0
+     - in the core
+   * - clock_buffer
+     - 4.32 x 27.82
+     - 0
+     - in the core
+   * - vernier_stage_odd
+     - 35.73 x 39.98
+     - 0
+     - match (against vernier_stage_odd, which includes its two children)
    * - vernier_stage_even
-     - 42.45 x 39.56
+     - 42.45 x 39.98
      - 0
      - match (as the odd tile)
    * - vernier_array (core)
-     - 1353.71 x 66.96
+     - 1361.47 x 83.46
      - 0
-     - not compared, see below
+     - match, against the array schematic with the replica tap ports and the start dummy
+
+The line frame is 0.42 um taller than before, since the start tile needs an eighth track in
+its p channel for the VSS that holds its dummy's p switch off. The configuration
+``signoff/vernier_array.toml`` checks the core. It lists the cells that the array instantiates
+with ``layout = ""``, so that their schematics serve as subcircuits, and runs the array bench on
+the extracted core through ``benches/array_extracted.sp``, which takes the bias block from its
+schematic. ``signoff/anktick.toml`` names the drawn leaves' layouts, and its fault
+``stage_tile_slip`` drops the Via3 between the slow output's Metal4 run and its riser, which
+lvs of stage_pair_odd must catch.
 
 Failures met while drawing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -432,61 +484,102 @@ The arbiter's mutex nodes first extracted at 11.1 fF (q_s) and 15.8 fF (q_f) in 
 because the mirrored devices kept their source and drain order instead of reversing it and the
 tracks were taken in order of their left ends. With those mended, 7.7 fF remained between the
 two nodes, because the mutex sat outside the tap stages and both nodes crossed the whole
-arbiter on adjacent tracks. The mirrored half now reverses its
-columns, each vertical wire of the start half has its mirror image in the stop half, the mutex
-and its filters sit innermost with the tap stages outside, under the line taps, and the nets
-that cross the axis take the first tracks of each channel. Of a mirror pair, the start net takes
-the inner track in the n channel and the outer one in the p channel, with one track between
-them and an empty track beyond. Left with a neighbour on the outer track in one channel only,
-q_f was 1.2 fF above q_s. The mutex nodes now differ by 0.14 fF.
+arbiter on adjacent tracks. The mirrored half now reverses its columns, each vertical wire of
+the start half has its mirror image in the stop half, the mutex and its filters sit innermost
+with the tap stages outside, under the line taps, and the nets that cross the axis take the
+first tracks of each channel. Of a mirror pair, the start net takes the inner track in the n
+channel and the outer one in the p channel, with one track between them and an empty track
+beyond. Left with a neighbour on the outer track in one channel only, q_f was 1.2 fF above q_s.
+The mutex nodes now differ by 0.14 fF.
+
+When the line nets first moved to Metal4, each riser was reserved as a column of its own before
+the vertical wires were placed. That pushed s_in's channel join 0.9 um to the right, so its
+Metal2 stub reached s_out's on track 0 and the router found the fixed track taken. The line now
+rises on the Metal3 wire that already joins its two channels.
+
+Short line stubs were first stretched about their middle to the minimum length, which left
+f_in and f_out 0.11 um apart on track 0, under the 0.25 um that the router keeps between
+segments. A short stub now grows towards the edge where its Metal4 run leaves.
+
+The first extraction with the Metal4 runs found f_in and f_out open in stage_pair_odd. Their
+labels were placed at the p channel's height of the track number that the net holds in the n
+channel, so they sat on no Metal4. A lifted port is now labelled on its own Metal4 run.
+
+The first match of the core found vdd open between its two labels, because the line row and
+the replica row have separate wells and VDD rails, and found end_detect's vbn_s and vbp_s
+gates open. The Metal5 straps at the start of both rows and the bus columns up from the end pair
+mend both. ``signoff extract`` at first found no subcircuit input_buffer for the array, because
+the array's schematic includes none, and the cells listed with an empty layout supply them.
 
 Extracted wire capacitance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Wire capacitance per node from ``signoff extract`` (Magic, capacitance only), in fF. A line
-node is the outgoing net of one tile plus the incoming net of the next.
+Wire capacitance per node from ``signoff extract`` (Magic, capacitance only), in fF, summed by
+``layout/node_caps.py`` over every capacitor on the node's nets, each counted once. A line node
+is the outgoing net of one tile plus the incoming net of the next. The first cut ran the line
+nodes on Metal2 and its arbiter taps on Metal3.
 
 .. list-table::
    :header-rows: 1
 
    * - node
-     - odd
-     - even
+     - first cut, odd
+     - first cut, even
+     - now, odd
+     - now, even
    * - slow line node (s_out + s_in of the pair)
-     - 16.4
-     - 17.5
+     - 16.0
+     - 17.1
+     - 14.1
+     - 14.8
    * - fast line node (f_out + f_in of the pair)
-     - 11.4
-     - 12.6
+     - 11.1
+     - 12.3
+     - 8.9
+     - 9.6
    * - line input inside the arbiter (s, f)
      - 1.7, 1.7
      - 2.3, 2.3
+     - 1.9, 1.9
+     - 2.4, 2.4
+   * - slow line node with its arbiter input
+     - 17.7
+     - 19.4
+     - 16.0
+     - 17.2
    * - replica node (out + in, dummy tap included)
-     - 15.8
-     - 17.3
+     - 15.3
+     - 16.8
+     - 16.7
+     - 18.2
    * - mutex nodes (q_s, q_f)
      - 9.1, 9.3
      - 9.1, 9.3
-   * - between q_s and q_f
-     - 2.3
-     - 2.3
+     - 9.1, 9.3
+     - 9.1, 9.3
 
-These are far above the 2 fF per line node that the schematics estimate. A line node runs the
-whole tile width, and the width is set by the 24 and 30 p fingers of the starving devices. No
-extracted simulation has been run yet, so the effect on full scale and on q is not known.
+A replica node now carries 0.7 fF (odd) and 1.0 fF (even) more than a slow line node with its
+arbiter input, where it carried 2.4 and 2.6 fF less. With the dummy tap beside the switch the
+replica node fell to 12.9 fF, 3.1 fF under the slow node, so the dummy tap stays past the cell.
+
+The runs themselves are now cheap. Metal4 costs about 0.07 fF/um (f_in, with 18 um more run
+than s_in, carries 1.2 fF more), so the run of a whole tile pitch is near 2.5 fF. The rest, 7
+to 12 fF a node, sits at the cells. s_out alone couples 4.3 fF to vss, 2.2 fF to the slow
+cell's pmid, 2.2 fF to vdd and 1.0 fF to its nmid, from the strips of the switch and of the
+line load's 8.9 um fingers, the Metal3 join across both channels and the gate strips. Moving
+the taps from Metal3 to Metal5 saved only 0.2 fF. The target of 5 fF a node is therefore not
+met, and folding the starving fingers into two rows would shorten only the cheap part.
 
 Open items
 ~~~~~~~~~~
 
+- The line nodes carry 9 to 15 fF of wire against the schematics' 2 fF estimate, most of it at
+  the switch and load strips, as above.
 - The two halves of an arbiter are not exact mirror images. t leaves the tile on Metal3 while
   grant_f drives its dummy load inside, so grant_f carries 3.8 fF against 2.2 fF on t, and the
   mutex nodes differ by 0.14 fF.
-- A slow line node carries 2 to 2.4 fF more wire than a replica node, from its tap wire into the
-  arbiter, so the locked replica sets the line cells slightly fast.
 - The line load's single 8.9 um finger sets the height of both rows. With two fingers each row
   would be 4.45 um lower, but the drain junction that the load is sized for would halve.
-- end_detect takes s32 and f32 on the line tracks at its left edge, where the end dummy pair's
-  outputs also leave, so it cannot abut node 32 and stands 5 um apart, unconnected. The input
-  buffers and the replica's two tap buffers (xtap_ref, xtap_fb) are not drawn, and no dummy
-  stands before stage 1 because the schematic has none. The core therefore does not match
-  vernier_array yet.
+- The core matches the array schematic only once the replica has its tap port, the PFD's tap
+  buffers are the replica's own and the start dummy is in place. Until then ``make layout``
+  still draws every leaf from ``design/``, and each leaf matches it.

@@ -20,6 +20,11 @@ METAL2_PIN = (10, 2)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
 METAL3_PIN = (30, 2)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+METAL4_PIN = (50, 2)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
 NWELL = (31, 0)
 BOUNDARY = (189, 0)
 
@@ -225,6 +230,13 @@ class Leaf:
     axis: float = None
     partners: dict = field(default_factory=dict)
     start_side: set = field(default_factory=set)
+    lifted: dict = field(default_factory=dict)
+    risers: dict = field(default_factory=dict)
+    upper: dict = field(default_factory=dict)
+    upper_exits: set = field(default_factory=set)
+    exit_x: dict = field(default_factory=dict)
+    strap: float = None
+    taps: set = field(default_factory=set)
 
 
 def rail(kind):
@@ -333,6 +345,8 @@ def route(leaf):
                 taken.append(x)
             placed[net] = x
             leaf.vertical.append((net, x, channels, edge if joined else None))
+            if joined:
+                leaf.exit_x[net] = x
             for kind in channels:
                 crossings.setdefault((net, kind), []).append(x)
         if edge and not joined:
@@ -343,7 +357,18 @@ def route(leaf):
                 exit_x = free_x(min(points[(net, kind)]), taken, EDGE_MARGIN, leaf.width - EDGE_MARGIN)
                 taken.append(exit_x)
             leaf.vertical.append((net, exit_x, [kind], edge))
-            crossings.setdefault((net, kind), []).append(exit_x)
+            leaf.exit_x[net] = exit_x
+            if leaf.lifted.get(net) == kind:
+                leaf.upper_exits.add((net, exit_x))
+            else:
+                crossings.setdefault((net, kind), []).append(exit_x)
+
+    # each line net rises to Metal4 on the vertical wire that joins its two channels
+    for net, kind in leaf.lifted.items():
+        joins = [x for other, x, channels, _edge in leaf.vertical if other == net and len(channels) == 2]
+        if not joins:
+            raise ValueError(f"{leaf.name}: {net} has no vertical wire to rise on")
+        leaf.risers[net] = (kind, joins[0])
 
     # tracks
     for kind in "np":
@@ -356,11 +381,19 @@ def route(leaf):
             low = snap(min(ends) - VIA_END)
             high = snap(max(ends) + VIA_END)
             edge = leaf.edges.get(net) if net in leaf.fixed.get(kind, {}) else None
+            lifted = leaf.edges.get(net) if leaf.lifted.get(net) == kind else None
+            if lifted:
+                edge = None
             if edge in ("left", "both"):
                 low = 0.0
             if edge in ("right", "both"):
                 high = leaf.width
-            if high - low < SEGMENT_MIN:
+            # a short line stub grows towards the edge where its run leaves
+            if high - low < SEGMENT_MIN and lifted == "left":
+                low = snap(high - SEGMENT_MIN)
+            elif high - low < SEGMENT_MIN and lifted == "right":
+                high = snap(low + SEGMENT_MIN)
+            elif high - low < SEGMENT_MIN:
                 middle = (high + low) / 2
                 low, high = snap(middle - SEGMENT_MIN / 2), snap(middle + SEGMENT_MIN / 2)
             segments.append((net, low, high, xs))
@@ -397,6 +430,18 @@ def route(leaf):
                     break
             else:
                 raise ValueError(f"{leaf.name}: fixed track of {net} is taken")
+
+    # the line runs on Metal4 from its riser (and its exits) to the tile edge
+    for net, (kind, x) in leaf.risers.items():
+        ends = [x] + [exit_x for other, exit_x in leaf.upper_exits if other == net]
+        low = snap(min(ends) - VIA / 2 - VIA_END)
+        high = snap(max(ends) + VIA / 2 + VIA_END)
+        edge = leaf.edges.get(net)
+        if edge in ("left", "both"):
+            low = 0.0
+        if edge in ("right", "both"):
+            high = leaf.width
+        leaf.upper[net] = (kind, low, high)
     return leaf
 
 
@@ -526,6 +571,15 @@ def draw_leaf(leaf, frame):
         for index in range(count):
             canvas.square(CONT, offset + index * 0.6, y, CONT_SIZE)
 
+    # the VDD strap on Metal5 runs to the VSS edge, where the mirrored row below has its own
+    if leaf.strap is not None:
+        y = height - RAIL / 2
+        for layer in (METAL2, METAL3, METAL4):
+            canvas.square(layer, leaf.strap, y, 0.5)
+        for via in (VIA1, VIA2, VIA3, VIA4):
+            canvas.square(via, leaf.strap, y, VIA)
+        canvas.box(METAL5, leaf.strap - 0.5, 0, leaf.strap + 0.5, height)
+
     # devices
     for kind, row in leaf.rows.items():
         def targets(net, x, gate=False, kind=kind):
@@ -547,16 +601,36 @@ def draw_leaf(leaf, frame):
         for x in xs:
             canvas.square(VIA1, x, y, VIA)
 
+    # line runs on Metal4
+    for net, (kind, low, high) in leaf.upper.items():
+        y = frame.track_y(kind, leaf.tracks[(net, kind)][0])
+        canvas.box(METAL4, low, y - TRACK_WIDTH / 2, high, y + TRACK_WIDTH / 2)
+        canvas.square(VIA3, leaf.risers[net][1], y, VIA)
+
     # vertical wires
+    # a line tap leaves on Metal5, which couples far less to the strips of the row that it crosses
     for net, x, channels, edge in leaf.vertical:
         ys = [frame.track_y(kind, leaf.tracks[(net, kind)][0]) for kind in channels]
+        upper = (net, x) in leaf.upper_exits
         for y in ys:
-            canvas.square(VIA2, x, y, VIA)
+            canvas.square(VIA4 if upper else VIA2, x, y, VIA)
         low = min(ys) - VIA / 2 - 0.05
         high = max(ys) + VIA / 2 + 0.05
-        if edge == "top":
+        tapped = edge is not None and net in leaf.taps
+        if tapped and not upper:
+            end = max(ys) if edge == "top" else min(ys)
+            canvas.square(VIA3, x, end, VIA)
+            canvas.box(METAL4, x - M3_WIDTH / 2, end - SEGMENT_MIN / 2, x + M3_WIDTH / 2, end + SEGMENT_MIN / 2)
+            canvas.square(VIA4, x, end, VIA)
+        if tapped:
+            top = height if edge == "top" else max(ys) + VIA / 2 + 0.05
+            bottom = 0 if edge == "bottom" else min(ys) - VIA / 2 - 0.05
+            canvas.box(METAL5, x - M3_WIDTH / 2, bottom, x + M3_WIDTH / 2, top)
+        if upper:
+            continue
+        if edge == "top" and not tapped:
             high = height
-        if edge == "bottom":
+        if edge == "bottom" and not tapped:
             low = 0
         if high - low < SEGMENT_MIN:
             high = low + SEGMENT_MIN
@@ -570,9 +644,14 @@ def draw_leaf(leaf, frame):
             continue
         kind = "n" if (port, "n") in leaf.tracks else "p"
         track, low, high, xs = leaf.tracks[(port, kind)]
+        layer = METAL2_PIN
+        if port in leaf.upper:
+            kind, low, high = leaf.upper[port]
+            track = leaf.tracks[(port, kind)][0]
+            layer = METAL4_PIN
         edge = leaf.edges.get(port)
         x = {"left": low + 0.3, "right": high - 0.3}.get(edge, (low + high) / 2)
-        canvas.label(METAL2_PIN, port, x, frame.track_y(kind, track))
+        canvas.label(layer, port, x, frame.track_y(kind, track))
     return cell
 
 
@@ -608,42 +687,99 @@ def grouped(devices, prefixes):
     return group
 
 
-def stage_pair(design, parity, reach):
+# the start tile and the clock buffer begin both rows, and their straps meet where the VSS rails do
+STRAP = 0.8
+
+
+def stage_pair(design, parity, reach, role="line"):
     name = f"stage_pair_{parity}"
     subcircuits = read_subcircuits(design / f"{name}.sp")
-    devices = flatten(subcircuits, name)
-    rows, width = place_groups(devices, [grouped(devices, ["xslow.", "xload."]), grouped(devices, ["xfast."])])
+    nets = {port: port for port in subcircuits[name].ports}
+    if role == "start":
+        nets.update({"s_in": "vss", "f_in": "vss", "s_out": "s_start_dummy", "f_out": "f_start_dummy"})
+    devices = flatten(subcircuits, name, nets=nets)
+    groups = [grouped(devices, ["xslow.", "xload."]), grouped(devices, ["xfast."])]
+
+    # the start tile carries the START and STOP buffers ahead of its dummy pair
+    if role == "start":
+        buffers = read_subcircuits(design / "input_buffer.sp")
+        for prefix, source, line in (("xin_start.", "start", "s0"), ("xin_stop.", "stop", "f0")):
+            mapping = {"in": source, "out": line, "vdd": "vdd", "vss": "vss"}
+            devices += flatten(buffers, "input_buffer", prefix, mapping)
+        groups.insert(0, grouped(devices, ["xin_"]))
+    rows, width = place_groups(devices, groups)
 
     # line taps for the arbiter, symmetric about the tile centre and over its input gates
     fast_switch = next(p for p in rows["n"].placed if p.device.name == "xfast.xmn_switch")
-    drain = min(x for x, net in fast_switch.columns() if net == "f_out")
+    drain = min(x for x, net in fast_switch.columns() if net == nets["f_out"])
     centre = snap(width / 2)
     offset = snap(max(reach, drain - centre))
     exits = {"s_out": snap(centre - offset), "f_out": snap(centre + offset)}
+    exit_edges = {"s_out": "top", "f_out": "top"}
+    edges = {net: "both" for net in ("vbn_s", "vbn_f", "vbp_s", "vbp_f", "vdd", "vss")}
+    lines = {"n": ["s_in", "s_out"], "p": ["f_in", "f_out"]}
+    lifted = {"s_in": "n", "s_out": "n", "f_in": "p", "f_out": "p"}
+    edges.update({"s_in": "left", "f_in": "left", "s_out": "right", "f_out": "right"})
+    ports = subcircuits[name].ports
+    if role == "start":
+        name = "start_tile"
+        ports = ["start", "stop", "s0", "f0", "vbn_s", "vbp_s", "vbn_f", "vbp_f", "vdd", "vss"]
+        lines = {"n": ["s0", "s_start_dummy"], "p": ["f0", "f_start_dummy"]}
+        lifted = {"s0": "n", "f0": "p"}
+        edges.update({"s0": "right", "f0": "right"})
+        exits, exit_edges = {}, {}
+    if role == "end":
+        # node 32 rises from the inputs to the end detect above, and the dummy's outputs stay inside
+        name = f"end_pair_{parity}"
+        ports = ["s_in", "f_in", "vbn_s", "vbp_s", "vbn_f", "vbp_f", "vdd", "vss"]
+        lifted = {"s_in": "n", "f_in": "p"}
+        edges = {net: edge for net, edge in edges.items() if net not in ("s_out", "f_out")}
+        exits = {net: None for net in ("s_in", "f_in", "vbn_s", "vbp_s")}
+        exit_edges = {net: "top" for net in exits}
 
-    fixed = line_tracks({"line": ["s_in", "s_out"], "bias_s": ["vbn_s"], "bias_f": ["vbn_f"]},
-                        {"line": ["f_in", "f_out"], "bias_s": ["vbp_s"], "bias_f": ["vbp_f"]})
-    edges = {"s_in": "left", "f_in": "left", "s_out": "right", "f_out": "right"}
-    edges.update({net: "both" for net in ("vbn_s", "vbn_f", "vbp_s", "vbp_f", "vdd", "vss")})
-    return Leaf(name, subcircuits[name].ports, rows, width, fixed, edges, exits,
-                {"s_out": "top", "f_out": "top"})
+    fixed = line_tracks({"line": lines["n"], "bias_s": ["vbn_s"], "bias_f": ["vbn_f"]},
+                        {"line": lines["p"], "bias_s": ["vbp_s"], "bias_f": ["vbp_f"]})
+    leaf = Leaf(name, ports, rows, width, fixed, edges, exits, exit_edges)
+    leaf.lifted = lifted
+    leaf.taps = {"s_out", "f_out"} & set(exits)
+    leaf.strap = STRAP if role == "start" else None
+    return leaf
 
 
 def replica_stage(design, parity, pair):
     name = f"replica_stage_{parity}"
     subcircuits = read_subcircuits(design / f"{name}.sp")
     devices = flatten(subcircuits, name)
+    # the dummy tap sits past the cell, so that its Metal2 stands in for the slow node's wire inside the arbiter
     groups = [grouped(devices, ["xcell.", "xload."]), grouped(devices, ["xtap."])]
     rows, width = place_groups(devices, groups)
 
-    # as wide as the line tile, so that a replica node carries the same run of wire as a slow line node
+    # as wide as the line tile, and with a stub where the slow line rises to its arbiter, so that a
+    # replica node carries the same wire as a slow line node
     width = max(width, pair.width)
     fixed = line_tracks({"line": ["in", "out"], "bias_s": ["vbn"]}, {"bias_s": ["vbp"]})
     edges = {"in": "left", "out": "right", "vbn": "both", "vbp": "both", "vdd": "both", "vss": "both"}
-    return Leaf(name, subcircuits[name].ports, rows, width, fixed, edges, {})
+    leaf = Leaf(name, subcircuits[name].ports, rows, width, fixed, edges,
+                {"out": pair.exits["s_out"]}, {"out": "top"})
+    leaf.lifted = {"in": "n", "out": "n"}
+    leaf.taps = {"out"}
+    return leaf
 
 
-def end_detect(design):
+def clock_buffer(design):
+    subcircuits = read_subcircuits(design / "input_buffer.sp")
+    mapping = {"in": "clk", "out": "clk_buffered", "vdd": "vdd", "vss": "vss"}
+    devices = flatten(subcircuits, "input_buffer", "xin_clk.", mapping)
+    rows, width = place_groups(devices, [grouped(devices, ["xin_clk."])])
+    fixed = line_tracks({"line": ["clk_buffered"]}, {})
+    edges = {"clk_buffered": "right", "vdd": "both", "vss": "both"}
+    leaf = Leaf("clock_buffer", ["clk", "clk_buffered", "vdd", "vss"], rows, width, fixed, edges, {})
+    leaf.lifted = {"clk_buffered": "n"}
+    leaf.strap = STRAP
+    return leaf
+
+
+def end_detect(design, pair):
     name = "end_detect"
     subcircuits = read_subcircuits(design / f"{name}.sp")
     devices = flatten(subcircuits, name)
@@ -656,9 +792,13 @@ def end_detect(design):
         left = [d for d in left if d not in members]
         groups.append(grouped(members, group_prefixes))
     rows, width = place_groups(devices, groups)
+
+    # node 32 comes down from the end pair below, at the columns where it leaves that pair
     fixed = line_tracks({"line": ["s32"], "bias_s": ["vbn_s"]}, {"line": ["f32"], "bias_s": ["vbp_s"]})
-    edges = {"s32": "left", "f32": "left", "vbn_s": "both", "vbp_s": "both", "vdd": "both", "vss": "both"}
-    return Leaf(name, subcircuits[name].ports, rows, width, fixed, edges, {})
+    edges = {"vbn_s": "both", "vbp_s": "both", "vdd": "both", "vss": "both"}
+    exits = {"s32": pair.exit_x["s_in"], "f32": pair.exit_x["f_in"],
+             "vbn_s": pair.exit_x["vbn_s"], "vbp_s": pair.exit_x["vbp_s"]}
+    return Leaf(name, subcircuits[name].ports, rows, width, fixed, edges, exits, {net: "top" for net in exits})
 
 
 def partner(device_name):
@@ -705,6 +845,7 @@ def arbiter(design, parity, pair):
 
     # nets of the two halves, routed as mirror images
     leaf.axis = axis
+    leaf.taps = {"s", "f"}
     nets = {n for d in devices for n in (d.drain, d.gate, d.source)}
     mates = {"s": "f", "t": "grant_f"}
     mates.update({net: partner(net) for net in nets if partner(net) != net})
@@ -715,15 +856,19 @@ def arbiter(design, parity, pair):
 
 def build(design=DESIGN):
     pairs = {parity: stage_pair(design, parity, arbiter_reach(design, parity)) for parity in ("odd", "even")}
-    families = [
-        list(pairs.values()) + [replica_stage(design, parity, pairs[parity]) for parity in ("odd", "even")]
-        + [end_detect(design)],
-        [arbiter(design, parity, pairs[parity]) for parity in ("odd", "even")],
-    ]
+    start = stage_pair(design, "even", arbiter_reach(design, "even"), "start")
+    end = stage_pair(design, "odd", arbiter_reach(design, "odd"), "end")
+    lines = list(pairs.values()) + [start, end]
+    lines += [replica_stage(design, parity, pairs[parity]) for parity in ("odd", "even")]
+    lines.append(clock_buffer(design))
+    for leaf in lines:
+        route(leaf)
+
+    # end detect takes its columns from the end pair, as each arbiter does from its pair
+    lines.append(route(end_detect(design, end)))
+    arbiters = [route(arbiter(design, parity, pairs[parity])) for parity in ("odd", "even")]
     leaves = []
-    for family in families:
-        for leaf in family:
-            route(leaf)
+    for family in (lines, arbiters):
         frame = Frame(
             max(p.device.finger_width for leaf in family for p in leaf.rows["n"].placed),
             max(p.device.finger_width for leaf in family for p in leaf.rows["p"].placed),
@@ -733,51 +878,87 @@ def build(design=DESIGN):
     return leaves
 
 
+def bare(cell):
+    """A copy without labels, so that only the top cell names nets."""
+    copy = cell.copy(cell.name)
+    copy.remove(*copy.labels)
+    return copy
+
+
 def compose(cells, heights):
     """Abut the leaves into the stage tiles and the core, the replica row mirrored below the lines."""
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     for cell in cells.values():
         library.add(cell)
 
+    def stacked(name, lower, upper):
+        tile = gdstk.Cell(name)
+        lower_height = heights[lower.name]
+        tile.add(gdstk.Reference(lower))
+        tile.add(gdstk.Reference(upper, (0, lower_height + heights[upper.name]), x_reflection=True))
+        return tile
+
     stages = {}
     for parity in ("odd", "even"):
-        stage = gdstk.Cell(f"vernier_stage_{parity}")
-        pair_height = heights[f"stage_pair_{parity}"]
-        arbiter_height = heights[f"arbiter_{parity}"]
-        stage.add(gdstk.Reference(cells[f"stage_pair_{parity}"]))
-        stage.add(gdstk.Reference(cells[f"arbiter_{parity}"], (0, pair_height + arbiter_height), x_reflection=True))
+        pair = cells[f"stage_pair_{parity}"]
+        stage = stacked(f"vernier_stage_{parity}", pair, cells[f"arbiter_{parity}"])
 
         # ports of the tile, in its own top cell
         canvas = Canvas(stage)
-        for label in cells[f"stage_pair_{parity}"].labels:
+        for label in pair.labels:
             canvas.label((label.layer, label.texttype), label.text, *label.origin)
         for label in cells[f"arbiter_{parity}"].labels:
             if label.text == "t":
                 x, y = label.origin
-                canvas.label((label.layer, label.texttype), "t", x, pair_height + arbiter_height - y)
+                canvas.label((label.layer, label.texttype), "t", x, heights[pair.name] + heights[f"arbiter_{parity}"] - y)
         library.add(stage)
         stages[parity] = stage
 
+    # the core is drawn from copies without labels and labelled in its own top cell
+    plain = {name: bare(cell) for name, cell in cells.items()}
+    plain_stages = {parity: stacked(f"vernier_stage_{parity}", plain[f"stage_pair_{parity}"], plain[f"arbiter_{parity}"])
+                    for parity in ("odd", "even")}
+    end_tile = stacked("end_tile", plain["end_pair_odd"], plain["end_detect"])
     core = gdstk.Cell("vernier_array")
-    x = 0.0
+    canvas = Canvas(core)
+
+    def place(cell, x, flipped=False, names=None, upper=None, lower=None):
+        """Place a tile and name its nets in the core; labels of a flipped upper leaf are turned as it is."""
+        core.add(gdstk.Reference(cell, (x, 0), x_reflection=flipped))
+        labels = {label.text: label for label in cells[upper or cell.name].labels}
+        for source, target in (names or {}).items():
+            # a replica drawn from a schematic without its tap port has no tap to name
+            if source not in labels:
+                continue
+            label = labels[source]
+            lx, ly = label.origin
+            if upper:
+                ly = heights[lower] + heights[upper] - ly
+            canvas.label((label.layer, label.texttype), target, x + lx, -ly if flipped else ly)
+        return snap(x + cell.bounding_box()[1][0])
+
+    # line row: start tile, 32 stages and the end tile
+    x = place(plain["start_tile"], 0.0, names={name: name for name in
+                                               ("start", "stop", "vbn_s", "vbp_s", "vbn_f", "vbp_f", "vdd", "vss")})
     for index in range(1, 33):
-        stage = stages["odd" if index % 2 else "even"]
-        core.add(gdstk.Reference(stage, (x, 0)))
-        x = snap(x + stage.bounding_box()[1][0])
-    core.add(gdstk.Reference(cells["stage_pair_odd"], (x, 0)))
-    x = snap(x + cells["stage_pair_odd"].bounding_box()[1][0])
+        parity = "odd" if index % 2 else "even"
+        x = place(plain_stages[parity], x, names={"t": f"t{index}"}, upper=f"arbiter_{parity}",
+                  lower=f"stage_pair_{parity}")
+    place(end_tile, x, names={"done": "done"}, upper="end_detect", lower="end_pair_odd")
 
-    # end detect stands apart: its line inputs cannot meet node 32 by abutment
-    core.add(gdstk.Reference(cells["end_detect"], (snap(x + 5.0), 0)))
-
-    x = 0.0
+    # replica row, mirrored below: clock buffer, lead cell, 16 replica cells and the dummy
+    x = place(plain["clock_buffer"], 0.0, True, {"clk": "clk", "vdd": "vdd"})
     replicas = ["even"] + ["odd", "even"] * 8 + ["odd"]
-    for parity in replicas:
-        cell = cells[f"replica_stage_{parity}"]
-        core.add(gdstk.Reference(cell, (x, 0), x_reflection=True))
-        x = snap(x + cell.bounding_box()[1][0])
-    library.add(core)
-    return library
+    for index, parity in enumerate(replicas):
+        names = {}
+        if index == 0:
+            names = {"tap": "ref", "vbn": "vbn_r", "vbp": "vbp_r"}
+        if index == 16:
+            names = {"tap": "fb"}
+        x = place(plain[f"replica_stage_{parity}"], x, True, names)
+    library_core = gdstk.Library(unit=1e-6, precision=1e-9)
+    library_core.add(core, *core.dependencies(True))
+    return library, library_core
 
 
 def main():
@@ -802,15 +983,15 @@ def main():
         library.write_gds(out / f"{leaf.name}.gds")
         print(f"{leaf.name}: {leaf.width:.2f} x {frame.height:.2f} um")
     if args.core:
-        library = compose(cells, heights)
-        library.write_gds(out / "vernier_array.gds")
+        library, core = compose(cells, heights)
+        core.write_gds(out / "vernier_array.gds")
         for parity in ("odd", "even"):
             tile = library.cells[[c.name for c in library.cells].index(f"vernier_stage_{parity}")]
             library_tile = gdstk.Library(unit=1e-6, precision=1e-9)
             library_tile.add(tile, *tile.dependencies(True))
             library_tile.write_gds(out / f"vernier_stage_{parity}.gds")
         for name in ("vernier_stage_odd", "vernier_stage_even", "vernier_array"):
-            (low_x, low_y), (high_x, high_y) = next(c for c in library.cells if c.name == name).bounding_box()
+            (low_x, low_y), (high_x, high_y) = next(c for c in library.cells + core.cells if c.name == name).bounding_box()
             print(f"{name}: {high_x - low_x:.2f} x {high_y - low_y:.2f} um")
 
 

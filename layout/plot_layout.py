@@ -15,6 +15,8 @@ STYLE = [
     ((8, 0), "Metal1", "#1c7ed6", 0.45),
     ((10, 0), "Metal2", "#ae3ec9", 0.45),
     ((30, 0), "Metal3", "#f08c00", 0.6),
+    ((50, 0), "Metal4", "#0ca678", 0.7),
+    ((67, 0), "Metal5", "#495057", 0.7),
 ]
 
 
@@ -56,8 +58,8 @@ def main():
     cells = {cell.name: cell for cell in library.cells}
     out = Path(args.out)
     draw(cells["vernier_stage_odd"], out / "layout_stage.png", 7, 110,
-         {"NWell", "Activ", "GatPoly", "Metal1", "Metal2", "Metal3"})
-    draw(cells["vernier_array"], out / "layout_core.png", 12, 100, {"NWell", "Activ", "Metal2", "Metal3"}, strips=4)
+         {"NWell", "Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5"})
+    draw(cells["vernier_array"], out / "layout_core.png", 12, 100, {"NWell", "Activ", "Metal2", "Metal3", "Metal4", "Metal5"}, strips=4)
 
 
 if __name__ == "__main__":
