@@ -570,11 +570,52 @@ line load's 8.9 um fingers, the Metal3 join across both channels and the gate st
 the taps from Metal3 to Metal5 saved only 0.2 fF. The target of 5 fF a node is therefore not
 met, and folding the starving fingers into two rows would shorten only the cheap part.
 
+Ratio bench on the extracted pairs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the drawn leaves named in ``signoff/anktick.toml``, the ratio bench simulates the extracted
+stage pairs and replica stages. At typical:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - schematic
+     - extracted
+   * - slow cell (ps), held by the lock
+     - 62.50
+     - 62.50
+   * - fast cell (ps)
+     - 47.35
+     - 44.84
+   * - q (fast over slow)
+     - 0.758
+     - 0.717
+   * - lsb_ps (odd, even)
+     - 15.15 (15.35, 14.94)
+     - 17.66 (17.37, 17.94)
+   * - full scale from 32 LSB (ps)
+     - 485
+     - 565
+   * - lock current (uA)
+     - 62.0
+     - 68.6
+   * - replica cell (ps)
+     - 62.92
+     - 64.97
+
+The lock needs 11% more current to hold the slow cell against its extra wire, and the fast
+line, which takes a fixed share of that current, gains more speed from it than its own extra
+wire costs (a fast node with its arbiter input carries about 9 fF more than estimated, a slow
+node about 14 fF). The LSB therefore grows by 17% and the estimated full scale leaves the 470
+to 530 ps window. The ratio must be set again on the extracted wire, once the schematics' 2 fF estimates
+carry the figures above.
+
 Open items
 ~~~~~~~~~~
 
 - The line nodes carry 9 to 15 fF of wire against the schematics' 2 fF estimate, most of it at
-  the switch and load strips, as above.
+  the switch and load strips, as above, and the extracted LSB is 17.7 ps.
 - The two halves of an arbiter are not exact mirror images. t leaves the tile on Metal3 while
   grant_f drives its dummy load inside, so grant_f carries 3.8 fF against 2.2 fF on t, and the
   mutex nodes differ by 0.14 fF.
