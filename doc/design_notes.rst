@@ -335,8 +335,9 @@ so they abut in any order. Its fixed tracks, counted from each row, are:
      - n channel
      - p channel
    * - 0
-     - slow line (s_in, s_out; in, out; s0; s32), on Metal4 with Metal2 stubs at the cell
-     - fast line (f_in, f_out; f0; f32), on Metal4 with Metal2 stubs at the cell
+     - slow line (s_in, s_out; in, out; s0), on Metal4 with Metal2 stubs at the cell, and s32
+       on Metal2
+     - fast line (f_in, f_out; f0), on Metal4 with Metal2 stubs at the cell, and f32 on Metal2
    * - 1
      - empty
      - empty
