@@ -608,15 +608,29 @@ stage pairs and replica stages. At typical:
 The lock needs 11% more current to hold the slow cell against its extra wire, and the fast
 line, which takes a fixed share of that current, gains more speed from it than its own extra
 wire costs (a fast node with its arbiter input carries about 9 fF more than estimated, a slow
-node about 14 fF). The LSB therefore grows by 17% and the estimated full scale leaves the 470
-to 530 ps window. The ratio must be set again on the extracted wire, once the schematics' 2 fF estimates
-carry the figures above.
+node about 14 fF). The LSB therefore grows by 17%, and the estimate of the full scale leaves
+the 470 to 530 ps window. The array bench below, which biases the lines through the mirror
+block and runs them on the whole extracted core, measures 502 ps, so the ratio bench's estimate
+is not the figure to tune against until the two benches agree.
+
+Array bench on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The array bench on the whole extracted core (``signoff/vernier_array.toml``, drawn and matched
+against the array schematic with the replica tap ports and the start dummy) locked the replica
+to 1000.3 ps at a VCTRL of 0.606 V at typical, with slow and fast cells of 61.40 and 45.73 ps
+and a full scale of 502.1 ps, inside the 470 to 530 ps window. The end detect raised DONE 399 ps
+after the later of its two taps. The run took about 20 minutes. The same bench on the
+schematics alone (``--schematic``, which have neither the start dummy nor the replica tap
+ports yet) gave 439.4 ps, with cells of 62.33 and 48.61 ps at a VCTRL of 0.568 V, so the
+extracted wire moves the full scale up by 63 ps.
 
 Open items
 ~~~~~~~~~~
 
 - The line nodes carry 9 to 15 fF of wire against the schematics' 2 fF estimate, most of it at
-  the switch and load strips, as above, and the extracted LSB is 17.7 ps.
+  the switch and load strips, as above. The ratio bench gives an LSB of 17.7 ps on the
+  extracted pairs, while the array bench on the extracted core measures 15.7 ps.
 - The two halves of an arbiter are not exact mirror images. t leaves the tile on Metal3 while
   grant_f drives its dummy load inside, so grant_f carries 3.8 fF against 2.2 fF on t, and the
   mutex nodes differ by 0.14 fF.
