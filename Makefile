@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 CORES := $(shell nproc)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all convert tables test pytest signoff clean
+.PHONY: all convert tables test pytest signoff layout drc layout-png clean
 
 all: convert
 
@@ -25,11 +25,27 @@ pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; signoff exits non-zero on SIGNOFF FAIL or ERROR
-signoff: $(VENV)/ready
+# signoff builds nothing, so the drawn leaves and the core are made first
+signoff: $(VENV)/ready layout
 	@set -e; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config -j $(CORES); \
 	done
+
+# drawn leaves of the Vernier array, the row-end tiles, and the stage tiles and core abutted from them, into build/gds
+LEAVES := stage_pair_odd stage_pair_even arbiter_odd arbiter_even replica_stage_odd replica_stage_even end_detect
+TILES := start_tile end_pair_odd clock_buffer vernier_stage_odd vernier_stage_even vernier_array
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+
+layout: $(VENV)/ready
+	$(PYTHON) layout/anktick_layout.py --out build/gds --core
+
+# the kit's KLayout deck on one thread, failing on any error
+drc: layout
+	$(KLAYOUT_PYTHON) layout/drc.py --out build/drc $(LEAVES:%=build/gds/%.gds) $(TILES:%=build/gds/%.gds)
+
+layout-png: layout
+	$(PYTHON) layout/plot_layout.py build/gds/vernier_array.gds --out doc
 
 clean:
 	rm -rf build

@@ -3,6 +3,7 @@ anktick array: full scale of the stage array with the replica locked to 1 ns by 
 .include ../design/vernier_stage_odd.sp
 .include ../design/vernier_stage_even.sp
 .include ../design/vernier_array.sp
+.include ../design/mirror_bias.sp
 
 .param vctrl=0.6
 * START and STOP stay low during the search, so each search run switches the clock path alone

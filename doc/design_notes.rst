@@ -497,3 +497,334 @@ The budget is not met. At the 5 ps step the whole circuit costs about 10 CPU s a
 so 12 minutes would cover some 70 ns, less than the release and the lock alone. A means that
 meets it must either shorten the lock itself or accept movements of about a picosecond in the
 line arrivals.
+
+Layout
+------
+
+The Vernier leaves are drawn by ``layout/anktick_layout.py`` (``make layout``), which reads each
+leaf's schematic under ``design/`` (or another folder with ``--design``), flattens it and draws
+every sg13_lv device as ``ng`` fingers of ``w/ng`` by ``l``, so a resized schematic redraws
+without a change to the script. Each leaf has an n row on a VSS rail at the bottom and a p row
+in an n-well under a VDD rail at the top, with substrate and well ties under both rails. Every
+source, drain and gate comes out on a Metal1 strip into a routing channel beside its own row,
+where Metal2 tracks run across the tile, and Metal3 joins the two channels. The line nodes run
+on Metal4 and the line taps leave on Metal5. ``make drc`` runs the kit's KLayout deck (main and
+extra rules, one thread, density left out because no leaf alone can meet it) on each leaf, on
+the row-end tiles, on both stage tiles and on the core, and fails on any error.
+``make layout-png`` plots the odd stage tile and the core into ``doc/layout_stage.png`` and
+``doc/layout_core.png``.
+
+The line tiles (stage pairs, replica stages, end detect and the row-end tiles) share one frame,
+so they abut in any order. Its fixed tracks, counted from each row, are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - track
+     - n channel
+     - p channel
+   * - 0
+     - slow line (s_in, s_out; in, out; s0), on Metal4 with Metal2 stubs at the cell, and s32
+       on Metal2
+     - fast line (f_in, f_out; f0), on Metal4 with Metal2 stubs at the cell, and f32 on Metal2
+   * - 1
+     - empty
+     - empty
+   * - 2
+     - vss
+     - vdd
+   * - 3
+     - vbn_s (vbn in a replica tile)
+     - vbp_s (vbp in a replica tile)
+   * - 4
+     - vbn_f
+     - vbp_f
+
+A line net is drawn on Metal2 only across its own cell's switch gates or drains (and the slow
+cell's line_load). It rises to Metal4 on the Metal3 wire that joins its two channels and runs on
+Metal4 above its Metal2 track to the tile edge, where it meets the next tile's input. Metal4
+holds nothing else in the line tiles. Each slow and fast output leaves upwards to its arbiter on
+Metal5, at the same distance either side of the tile centre, over the arbiter's input gates.
+
+In a stage pair the slow cell, then the fast cell, are drawn side by side in one orientation,
+the slow cell's line_load between its switch and its starving device. The arbiter is drawn with
+its start half mirrored onto its stop half about the tile centre and is placed above the pair,
+flipped so that the two VDD rails meet, which makes the vernier_stage tile. A replica tile is as
+wide as the stage pair of its parity, has its dummy tap buffer past the cell and carries a Metal5
+stub where the slow line rises to its arbiter, so that a replica node and a slow line node carry
+nearly the same wire. The dummy tap's output is the replica's ``tap`` port.
+
+The core is drawn against the array schematic in which the replica's taps at node 0 and node 16
+are the PFD's inputs and a start dummy stands before stage 1. It holds two rows, whose VSS rails
+meet:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tiles, from the left
+   * - lines
+     - start tile (START and STOP buffers, then the start dummy pair with its inputs on VSS and
+       its outputs left inside), 32 stage tiles, end tile (the end dummy pair with end_detect
+       placed above it, flipped as an arbiter is)
+   * - replica, mirrored below
+     - clock buffer, lead cell, 16 replica cells, dummy replica cell
+
+The buffers drive s0 and f0 on the line tracks that leave the start tile at its right edge, so
+stage 1 sees its input and a dummy neighbour as every other stage does. In the end tile node 32
+rises on Metal3 from the inputs of the end dummy pair into end_detect, and vbn_s and vbp_s rise
+beside it, because end_detect has no neighbour that carries the slow buses at its height. The
+start tile and the clock buffer each carry a Metal5 VDD strap from their VDD rail to their VSS
+edge, where the two meet, because the two rows have separate wells. Every wire between leaves
+lies inside the leaves, and the core's top cell holds only its ports' labels (the leaves are
+placed as copies without labels).
+
+.. list-table:: Drawn leaves and tiles, DRC with the kit's deck and the match of ``signoff extract``
+   :header-rows: 1
+
+   * - cell
+     - size (um)
+     - DRC errors
+     - extracted against schematic
+   * - stage_pair_odd
+     - 35.73 x 27.82
+     - 0
+     - match
+   * - stage_pair_even
+     - 42.45 x 27.82
+     - 0
+     - match
+   * - arbiter_odd
+     - 35.73 x 12.16
+     - 0
+     - match
+   * - arbiter_even
+     - 42.45 x 12.16
+     - 0
+     - match
+   * - replica_stage_odd
+     - 35.73 x 27.82
+     - 0
+     - match (with and without the tap port)
+   * - replica_stage_even
+     - 42.45 x 27.82
+     - 0
+     - match (with and without the tap port)
+   * - end_detect
+     - 62.10 x 27.82
+     - 0
+     - match
+   * - start_tile
+     - 48.49 x 27.82
+     - 0
+     - in the core
+   * - end_pair_odd
+     - 35.73 x 27.82
+     - 0
+     - in the core
+   * - clock_buffer
+     - 4.32 x 27.82
+     - 0
+     - in the core
+   * - vernier_stage_odd
+     - 35.73 x 39.98
+     - 0
+     - match (against vernier_stage_odd, which includes its two children)
+   * - vernier_stage_even
+     - 42.45 x 39.98
+     - 0
+     - match (as the odd tile)
+   * - vernier_array (core)
+     - 1361.47 x 83.46
+     - 0
+     - match, against the array schematic with the replica tap ports and the start dummy
+
+The line frame is 0.42 um taller than before, since the start tile needs an eighth track in
+its p channel for the VSS that holds its dummy's p switch off. The configuration
+``signoff/vernier_array.toml`` checks the core. It lists the cells that the array instantiates
+with ``layout = ""``, so that their schematics serve as subcircuits, and runs the array bench on
+the extracted core through ``benches/array_extracted.sp``, which takes the bias block from its
+schematic. ``signoff/anktick.toml`` names the drawn leaves' layouts, and its fault
+``stage_tile_slip`` drops the Via3 between the slow output's Metal4 run and its riser, which
+lvs of stage_pair_odd must catch.
+
+Failures met while drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The substrate tie first ran the full tile width under pSD of the same width, and the deck
+reported pSD.c1 (pSD enclosure of P+ Activ) at the tile ends. The tie's Activ now stops 0.15 um
+short of each end while its pSD stays full width, so abutted ties merge their pSD and keep
+0.3 um between their Activ.
+
+Strips from the n row and the p row ended face to face where the two channels met, 0.13 um
+apart (two M1.b errors in arbiter_even). A 0.1 um gap now separates the channels.
+
+The first extraction of stage_pair_odd left s_in's gates and f_out's drains open, because no
+Via1 was drawn where a Metal3 wire landed on the same column as a strip. Every strip now keeps
+its Via1 and the Metal3 wire stacks its Via2 on it, which the deck accepts.
+
+The two lines first ran on adjacent tracks of one channel across the whole tile, and the
+extraction gave 3.7 fF between f_in and s_out and 4.7 fF between f_out and s_out in
+stage_pair_odd, which couples the two edges that each arbiter compares. The lines now lie in
+different channels, each beside an empty track and then a supply track. The coupling between
+the lines fell to 0.15 fF in either pair, and the empty track cut the slow node's wire
+capacitance from 18.3 to 13.6 fF on s_out.
+
+The arbiter's mutex nodes first extracted at 11.1 fF (q_s) and 15.8 fF (q_f) in arbiter_odd,
+because the mirrored devices kept their source and drain order instead of reversing it and the
+tracks were taken in order of their left ends. With those mended, 7.7 fF remained between the
+two nodes, because the mutex sat outside the tap stages and both nodes crossed the whole
+arbiter on adjacent tracks. The mirrored half now reverses its columns, each vertical wire of
+the start half has its mirror image in the stop half, the mutex and its filters sit innermost
+with the tap stages outside, under the line taps, and the nets that cross the axis take the
+first tracks of each channel. Of a mirror pair, the start net takes the inner track in the n
+channel and the outer one in the p channel, with one track between them and an empty track
+beyond. Left with a neighbour on the outer track in one channel only, q_f was 1.2 fF above q_s.
+The mutex nodes now differ by 0.14 fF.
+
+When the line nets first moved to Metal4, each riser was reserved as a column of its own before
+the vertical wires were placed. That pushed s_in's channel join 0.9 um to the right, so its
+Metal2 stub reached s_out's on track 0 and the router found the fixed track taken. The line now
+rises on the Metal3 wire that already joins its two channels.
+
+Short line stubs were first stretched about their middle to the minimum length, which left
+f_in and f_out 0.11 um apart on track 0, under the 0.25 um that the router keeps between
+segments. A short stub now grows towards the edge where its Metal4 run leaves.
+
+The first extraction with the Metal4 runs found f_in and f_out open in stage_pair_odd. Their
+labels were placed at the p channel's height of the track number that the net holds in the n
+channel, so they sat on no Metal4. A lifted port is now labelled on its own Metal4 run.
+
+The first match of the core found vdd open between its two labels, because the line row and
+the replica row have separate wells and VDD rails, and found end_detect's vbn_s and vbp_s
+gates open. The Metal5 straps at the start of both rows and the bus columns up from the end pair
+mend both. ``signoff extract`` at first found no subcircuit input_buffer for the array, because
+the array's schematic includes none, and the cells listed with an empty layout supply them.
+
+Extracted wire capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Wire capacitance per node from ``signoff extract`` (Magic, capacitance only), in fF, summed by
+``layout/node_caps.py`` over every capacitor on the node's nets, each counted once. A line node
+is the outgoing net of one tile plus the incoming net of the next. The first cut ran the line
+nodes on Metal2 and its arbiter taps on Metal3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - first cut, odd
+     - first cut, even
+     - now, odd
+     - now, even
+   * - slow line node (s_out + s_in of the pair)
+     - 16.0
+     - 17.1
+     - 14.1
+     - 14.8
+   * - fast line node (f_out + f_in of the pair)
+     - 11.1
+     - 12.3
+     - 8.9
+     - 9.6
+   * - line input inside the arbiter (s, f)
+     - 1.7, 1.7
+     - 2.3, 2.3
+     - 1.9, 1.9
+     - 2.4, 2.4
+   * - slow line node with its arbiter input
+     - 17.7
+     - 19.4
+     - 16.0
+     - 17.2
+   * - replica node (out + in, dummy tap included)
+     - 15.3
+     - 16.8
+     - 16.7
+     - 18.2
+   * - mutex nodes (q_s, q_f)
+     - 9.1, 9.3
+     - 9.1, 9.3
+     - 9.1, 9.3
+     - 9.1, 9.3
+
+A replica node now carries 0.7 fF (odd) and 1.0 fF (even) more than a slow line node with its
+arbiter input, where it carried 2.4 and 2.6 fF less. With the dummy tap beside the switch the
+replica node fell to 12.9 fF, 3.1 fF under the slow node, so the dummy tap stays past the cell.
+
+The runs themselves are now cheap. Metal4 costs about 0.07 fF/um (f_in, with 18 um more run
+than s_in, carries 1.2 fF more), so the run of a whole tile pitch is near 2.5 fF. The rest, 7
+to 12 fF a node, sits at the cells. s_out alone couples 4.3 fF to vss, 2.2 fF to the slow
+cell's pmid, 2.2 fF to vdd and 1.0 fF to its nmid, from the strips of the switch and of the
+line load's 8.9 um fingers, the Metal3 join across both channels and the gate strips. Moving
+the taps from Metal3 to Metal5 saved only 0.2 fF. The target of 5 fF a node is therefore not
+met, and folding the starving fingers into two rows would shorten only the cheap part.
+
+Ratio bench on the extracted pairs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the drawn leaves named in ``signoff/anktick.toml``, the ratio bench simulates the extracted
+stage pairs and replica stages. At typical:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - schematic
+     - extracted
+   * - slow cell (ps), held by the lock
+     - 62.50
+     - 62.50
+   * - fast cell (ps)
+     - 47.35
+     - 44.84
+   * - q (fast over slow)
+     - 0.758
+     - 0.717
+   * - lsb_ps (odd, even)
+     - 15.15 (15.35, 14.94)
+     - 17.66 (17.37, 17.94)
+   * - full scale from 32 LSB (ps)
+     - 485
+     - 565
+   * - lock current (uA)
+     - 62.0
+     - 68.6
+   * - replica cell (ps)
+     - 62.92
+     - 64.97
+
+The lock needs 11% more current to hold the slow cell against its extra wire, and the fast
+line, which takes a fixed share of that current, gains more speed from it than its own extra
+wire costs (a fast node with its arbiter input carries about 9 fF more than estimated, a slow
+node about 14 fF). The LSB therefore grows by 17%, and the estimate of the full scale leaves
+the 470 to 530 ps window. The array bench below, which biases the lines through the mirror
+block and runs them on the whole extracted core, measures 502 ps, so the ratio bench's estimate
+is not the figure to tune against until the two benches agree.
+
+Array bench on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The array bench on the whole extracted core (``signoff/vernier_array.toml``, drawn and matched
+against the array schematic with the replica tap ports and the start dummy) locked the replica
+to 1000.3 ps at a VCTRL of 0.606 V at typical, with slow and fast cells of 61.40 and 45.73 ps
+and a full scale of 502.1 ps, inside the 470 to 530 ps window. The end detect raised DONE 399 ps
+after the later of its two taps. The run took about 20 minutes. The same bench on the
+schematics alone (``--schematic``, which have neither the start dummy nor the replica tap
+ports yet) gave 439.4 ps, with cells of 62.33 and 48.61 ps at a VCTRL of 0.568 V, so the
+extracted wire moves the full scale up by 63 ps.
+
+Open items
+~~~~~~~~~~
+
+- The line nodes carry 9 to 15 fF of wire against the schematics' 2 fF estimate, most of it at
+  the switch and load strips, as above. The ratio bench gives an LSB of 17.7 ps on the
+  extracted pairs, while the array bench on the extracted core measures 15.7 ps.
+- The two halves of an arbiter are not exact mirror images. t leaves the tile on Metal3 while
+  grant_f drives its dummy load inside, so grant_f carries 3.8 fF against 2.2 fF on t, and the
+  mutex nodes differ by 0.14 fF.
+- The line load's single 8.9 um finger sets the height of both rows. With two fingers each row
+  would be 4.45 um lower, but the drain junction that the load is sized for would halve.
+- The core matches the array schematic only once the replica has its tap port, the PFD's tap
+  buffers are the replica's own and the start dummy is in place. Until then ``make layout``
+  still draws every leaf from ``design/``, and each leaf matches it.
