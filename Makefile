@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 CORES := $(shell nproc)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all convert tables test pytest signoff layout drc layout-png clean
+.PHONY: all convert tables test pytest signoff layout drc layout-png crossings clean
 
 all: convert
 
@@ -46,6 +46,11 @@ drc: layout
 
 layout-png: layout
 	$(PYTHON) layout/plot_layout.py build/gds/vernier_array.gds --out doc
+
+# runs outside CI beyond the specification's corners, recorded in the design notes
+crossings: $(VENV)/ready
+	signoff sim signoff/crossings/crossings.toml dll --corner fast_bcs_cold_low,fast_hot_low,slow_wcs_hot_high --out build/crossings/dll
+	signoff sim signoff/crossings/crossings.toml array --corner typical --samples 10 --out build/crossings/mismatch
 
 clean:
 	rm -rf build
