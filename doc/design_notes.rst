@@ -310,9 +310,103 @@ convert_fast at typical, on the new cell with a mirror ratio of 6/7 (the ratio b
 and before the last PFD and tap changes, locked in 66 cycles with a static phase error of
 -0.36 ps and K of 0.13, and read codes 2 7 12 16 21 25 30 32. The LSB is about 13.4 ps, as the
 low mirror ratio predicts, and the last code is out of range, so ``code_error_lsb`` is 32. The
-run took 27 CPU minutes. Because the new cell's circuit misses the power limit by its DLL alone
-and does not lock at the slow corners, the circuit in the project keeps the first cell, which
-meets conversion at typical (0.481 LSB) and power (2.31 mW) from a supply ramp.
+run took 27 CPU minutes.
+
+The new cell in the circuit
+---------------------------
+
+The circuit now uses the new cell. The mirror gives the fast line 13/14 of the slow line's
+current (13 p copies into 7 n diodes), the replica's taps at nodes 0 and 16 are the PFD's
+inputs, so those nodes carry no more load than the others, and a start dummy pair sits before
+stage 1. The even tap buffer's reset pull-up is 0.9 um and its output stage is skewed low
+(1.5 um p, 3 um n), because with the 0.6 um pull-up and a 3 um / 1 um output stage the
+feedback tap never fell below 0.83 V at ss, so the PFD was never released. The dll bench on
+this circuit (``signoff sim`` runs outside CI):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - fast_cold
+     - slow_hot
+     - slow_cold
+   * - lock_cycles
+     - 79
+     - 70
+     - 999
+     - 999, 174 slips
+   * - static phase error, K at lock
+     - -0.59 ps, 0.134
+     - -3.55 ps, 0.191
+     - no lock
+     - no lock
+   * - lag vbn_r / vbp_r
+     - 0.58 / 0.80 ns
+     - 0.58 / 0.61 ns
+     - 0.42 / 0.87 ns
+     - not meaningful
+   * - start delay
+     - 666 ps
+     - 444 ps
+     - 1048 ps
+     - over 1 ns (read as 2023 ps, one period off)
+   * - node 16 high / low phase
+     - 676 / 312 ps
+     - 626 / 333 ps
+     - 801 / 159 ps
+     - 750 / 151 ps
+   * - DLL power (bias, replica, control, pump)
+     - 5.74 mW (3.25, 2.14, 0.25, 0.10)
+     - 6.38 mW
+     - 6.04 mW
+     - 6.68 mW
+
+At both slow corners the least replica delay, with VCTRL at the clamp, is above one period,
+so the loop cannot lock. The ratio bench, on ideal references, reaches 62.5 ps at ss with 1.25
+to 1.44 times the lock current to spare, so the mirror does not deliver the current that the
+cells could take there. In the 1 um variant of the next entry a VCTRL sweep at slow_cold found
+its two-unit V-to-I in triode, because it drains into a p reference that sits 0.3 V above
+ground at the ss lock. The cause in the mirror of the circuit is not isolated yet.
+The low-skewed even tap costs arbiter matching: the even arbiter's offset sigma rose from
+1.20 / 1.71 / 1.72 / 0.86 ps to 1.81 / 2.66 / 2.81 / 1.22 ps at typical / slow_hot /
+slow_cold / fast_cold (arbiter bench, 20 samples), while the odd arbiter read 2.06 / 2.10 /
+1.91 / 1.81 ps.
+
+Power of the DLL, three attempts
+--------------------------------
+
+The power row (3 mW at typical for the whole circuit) is missed by the DLL alone. Each of the
+17 replica nodes carries the cell's switches, the slow node's dummy drains and a tap, about
+80 fF, and switches at 1 GHz. Three designs were tried (``signoff sim`` runs outside CI,
+schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - DLL at typical (bias, replica)
+     - result
+   * - 4 um fingers, mirror with source followers on the p buses (in the circuit)
+     - 5.74 mW (3.25, 2.14)
+     - locks at typical and fast_cold, not at ss
+   * - 1 um fingers, p units at 0.4 of an n finger's current, one diode a bus, six V-to-I
+       units, 7.1 pF loop capacitor
+     - 3.58 mW (0.96, 2.23)
+     - the replica's buses lag VCTRL by 1.3 to 2.8 ns, the delay falls for about 10 cycles
+       after the release, so phase_monotonic is 0 at typical and fast_cold and typical counts
+       no lock; slow corners do not lock
+   * - half-size cell (switches and dummy drains halved, same taps and bias)
+     - 2.99 mW (1.46, 1.53)
+     - the slow cell cannot reach 62.5 ps at ss at any current (66.7 ps at slow_hot, 66.1 ps
+       at slow_cold with the gates at the rails), and q rises to 0.78 to 0.80, because the
+       taps and wires do not scale with the cell
+
+The second attempt is kept on the branch ``bias`` of the repository. Its bias shows that a
+mirror of 1 um units can copy the cell at a third of the power, but its weak replica buses
+break the loop's monotonic approach. With the replica at about 2.1 mW and the lines near
+0.8 mW at 100 MS/s, the 3 mW row needs a replica node well under the present 80 fF, and the
+half-size cell shows that the taps and wires then take the reach at ss.
 
 Stage sigma and the copies of the bias
 --------------------------------------
