@@ -61,7 +61,8 @@ belongs to a part that is not built yet. Planned items are listed in ``signoff/p
      - serious
      - Crossings are fast with best-case capacitors at 1.08 V and -40 C, slow with worst-case
        capacitors at 125 C, and fast and hot at 1.08 V.
-     - planned: make targets running the dll bench at those crossings.
+     - partly done: ``make crossings`` runs the dll bench at those three corners
+       (``signoff/crossings/crossings.toml``); the runs are not recorded yet.
    * - R7
      - A slow reference diode on a bias bus of about 3 pF makes a pole inside the loop, and the
        delay overshoots.
@@ -130,7 +131,8 @@ belongs to a part that is not built yet. Planned items are listed in ``signoff/p
      - serious
      - Add accumulated stage and replica mismatch to the budget and record full scale over
        seeded mismatch runs of the array and mirror.
-     - planned: listed in ``signoff/pending``.
+     - partly done: ``make crossings`` runs the array over ten seeded mismatch runs; not run
+       yet, and listed in ``signoff/pending``.
    * - S4
      - T is captured by the DONE edge that announces it, but a flow told only "100 MHz on DONE"
        does not count the clock tree's insertion delay against T's valid window.
@@ -153,8 +155,10 @@ belongs to a part that is not built yet. Planned items are listed in ``signoff/p
      - The cell, its node loads and r are designed together on a ratio bench, with q at each
        corner's lock current as the first figure of the design (0.75 within 0.7%). No servo on
        r.
-     - planned: a ratio bench with a cell of 4 um fingers gave q of 0.7453 to 0.7536 at the four
-       corners in schematic runs outside CI (design notes). Neither is in the project yet.
+     - done on the schematic: the ratio bench gives q of 0.7453 to 0.7536 at the four corners
+       on ideal references. The array bench with the mirror reads 497 ps at typical, 501 ps at
+       slow_hot and 543 ps at fast_cold (``signoff sim``), so the mirror's copy of 13/14 still
+       moves over corners, and the extracted core reads 547 ps at typical.
    * - R15
      - The replica carries both clock edges. An unstarved reset edge moves a clock phase by
        t_r - t_m at each of 17 cells, so the low phase closes at ss and 1.08 V, or a runt is
@@ -162,39 +166,42 @@ belongs to a part that is not built yet. Planned items are listed in ``signoff/p
      - serious
      - The reset edge is starved from the same bus, so that both phases at node 16 stay at least
        150 ps wide and 32 (t_r - t_m) stays under 0.9 ns for 250 MS/s.
-     - planned: with that cell the ratio bench read node 16's low phase at 227 ps or more, and
-       a dll bench that prints both phase widths comes with it.
+     - done on the schematic: the dll bench prints both phases at node 16, and the narrowest is
+       312 ps at typical, 333 ps at fast_cold, 159 ps at slow_hot and 151 ps at slow_cold
+       (``signoff sim``).
    * - R16
      - Tap inputs large enough for 0.8 ps of stage sigma load each node with 66 to 220 fF, and
        the 17 replica nodes at 1 GHz alone would draw about 2.3 mW.
      - serious
      - The tap input is sized from stage-bench mismatch runs at two sizes, and its node
        capacitance is carried into the cell current, the start delay and the power.
-     - planned: stage-bench mismatch runs at two tap sizes on the new cell are recorded in the
-       design notes (3.5 and 2.9 ps odd at typical, schematic); the delay cells and the mirror
-       dominate.
+     - runs recorded: stage-bench mismatch runs at two tap sizes and three variants of the bias
+       copies are in the design notes (2.89 ps odd and 1.83 ps even at typical as the circuit
+       stands, schematic). The power row is missed: the DLL alone draws 5.7 mW at typical.
    * - R17
      - With 0.8 ns of summed lag from VCTRL to the replica's gates the loop's roots turn complex
        above K = 0.23, and the delay overshoots inside the allowed K window.
      - serious
      - The replica gets bus drivers of its own. The summed lag stays at most 0.4 ns, or K at
        lock at most 0.2 where it is longer.
-     - planned: a mirror with replica buses of its own was built for the new cell and gave K at
-       lock of 0.15 to 0.18 with 0.6 to 0.95 ns of lag (schematic dll runs outside CI); not in the circuit
-       yet.
+     - done where the loop locks: the replica has buses of its own, and the dll bench reads K at
+       lock of 0.134 with lags of 0.58 and 0.80 ns at typical and 0.191 with 0.58 and 0.61 ns at
+       fast_cold (``signoff sim``). The crossing at the largest K is not run yet.
    * - R18
      - EN raised 0.5 ns after a CLK edge releases an unsynchronised PFD before replica edge n,
        so the planted fault pairs the right edges and locks in 40 to 80% of cases.
      - serious
      - The dll bench raises EN so that an unsynchronised release falls after replica edge n and
        before reference edge n+1 at every corner, and prints the release against both edges.
-     - planned: a dll bench revised for the new cell took EN just after a feedback edge and
-       printed the release against both edges (25 ps after feedback n and 340 ps before
-       reference n+1 at typical, schematic). It comes with that cell.
+     - done at typical and fast_cold: EN rises just after a feedback edge, and the dll bench
+       prints the release 27.6 ps after feedback edge n and 306 ps before reference edge n+1 at
+       typical, 26.6 and 529.5 ps at fast_cold (``signoff sim``). At the slow corners the start
+       delay exceeds one period, so there is no such window yet.
    * - R19
      - The CPU table summed to about 300 CPU minutes without the 250 MS/s conversions.
      - minor
      - The 250 MS/s conversions get a bench of their own (``convert_fast``), and each convert
        bench is held to 12 CPU minutes a corner.
-     - done: ``convert_fast`` has its own bench. Not met: convert takes 33 and convert_fast
-       23 CPU minutes at typical (``signoff sim`` outside CI), against 12.
+     - done: ``convert_fast`` has its own bench. Not met: convert took 34 and convert_fast 29
+       CPU minutes at typical (``signoff sim`` outside CI), against 12 and 10, and no means that
+       kept the line arrivals within 0.2 ps came close (design notes).

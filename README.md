@@ -1,6 +1,6 @@
 # anktick
 
-anktick is a 5-bit Vernier fine time-to-digital converter on IHP SG13G2 (sg13_lv MOS, 1.2 V). It measures the time from a hit (START) to the next edge of a 1 GHz double-data-rate coarse counter (STOP) in 32 codes of 15.625 ps, for the coarse-fine time-mode ADCs that interpolate one half period of that counter. A delay-locked loop sets the slow line's current from the clock period, and a mirror bias gives the fast line a fixed multiple of it, so the LSB follows supply and temperature. The block delivers a raw thermometer (T[32:1]) and the DONE strobe that registers it. The thermometer-to-binary encoder, the layout and the error model are not built yet.
+anktick is a 5-bit Vernier fine time-to-digital converter on IHP SG13G2 (sg13_lv MOS, 1.2 V). It measures the time from a hit (START) to the next edge of a 1 GHz double-data-rate coarse counter (STOP) in 32 codes of 15.625 ps, for the coarse-fine time-mode ADCs that interpolate one half period of that counter. A delay-locked loop sets the slow line's current from the clock period, and a mirror bias gives the fast line 13/14 of it. The fast/slow delay ratio q comes from a dummy load on every slow node together with that current ratio, so that q, and with it the LSB, holds over process, supply and temperature. The block delivers a raw thermometer (T[32:1]) and the DONE strobe that registers it. The Vernier core is drawn (`layout/`), while the thermometer-to-binary encoder and the error model are not built yet.
 
 ```
           IBIAS            CLK (1 GHz)               EN
@@ -14,8 +14,8 @@ anktick is a 5-bit Vernier fine time-to-digital converter on IHP SG13G2 (sg13_lv
             |          +--------|-------------------+
             +------> charge pump -> VCTRL (cap_cmim)
                                      |
-                               mirror bias: slow bias (lines, replica)
-                                            fast bias = slow x 1/r
+                               mirror bias: replica bus, slow line bus,
+                                            fast line bus = slow x 13/14
  START -> input buffer -> slow line s1 .. s32 -> end detect --+
  STOP  -> input buffer -> fast line f1 .. f32 -> end detect --+-> DONE
           arbiter k compares tap k of both lines -> T[k]
@@ -24,49 +24,51 @@ anktick is a 5-bit Vernier fine time-to-digital converter on IHP SG13G2 (sg13_lv
 
 ## Results
 
-Every row of the specification, with the figure that `signoff run` measured in CI on the schematic (transistors with junction areas and estimated wire loads). A row that is not met stands in `signoff/pending` with its reason, and the run names the bench and corners.
+Every row of the specification with its figure, from `signoff sim` runs of the circuit as it stands (outside CI, one bench at one corner) and from CI where named. Schematic figures are transistors with junction areas and estimated wire loads; extracted figures come from the drawn core. A row that is not met stands in `signoff/pending` with its reason.
 
 | row | limit | figure | view | run | status |
 |---|---|---|---|---|---|
-| conversion_typical | at most 1 LSB | 0.48 LSB (codes 2 6 11 15 19 23 28 31) | schematic | convert, typical | met |
-| conversion | at most 1 LSB, every corner | 0.48 typical; 32 at fast_cold (codes 2 to 24); 32 at slow_hot and slow_cold (no lock, codes 0 to 10) | schematic | convert, every corner | pending |
-| conversion_lock | at most 200 cycles | 999 at every corner (the parked replica passes no edge until 7.4 ns after the release, and conversions move the locked delay) | schematic | convert, every corner | pending |
-| power | at most 3 mW, typical | 2.31 mW | schematic | convert, typical | met |
-| conversion_250msps (stretch) | at most 1 LSB | 0.48 typical (codes 2 6 11 15 19 23 28 31); 32 at the other corners | schematic | convert_fast, every corner | printed |
-| full_scale | 470 to 530 ps | 479 typical, 179 slow_hot, 352 slow_cold, 627 fast_cold | schematic (extracted is required) | array, every corner | pending |
-| lsb_sigma | at most 1.5 ps, 20 samples | 6.4 typical, 8.6 slow_hot, 10.7 slow_cold, 6.1 fast_cold | schematic (extracted is required) | stage, every corner | pending |
-| arbiter_offset_sigma | at most 2 ps, 20 samples | 2.8 typical, 4.0 slow_hot, 4.5 slow_cold, 2.4 fast_cold | schematic (extracted is required) | arbiter, every corner | pending |
-| dll_lock | at most 200 cycles | 90 typical, 68 fast_cold; no lock at slow_hot, slow_cold | schematic | dll, every corner | pending |
+| conversion_typical | at most 1 LSB | CONV_TYP | schematic | convert, typical | CONV_TYP_STATUS |
+| conversion | at most 1 LSB, every corner | CONV_ALL | schematic | convert, every corner | pending |
+| conversion_lock | at most 200 cycles | CONVLOCK_ALL | schematic | convert, every corner | pending |
+| power | at most 3 mW, typical | POWER_FIG | schematic | convert, typical | pending |
+| conversion_250msps (stretch) | at most 1 LSB | 0 LSB typical (codes 2 6 10 14 18 22 26 29, lock in 65 cycles); other corners in CI | schematic | convert_fast, every corner | printed |
+| full_scale | 470 to 530 ps | 497 typical, 501 slow_hot, 543 fast_cold; slow_cold in CI | schematic | array, every corner | pending |
+| full_scale (drawn core) | 470 to 530 ps | 547 typical | extracted | array in `signoff/vernier_array.toml`, every corner | pending |
+| lsb_sigma | at most 1.5 ps, 20 samples | 2.89 typical; other corners in CI | schematic | stage, every corner | pending |
+| arbiter_offset_sigma | at most 2 ps, 20 samples | 2.06 typical, 2.10 slow_hot, 1.91 slow_cold, 1.81 fast_cold | schematic | arbiter, every corner | pending |
+| dll_lock | at most 200 cycles | 79 typical, 70 fast_cold; no lock at slow_hot, slow_cold | schematic | dll, every corner | pending |
 | dll_monotonic | 1 | 1 typical, fast_cold; 0 slow_hot, slow_cold | schematic | dll, every corner | pending |
-| dll_cycle_slip | 0 | 0 typical, fast_cold; 1 slow_hot, slow_cold | schematic | dll, every corner | pending |
+| dll_cycle_slip | 0 | 0 typical, fast_cold; 1 slow_hot, 174 slow_cold | schematic | dll, every corner | pending |
 | dnl, dnl_stretch, inl, jitter | 0.5 (0.3) LSB, 1 LSB, 0.3 LSB | not built | model | model | pending |
 | model_agreement | at most 0.3 LSB | not built | model against extracted | model, typical | pending |
 | encoder_bench, encoder_reset | 0 failures, 0 unknowns | not built | logic | encoder | pending |
 | encoder_setup_slack, encoder_hold_slack, encoder_route | at least 0 ns, 0 violations | not built | flow | flow | pending |
 
-Project rows hold the even stages to the same limits as the odd ones (`lsb_sigma_even`, `arbiter_offset_sigma_even`).
+Project rows hold the even stages to the same limits as the odd ones: `lsb_sigma_even` reads 1.83 ps at typical, and `arbiter_offset_sigma_even` 1.81, 2.66, 2.81 and 1.22 ps at typical, slow_hot, slow_cold and fast_cold.
 
-The slow corners (ss, 1.08 V) cannot be met by this first circuit. A 0.3/0.6 um inverter driving its twin takes 44 ps there, and the stacked delay cell cannot reach 62.5 ps at any current, so the loop runs to its clamp and the lines run slow. The fitted tau_0 of the cell (the part of its delay that the current does not set) is 37 ps at typical against a design target of 1.9 ps, so the fixed current ratio cannot hold the full scale over corners. `doc/design_notes.rst` has the analysis.
+The slow corners (ss, 1.08 V) do not lock yet. The delay cell reaches 62.5 ps there on the ratio bench, with ideal references and 1.25 to 1.44 times the lock current to spare, but with VCTRL at the clamp the replica's least delay is still 1.05 ns at slow_hot, so the mirror does not deliver the cells' current at ss. The DLL alone draws 5.7 mW at typical, because the 17 replica nodes of about 80 fF switch at 1 GHz and the reference branches copy whole cell fingers. `doc/design_notes.rst` records the attempts.
 
 ## Blocks
 
 | block | file | description |
 |---|---|---|
-| delay_cell | `design/delay_cell.sp` | current-starved inverter, the cell of both lines and the replica |
-| tap_buffer_odd, tap_buffer_even | `design/tap_buffer_*.sp` | one or two inverters from a line node, so that every tap rises on a hit |
+| delay_cell_odd, delay_cell_even | `design/delay_cell_*.sp` | current-starved inverter sized for the hit edge of its node (falling at odd nodes, rising at even ones), starving devices as 4 um / 0.18 um fingers |
+| line_load | `design/line_load.sp` | drains of two devices held off, the matched dummy on every slow node and replica node |
+| tap_buffer_odd, tap_buffer_even | `design/tap_buffer_*.sp` | first stage on a line node, skewed against the edge that it passes, so that every tap rises on a hit |
 | input_buffer | `design/input_buffer.sp` | two inverters for START, STOP and CLK |
-| stage_pair | `design/stage_pair.sp` | one slow and one fast cell |
+| stage_pair_odd, stage_pair_even | `design/stage_pair_*.sp` | one slow cell with its dummy load and one fast cell |
 | arbiter_odd, arbiter_even | `design/arbiter_*.sp` | two tap buffers, a cross-coupled NAND mutex and a metastability filter |
 | vernier_stage_odd, vernier_stage_even | `design/vernier_stage_*.sp` | a stage pair with the arbiter of its parity |
-| replica_stage | `design/replica_stage.sp` | a slow cell loaded like a line node |
+| replica_stage_odd, replica_stage_even | `design/replica_stage_*.sp` | a slow cell loaded like a line node, whose tap feeds the PFD at nodes 0 and 16 |
 | end_detect | `design/end_detect.sp` | the later of both line ends, two slow cells of wait, and the DONE driver |
-| vernier_array | `design/vernier_array.sp` | 32 stages, the clock path, 17 replica cells and end detect |
+| vernier_array | `design/vernier_array.sp` | 32 stages between a start and an end dummy pair, the clock path, 17 replica cells and end detect |
 | pfd | `design/pfd.sp` | tri-state phase-frequency detector with a reset delay |
 | dll_control | `design/dll_control.sp` | two-flop synchroniser clocked by the PFD's reference input, VCTRL park switch |
 | flip_flop | `design/flip_flop.sp` | static flip-flop with asynchronous reset, also the encoder's input register in the benches |
 | charge_pump | `design/charge_pump.sp` | cascoded 60 uA source and sink, mirrored 1:3 from IBIAS |
 | loop_filter | `design/loop_filter.sp` | cap_cmim from VCTRL to VSS |
-| mirror_bias | `design/mirror_bias.sp` | clamped V-to-I, park voltage, slow and fast reference diodes |
+| mirror_bias | `design/mirror_bias.sp` | clamped V-to-I, park voltage, reference diodes of single cell fingers, separate bus drivers for the replica and both lines |
 | anktick | `design/anktick.sp` | the whole circuit |
 
 ### Ports of anktick
@@ -91,7 +93,9 @@ On a fresh clone:
     make          # builds the Python environment and runs the whole circuit at the typical corner, printing its codes
     make test     # pytest, then signoff run on every configuration in signoff/
 
-`make tables` regenerates the gm/ID and delay tables in `tables/` (about 2 minutes on three cores). `.ci/run` installs what CI needs and calls `make test`.
+`make tables` regenerates the gm/ID and delay tables in `tables/` (about 2 minutes on three cores). `make layout` draws the Vernier core into `build/gds/` from the schematics (`layout/anktick_layout.py`, with gdstk), `make drc` runs the kit's KLayout deck on one thread on every leaf, tile and the core, and `make layout-png` plots `doc/layout_stage.png` and `doc/layout_core.png`. `make crossings` runs the dll bench beyond the specification's corners and the array over ten seeded mismatch runs (`signoff/crossings/crossings.toml`), outside CI. `.ci/run` installs what CI needs and calls `make test`, which draws the core before signoff runs.
+
+`signoff/anktick.toml` holds every locked row on the schematic, and `signoff/vernier_array.toml` judges the drawn core (DRC, LVS, extraction and the full scale of the extracted array) with its planted layout slip.
 
 | bench | deck | what it runs |
 |---|---|---|
@@ -101,20 +105,22 @@ On a fresh clone:
 | array | `benches/array.sp` | the array with the replica locked by a VCTRL search, full scale |
 | stage | `benches/stage.sp` | a replica-locked bias search and three stages, per-stage LSB of an odd and an even stage |
 | arbiter | `benches/arbiter.sp` | odd and even arbiters driven by delay cells, offset search |
+| ratio | `benches/ratio.sp` | two short chains of the line cells on ideal references at the slow line's lock current, q and the current to spare at the clamp |
 
 The convert and dll benches write waveforms that `anktick/figures.py` reads, and the lock and code figures are computed by `anktick/measure.py` (tests in `tests/test_measure.py` and `tests/test_figures.py`).
 
 ## Run times
 
-CPU time of one run on one thread, from `signoff sim` runs outside CI while seven other runs shared the eight cores. Sampled benches give the time of one sample; a row of 20 samples costs 20 times as much.
+Wall time of one run on one thread, from `signoff sim` runs outside CI while six to ten other runs shared the eight cores. Sampled benches give the time of one sample.
 
 | bench | typical | slow_hot | slow_cold | fast_cold | plan's budget |
 |---|---|---|---|---|---|
-| convert (whole circuit, 242 ns) | 33 min; 39 min (CI) | 37 min (CI) | 38 min (CI) | 41 min (CI) | 12 min |
-| convert_fast (whole circuit, 174 ns) | 23 min; 28 min (CI) | 27 min (CI) | 24 min; 27 min (CI) | 29 min (CI) | 12 min |
-| dll (240 cycles) | 8.2 min | 7.4 min | 7.7 min | 8.5 min | 4 min |
-| array | 4.4 min | 4.3 min | 4.5 min | 4.7 min | 5 min |
-| stage, one sample | 26 s | 28 s | 25 s | 24 s | 30 s |
-| arbiter, one sample | 15 s | 16 s | 15 s | 15 s | 15 s |
+| convert (whole circuit, 212 ns) | CONV_MIN | | | | 12 min |
+| convert_fast (whole circuit, 144 ns) | 26 min | | | | 10 min |
+| dll (200 ns) | 4 min | 4 min | 4 min | 4 min | 4 min |
+| array, schematic | 9 min | 11 min | | 10 min | 4 min |
+| array, extracted core | 17 min | | | | 4 min |
+| stage, one sample | 36 s | | | | 15 s |
+| arbiter, one sample | 10 s | 12 s | | | 9 s |
 
-The dll bench spends about half its time in the 66 idle line cells that load the bias buses. Both convert benches share `benches/whole_circuit.sp` and run with KLU and a 5 ps step, because coarser steps moved a code near its edge (design notes). One whole `.ci/run` on a clean clone took 61 minutes on eight cores, with the eight convert runs started together as the longest path (52 minutes for the rows, 8 for the planted fault). CI figures are wall times of runs that shared the eight cores. `.ci/run` prints `CI time` when it passes.
+Both convert benches share `benches/whole_circuit.sp` and run with KLU and a forced 5 ps step. Error control with a 20 ps maximum step halved the CPU time but moved the line arrivals at tap 32 and DONE by 2 to 8 ps, so the step stays (design notes). The whole circuit costs about 10 CPU s a simulated ns at that step, so 12 minutes cover about 70 ns, less than the release and the lock. CI_PARA `.ci/run` prints `CI time` when it passes.
