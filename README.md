@@ -28,10 +28,10 @@ Every row of the specification with its figure, from `signoff sim` runs of the c
 
 | row | limit | figure | view | run | status |
 |---|---|---|---|---|---|
-| conversion_typical | at most 1 LSB | CONV_TYP | schematic | convert, typical | CONV_TYP_STATUS |
-| conversion | at most 1 LSB, every corner | CONV_ALL | schematic | convert, every corner | pending |
-| conversion_lock | at most 200 cycles | CONVLOCK_ALL | schematic | convert, every corner | pending |
-| power | at most 3 mW, typical | POWER_FIG | schematic | convert, typical | pending |
+| conversion_typical | at most 1 LSB | 0 LSB (codes 2 6 10 14 18 22 26 29) | schematic | convert, typical | met |
+| conversion | at most 1 LSB, every corner | 0 typical; fast_cold in CI; no lock at slow_hot and slow_cold | schematic | convert, every corner | pending |
+| conversion_lock | at most 200 cycles | 65 typical; no lock at slow_hot and slow_cold | schematic | convert, every corner | pending |
+| power | at most 3 mW, typical | 6.72 mW | schematic | convert, typical | pending |
 | conversion_250msps (stretch) | at most 1 LSB | 0 LSB typical (codes 2 6 10 14 18 22 26 29, lock in 65 cycles); other corners in CI | schematic | convert_fast, every corner | printed |
 | full_scale | 470 to 530 ps | 497 typical, 501 slow_hot, 543 fast_cold; slow_cold in CI | schematic | array, every corner | pending |
 | full_scale (drawn core) | 470 to 530 ps | 547 typical | extracted | array in `signoff/vernier_array.toml`, every corner | pending |
@@ -115,7 +115,7 @@ Wall time of one run on one thread, from `signoff sim` runs outside CI while six
 
 | bench | typical | slow_hot | slow_cold | fast_cold | plan's budget |
 |---|---|---|---|---|---|
-| convert (whole circuit, 212 ns) | CONV_MIN | | | | 12 min |
+| convert (whole circuit, 212 ns) | 38 min | | | | 12 min |
 | convert_fast (whole circuit, 144 ns) | 26 min | | | | 10 min |
 | dll (200 ns) | 4 min | 4 min | 4 min | 4 min | 4 min |
 | array, schematic | 9 min | 11 min | | 10 min | 4 min |
@@ -123,4 +123,4 @@ Wall time of one run on one thread, from `signoff sim` runs outside CI while six
 | stage, one sample | 36 s | | | | 15 s |
 | arbiter, one sample | 10 s | 12 s | | | 9 s |
 
-Both convert benches share `benches/whole_circuit.sp` and run with KLU and a forced 5 ps step. Error control with a 20 ps maximum step halved the CPU time but moved the line arrivals at tap 32 and DONE by 2 to 8 ps, so the step stays (design notes). The whole circuit costs about 10 CPU s a simulated ns at that step, so 12 minutes cover about 70 ns, less than the release and the lock. CI_PARA `.ci/run` prints `CI time` when it passes.
+Both convert benches share `benches/whole_circuit.sp` and run with KLU and a forced 5 ps step. Error control with a 20 ps maximum step halved the CPU time but moved the line arrivals at tap 32 and DONE by 2 to 8 ps, so the step stays (design notes). The whole circuit costs about 10 CPU s a simulated ns at that step, so 12 minutes cover about 70 ns, less than the release and the lock. One whole `.ci/run` on a clean clone took 61 minutes on eight cores before the drawn core's configuration was added. `.ci/run` prints `CI time` when it passes.
