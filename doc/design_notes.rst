@@ -362,6 +362,12 @@ this circuit (``signoff sim`` runs outside CI):
      - 6.04 mW
      - 6.68 mW
 
+On the whole circuit at typical the convert bench locked in 65 cycles (static phase error
+-0.59 ps, K 0.135), read codes 2 6 10 14 18 22 26 29 for the eight stops and 31 and 32 past
+full scale, so ``code_error_lsb`` is 0, and drew 6.72 mW. convert_fast read the same codes.
+The array bench gave a full scale of 497 ps at typical, 501 ps at slow_hot and 543 ps at
+fast_cold, where the mirror's copy of 13/14 differs from the ratio bench's ideal references.
+
 At both slow corners the least replica delay, with VCTRL at the clamp, is above one period,
 so the loop cannot lock. The ratio bench, on ideal references, reaches 62.5 ps at ss with 1.25
 to 1.44 times the lock current to spare, so the mirror does not deliver the current that the
