@@ -368,6 +368,11 @@ full scale, so ``code_error_lsb`` is 0, and drew 6.72 mW. convert_fast read the 
 The array bench gave a full scale of 497 ps at typical, 501 ps at slow_hot and 543 ps at
 fast_cold, where the mirror's copy of 13/14 differs from the ratio bench's ideal references.
 
+In CI the convert bench read a code error of 0.48 LSB at slow_hot, 0.70 LSB at slow_cold and
+0.48 LSB at fast_cold (lock in 69 cycles there), so the conversion row holds at every corner
+although the loop does not lock at ss. The replica then rests at its least delay, about 5%
+over one period, and the lines follow it.
+
 At both slow corners the least replica delay, with VCTRL at the clamp, is above one period,
 so the loop cannot lock. The ratio bench, on ideal references, reaches 62.5 ps at ss with 1.25
 to 1.44 times the lock current to spare, so the mirror does not deliver the current that the

@@ -29,13 +29,13 @@ Every row of the specification with its figure, from `signoff sim` runs of the c
 | row | limit | figure | view | run | status |
 |---|---|---|---|---|---|
 | conversion_typical | at most 1 LSB | 0 LSB (codes 2 6 10 14 18 22 26 29) | schematic | convert, typical | met |
-| conversion | at most 1 LSB, every corner | 0 typical; fast_cold in CI; no lock at slow_hot and slow_cold | schematic | convert, every corner | pending |
-| conversion_lock | at most 200 cycles | 65 typical; no lock at slow_hot and slow_cold | schematic | convert, every corner | pending |
+| conversion | at most 1 LSB, every corner | 0 typical, 0.48 slow_hot, 0.70 slow_cold, 0.48 fast_cold (CI) | schematic | convert, every corner | met |
+| conversion_lock | at most 200 cycles | 65 typical, 69 fast_cold; no lock at slow_hot and slow_cold (CI) | schematic | convert, every corner | pending |
 | power | at most 3 mW, typical | 6.72 mW | schematic | convert, typical | pending |
-| conversion_250msps (stretch) | at most 1 LSB | 0 LSB typical (codes 2 6 10 14 18 22 26 29, lock in 65 cycles); other corners in CI | schematic | convert_fast, every corner | printed |
-| full_scale | 470 to 530 ps | 497 typical, 501 slow_hot, 543 fast_cold; slow_cold in CI | schematic | array, every corner | pending |
+| conversion_250msps (stretch) | at most 1 LSB | 0 typical (codes 2 6 10 14 18 22 26 29, lock in 65 cycles), 0.48 slow_hot, 0.70 slow_cold, 0.78 fast_cold (CI) | schematic | convert_fast, every corner | printed |
+| full_scale | 470 to 530 ps | 497 typical, 501 slow_hot, 543 fast_cold; no operating point at slow_cold (CI) | schematic | array, every corner | pending |
 | full_scale (drawn core) | 470 to 530 ps | 547 typical | extracted | array in `signoff/vernier_array.toml`, every corner | pending |
-| lsb_sigma | at most 1.5 ps, 20 samples | 2.89 typical; other corners in CI | schematic | stage, every corner | pending |
+| lsb_sigma | at most 1.5 ps, 20 samples | 2.89 typical, 2.16 slow_hot (14 samples gave a figure), 2.03 slow_cold, 3.47 fast_cold (CI) | schematic | stage, every corner | pending |
 | arbiter_offset_sigma | at most 2 ps, 20 samples | 2.06 typical, 2.10 slow_hot, 1.91 slow_cold, 1.81 fast_cold | schematic | arbiter, every corner | pending |
 | dll_lock | at most 200 cycles | 79 typical, 70 fast_cold; no lock at slow_hot, slow_cold | schematic | dll, every corner | pending |
 | dll_monotonic | 1 | 1 typical, fast_cold; 0 slow_hot, slow_cold | schematic | dll, every corner | pending |
@@ -45,9 +45,9 @@ Every row of the specification with its figure, from `signoff sim` runs of the c
 | encoder_bench, encoder_reset | 0 failures, 0 unknowns | not built | logic | encoder | pending |
 | encoder_setup_slack, encoder_hold_slack, encoder_route | at least 0 ns, 0 violations | not built | flow | flow | pending |
 
-Project rows hold the even stages to the same limits as the odd ones: `lsb_sigma_even` reads 1.83 ps at typical, and `arbiter_offset_sigma_even` 1.81, 2.66, 2.81 and 1.22 ps at typical, slow_hot, slow_cold and fast_cold.
+Project rows hold the even stages to the same limits as the odd ones: `lsb_sigma_even` reads 1.83, 2.24, 1.96 and 1.58 ps at typical, slow_hot, slow_cold and fast_cold (CI), and `arbiter_offset_sigma_even` 1.81, 2.66, 2.81 and 1.22 ps at typical, slow_hot, slow_cold and fast_cold.
 
-The slow corners (ss, 1.08 V) do not lock yet. The delay cell reaches 62.5 ps there on the ratio bench, with ideal references and 1.25 to 1.44 times the lock current to spare, but with VCTRL at the clamp the replica's least delay is still 1.05 ns at slow_hot, so the mirror does not deliver the cells' current at ss. The DLL alone draws 5.7 mW at typical, because the 17 replica nodes of about 80 fF switch at 1 GHz and the reference branches copy whole cell fingers. `doc/design_notes.rst` records the attempts.
+The slow corners (ss, 1.08 V) do not lock yet, although the codes there stay within 0.7 LSB because the replica rests within about 5% of one period at the clamp. The delay cell reaches 62.5 ps there on the ratio bench, with ideal references and 1.25 to 1.44 times the lock current to spare, but with VCTRL at the clamp the replica's least delay is still 1.05 ns at slow_hot, so the mirror does not deliver the cells' current at ss. The DLL alone draws 5.7 mW at typical, because the 17 replica nodes of about 80 fF switch at 1 GHz and the reference branches copy whole cell fingers. `doc/design_notes.rst` records the attempts.
 
 ## Blocks
 
