@@ -34,7 +34,7 @@ Every row of the specification with its figure, from `signoff sim` runs of the c
 | power | at most 3 mW, typical | 6.72 mW | schematic | convert, typical | pending |
 | conversion_250msps (stretch) | at most 1 LSB | 0 typical (codes 2 6 10 14 18 22 26 29, lock in 65 cycles), 0.48 slow_hot, 0.70 slow_cold, 0.78 fast_cold (CI) | schematic | convert_fast, every corner | printed |
 | full_scale | 470 to 530 ps | 497 typical, 501 slow_hot, 543 fast_cold; no operating point at slow_cold (CI) | schematic | array, every corner | pending |
-| full_scale (drawn core) | 470 to 530 ps | 547 typical | extracted | array in `signoff/vernier_array.toml`, every corner | pending |
+| full_scale (drawn core) | 470 to 530 ps | 547 typical, 609 slow_hot; no operating point at slow_cold and fast_cold (CI) | extracted | array in `signoff/vernier_array.toml`, every corner | pending |
 | lsb_sigma | at most 1.5 ps, 20 samples | 2.89 typical, 2.16 slow_hot (14 samples gave a figure), 2.03 slow_cold, 3.47 fast_cold (CI) | schematic | stage, every corner | pending |
 | arbiter_offset_sigma | at most 2 ps, 20 samples | 2.06 typical, 2.10 slow_hot, 1.91 slow_cold, 1.81 fast_cold | schematic | arbiter, every corner | pending |
 | dll_lock | at most 200 cycles | 79 typical, 70 fast_cold; no lock at slow_hot, slow_cold | schematic | dll, every corner | pending |
@@ -119,8 +119,8 @@ Wall time of one run on one thread, from `signoff sim` runs outside CI while six
 | convert_fast (whole circuit, 144 ns) | 26 min | | | | 10 min |
 | dll (200 ns) | 4 min | 4 min | 4 min | 4 min | 4 min |
 | array, schematic | 9 min | 11 min | | 10 min | 4 min |
-| array, extracted core | 17 min | | | | 4 min |
+| array, extracted core | 17 min; 35 min (CI) | 35 min (CI) | | | 4 min |
 | stage, one sample | 36 s | | | | 15 s |
 | arbiter, one sample | 10 s | 12 s | | | 9 s |
 
-Both convert benches share `benches/whole_circuit.sp` and run with KLU and a forced 5 ps step. Error control with a 20 ps maximum step halved the CPU time but moved the line arrivals at tap 32 and DONE by 2 to 8 ps, so the step stays (design notes). The whole circuit costs about 10 CPU s a simulated ns at that step, so 12 minutes cover about 70 ns, less than the release and the lock. One whole `.ci/run` on a clean clone took 61 minutes on eight cores before the drawn core's configuration was added. `.ci/run` prints `CI time` when it passes.
+Both convert benches share `benches/whole_circuit.sp` and run with KLU and a forced 5 ps step. Error control with a 20 ps maximum step halved the CPU time but moved the line arrivals at tap 32 and DONE by 2 to 8 ps, so the step stays (design notes). The whole circuit costs about 10 CPU s a simulated ns at that step, so 12 minutes cover about 70 ns, less than the release and the lock. One whole `.ci/run` on a clean clone took 91 minutes on eight cores: 51 for the rows of `signoff/anktick.toml` and 35 for the extracted array of `signoff/vernier_array.toml`. `.ci/run` prints `CI time` when it passes.
