@@ -21,8 +21,8 @@ xmd_p3 vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8
 xmd_p4 vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 cbus_p vbp vdd 5p
 
-* odd arbiter, falling launch edges into an even lead pair, so the arbiter's nodes fall
-* the lead nodes rise and carry even tap buffers, as the line's even nodes do
+* odd arbiter, falling launch edges into an even launch pair, so the arbiter's nodes fall
+* the launch nodes rise and carry even tap buffers, as the line's even nodes do
 vstart_odd start_src_odd 0 pulse({vdd} 0 100p 50p 50p {width} 10n)
 rstart_odd start_src_odd start_pad_odd 50
 cstart_odd start_pad_odd 0 20f
@@ -38,7 +38,7 @@ xcells_odd lead_s_odd s_odd lead_f_odd f_odd vbn vbp vbn vbp vdd 0 stage_pair_od
 xnext_odd s_odd next_s_odd f_odd next_f_odd vbn vbp vbn vbp vdd 0 stage_pair_even
 xarbiter_odd s_odd f_odd t_odd vdd 0 arbiter_odd
 
-* even arbiter, rising launch edges into an odd lead pair, so the arbiter's nodes rise
+* even arbiter, rising launch edges into an odd launch pair, so the arbiter's nodes rise
 vstart_even start_src_even 0 pulse(0 {vdd} 100p 50p 50p {width} 10n)
 rstart_even start_src_even start_pad_even 50
 cstart_even start_pad_even 0 20f

@@ -35,7 +35,7 @@ ben en_src 0 v = min(v(set), {vdd})
 ren en_src en 50
 cen en 0 20f
 
-* replica: clock buffer, lead cell, 16 cells, a dummy input on node 16, equal taps
+* replica: clock buffer, input cell, 16 cells, a dummy input on node 16, equal taps
 xclk_buffer clk clk_buffered vdd_replica 0 input_buffer
 xlead clk_buffered node0 ref vbn_r vbp_r vdd_replica 0 replica_stage_even
 xreplica1 node0 node1 node1_tap vbn_r vbp_r vdd_replica 0 replica_stage_odd

@@ -19,7 +19,7 @@ cbias vdd ibias 0.5p
 xbias vctrl ibias vpark vbn_cp vbn_r vbp_r vbn_s vbp_s vbn_f vbp_f vdd 0 mirror_bias
 
 * replica clock path on its own buses, as in the array
-* the lead cell passes the clock's falling edge as a rising hit, so node 0 and node 16 rise
+* the input cell passes the clock's falling edge as a rising hit, so node 0 and node 16 rise
 vclk clk_src 0 pulse(0 {vdd} 100p 50p 50p 450p 1n)
 rclk clk_src clk_pad 50
 cclk clk_pad 0 20f

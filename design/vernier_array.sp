@@ -52,7 +52,7 @@ xend_dummy s32 s_dummy f32 f_dummy vbn_s vbp_s vbn_f vbp_f vdd vss stage_pair_od
 xend s32 f32 done vbn_s vbp_s vdd vss end_detect
 
 * clock path and replica
-* the lead cell passes the clock's falling edge as a rising hit, so node 0 and node 16 rise
+* the input cell passes the clock's falling edge as a rising hit, so node 0 and node 16 rise
 * on the edges that the PFD compares and every replica cell has the parity of its line cell
 xin_clk clk clk_buffered vdd vss input_buffer
 xlead clk_buffered r0 ref vbn_r vbp_r vdd vss replica_stage_even

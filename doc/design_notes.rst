@@ -80,6 +80,12 @@ Bench faults met while building the benches
   full scale by 0.2 ps.
 - The arbiter's bias search first found only 35 uA for 62.5 ps, because the driving cells saw a
   sharp buffer edge. A leading stage pair with tap loads now shapes the edges as in the line.
+- The convert benches read each register bit with a ``meas`` whose result line
+  (``bit = ...``) signoff took for a figure named ``bit`` (convert_fast at typical). The reads
+  now send their output to ``/dev/null``, and the codes still come from the echoed lines.
+- At slow_cold the array bench finds no operating point on the schematic, and the extracted
+  array stops at the transient start at slow_cold and fast_cold (timestep too small, CI run).
+  The bias search starts from a fixed VCTRL with no supply ramp; the fault is not mended yet.
 
 Single-finger starving devices leave the model's width range
 ------------------------------------------------------------
@@ -314,6 +320,13 @@ run took 27 CPU minutes.
 
 The new cell in the circuit
 ---------------------------
+
+Before this change the PFD's tap buffers at nodes 0 and 16 sat beside each replica stage's own
+tap, so node 16 carried two taps and its cell ran slower than the others. The dll bench on the
+new cell then settled at 1016.7 ps at typical, outside the 5 ps lock window. Each replica stage
+now passes its tap out as a port, and the taps at nodes 0 and 16 feed the PFD. With that
+change convert_fast at typical (old mirror ratio) locked in 65 cycles with a static phase
+error of -0.46 ps (``signoff sim``, schematic).
 
 The circuit now uses the new cell. The mirror gives the fast line 13/14 of the slow line's
 current (13 p copies into 7 n diodes), the replica's taps at nodes 0 and 16 are the PFD's
@@ -673,7 +686,7 @@ meet:
        its outputs left inside), 32 stage tiles, end tile (the end dummy pair with end_detect
        placed above it, flipped as an arbiter is)
    * - replica, mirrored below
-     - clock buffer, lead cell, 16 replica cells, dummy replica cell
+     - clock buffer, input cell, 16 replica cells, dummy replica cell
 
 The buffers drive s0 and f0 on the line tracks that leave the start tile at its right edge, so
 stage 1 sees its input and a dummy neighbour as every other stage does. In the end tile node 32

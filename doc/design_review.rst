@@ -30,7 +30,7 @@ belongs to a part that is not built yet. Planned items are listed in ``signoff/p
      - Node 16 reached the PFD through a buffer while the reference came from the clock buffer,
        so the loop locked 16 cells plus the difference, 3 to 5% of full scale.
      - serious
-     - The reference is replica node 0 behind a lead cell, the feedback is node 16, and both
+     - The reference is replica node 0 behind a input cell, the feedback is node 16, and both
        pass through equal ``tap_buffer_even`` instances.
      - done: the dll bench prints ``static_phase_error_ps`` at every corner.
    * - R3

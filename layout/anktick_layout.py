@@ -946,7 +946,7 @@ def compose(cells, heights):
                   lower=f"stage_pair_{parity}")
     place(end_tile, x, names={"done": "done"}, upper="end_detect", lower="end_pair_odd")
 
-    # replica row, mirrored below: clock buffer, lead cell, 16 replica cells and the dummy
+    # replica row, mirrored below: clock buffer, input cell, 16 replica cells and the dummy
     x = place(plain["clock_buffer"], 0.0, True, {"clk": "clk", "vdd": "vdd"})
     replicas = ["even"] + ["odd", "even"] * 8 + ["odd"]
     for index, parity in enumerate(replicas):

@@ -6,7 +6,7 @@ anktick is a 5-bit Vernier fine time-to-digital converter on IHP SG13G2 (sg13_lv
           IBIAS            CLK (1 GHz)               EN
             |                   |                     |
       +-----v------+   +--------v-------------------+ |
-      | mirror     |   | lead cell -> 16 replica    | |
+      | mirror     |   | input cell -> 16 replica   | |
       | bias, Icp  |   | node 0          node 16    | |
       | and clamp  |   |   |               |        | |
       +-----+------+   |  tap buffer    tap buffer  | |
