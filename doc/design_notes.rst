@@ -85,7 +85,7 @@ Bench faults met while building the benches
   now send their output to ``/dev/null``, and the codes still come from the echoed lines.
 - At slow_cold the array bench finds no operating point on the schematic, and the extracted
   array stops at the transient start at slow_cold and fast_cold (timestep too small, CI run).
-  The bias search starts from a fixed VCTRL with no supply ramp; the fault is not mended yet.
+  The cause is not isolated, and the fault is not mended yet.
 
 Single-finger starving devices leave the model's width range
 ------------------------------------------------------------
