@@ -20,10 +20,9 @@ def threshold():
     return float(os.environ["SIGNOFF_VDD"]) / 2
 
 
-def lock_record(path, last_enable=False):
+def lock_record(path):
     """Replica delays after the release, from a wave of time, ref, fb, vctrl, release, en.
-    Edges are paired from the release on, because a parked replica may drop edges before it.
-    With last_enable the record starts at the release that follows the last rise of en."""
+    Edges are paired from the release on, because a parked replica may drop edges before it."""
     rows = measure.read_wave(path, 6)
     times = [row[0] * 1e12 for row in rows]
     half = threshold()
@@ -32,9 +31,8 @@ def lock_record(path, last_enable=False):
     enable = measure.crossings(times, [row[5] for row in rows], half)
     if not enable:
         raise ValueError(f"{path}: enable never rises")
-    start = enable[-1] if last_enable else enable[0]
     release = [edge for edge in measure.crossings(times, [row[4] for row in rows], half)
-               if edge > start]
+               if edge > enable[0]]
     if not release:
         raise ValueError(f"{path}: the PFD is never released")
     ref, fb = measure.edges_from(ref, fb, release[0])
@@ -149,13 +147,8 @@ def convert_fast():
     print_conversions(os.path.join(folder, "run.log"), "conversion")
 
 
-def relock():
-    """Lock figures from the release after EN was last raised, for the enable crossings."""
-    print_lock(*lock_record(os.path.join(run_folder(), "relock_wave.txt"), last_enable=True))
-
-
 if __name__ == "__main__":
-    commands = {"dll": dll, "convert": convert, "convert_fast": convert_fast, "relock": relock}
+    commands = {"dll": dll, "convert": convert, "convert_fast": convert_fast}
     if len(sys.argv) != 2 or sys.argv[1] not in commands:
         raise SystemExit(f"usage: python3 -m anktick.figures {'|'.join(commands)}")
     commands[sys.argv[1]]()
