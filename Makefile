@@ -48,8 +48,13 @@ layout-png: layout
 	$(PYTHON) layout/plot_layout.py build/gds/vernier_array.gds --out doc
 
 # runs outside CI beyond the specification's corners, recorded in the design notes
+# the enable and pump crossings run at typical, fast_cold and the corners of largest and smallest K
+CROSSING_CORNERS := typical,fast_cold,fast_bcs_cold_low,slow_wcs_hot_high
+
 crossings: $(VENV)/ready
 	signoff sim signoff/crossings/crossings.toml dll --corner fast_bcs_cold_low,fast_hot_low,slow_wcs_hot_high --out build/crossings/dll
+	signoff sim signoff/crossings/crossings.toml dll_enable_pulse --corner $(CROSSING_CORNERS) --at en_low=3n,30n --out build/crossings/enable_pulse
+	signoff sim signoff/crossings/crossings.toml dll_pump_skew --corner $(CROSSING_CORNERS) --at pump_skew=0.05,-0.05 --out build/crossings/pump_skew
 	signoff sim signoff/crossings/crossings.toml array --corner typical --samples 10 --out build/crossings/mismatch
 
 clean:

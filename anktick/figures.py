@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -7,6 +8,17 @@ from anktick import measure
 # the dll bench's clock starts at 2 ns and the buses settle at park by 15 ns; edges before
 # that may be dropped by the replica, which would shift the pairing of node 0 and node 16
 DLL_SETTLED_PS = 15000.0
+
+BUSES = ("vbn_r", "vbp_r", "vbn_s", "vbp_s", "vbn_f", "vbp_f")
+
+# a lag to the replica's gates over REPLICA_LAG_NS keeps the loop's roots real only at a lower K
+REPLICA_LAG_NS = 0.4
+LONG_LAG_K = 0.2
+
+LOCK_NAMES = ("lock_cycles", "phase_monotonic", "cycle_slips", "static_phase_error_ps",
+              "vctrl_lock_v", "k_lock")
+RELOCK_NAMES = ("relock_cycles", "relock_monotonic", "relock_slips",
+                "relock_static_phase_error_ps", "relock_vctrl_v", "relock_k")
 
 
 def run_folder():
@@ -41,20 +53,62 @@ def lock_record(path):
     return delays, unpaired, times, vctrl
 
 
-def print_lock(delays, unpaired, times, vctrl):
+def print_lock(delays, unpaired, times, vctrl, names=LOCK_NAMES):
+    """Print the lock figures under the given names and return K at lock, or None."""
     figures = measure.lock_figures(delays, unpaired)
-    for name in ("lock_cycles", "phase_monotonic", "cycle_slips"):
-        print(f"{name} = {figures[name]:.6g}")
+    cycles, monotonic, slips, error, level, gain_name = names
+    print(f"{cycles} = {figures['lock_cycles']:.6g}")
+    print(f"{monotonic} = {figures['phase_monotonic']:.6g}")
+    print(f"{slips} = {figures['cycle_slips']:.6g}")
     if figures["lock_cycles"] == measure.NO_LOCK_CYCLES:
-        print("static_phase_error_ps, vctrl_lock_v, k_lock: not measured, no lock")
-        return
-    print(f"static_phase_error_ps = {figures['static_phase_error_ps']:.4g}")
-    print(f"vctrl_lock_v = {vctrl[-1]:.4f}")
+        print(f"{error}, {level}, {gain_name}: not measured, no lock")
+        return None
+    print(f"{error} = {figures['static_phase_error_ps']:.4g}")
+    print(f"{level} = {vctrl[-1]:.4f}")
     gain = measure.loop_gain(delays, figures["settled_delay_ps"])
     if gain is None:
-        print("k_lock: not measured, too few cycles on the approach to lock")
+        print(f"{gain_name}: not measured, too few cycles on the approach to lock")
     else:
-        print(f"k_lock = {gain:.3f}")
+        print(f"{gain_name} = {gain:.3f}")
+    return gain
+
+
+def bus_lags(log):
+    """Lag in ns from VCTRL to each bias bus, from the deck's lines 'lag_BUS_ns = value'."""
+    lags = {}
+    with open(log) as lines:
+        for line in lines:
+            fields = line.split()
+            if not fields or not (fields[0].startswith("lag_") and fields[0].endswith("_ns")):
+                continue
+            bus = fields[0][len("lag_"):-len("_ns")]
+            if bus not in BUSES or len(fields) != 3 or fields[1] != "=":
+                raise ValueError(f"{log}: garbled line {line.strip()!r}")
+            if bus in lags:
+                raise ValueError(f"{log}: lag of {bus} printed twice")
+            try:
+                lags[bus] = float(fields[2])
+            except ValueError:
+                raise ValueError(f"{log}: garbled line {line.strip()!r}") from None
+            if not math.isfinite(lags[bus]):
+                raise ValueError(f"{log}: lag of {bus} is not a number")
+    missing = [bus for bus in BUSES if bus not in lags]
+    if missing:
+        raise ValueError(f"{log}: no lag for {', '.join(missing)}")
+    return lags
+
+
+def replica_lag(lags):
+    """Lag to the replica's gates, the longer of its two buses; each bus's lag already
+    sums the time constants on its path from VCTRL."""
+    return max(lags["vbn_r"], lags["vbp_r"])
+
+
+def lag_budget_met(lag_ns, gain):
+    """1 when the replica's lag is within budget, or longer with K at lock low enough."""
+    if lag_ns <= REPLICA_LAG_NS:
+        return 1
+    return 1 if gain is not None and gain <= LONG_LAG_K else 0
 
 
 def dll():
@@ -100,7 +154,69 @@ def dll():
     print(f"sync_delay_ps = {release[0] - measure.last_before(ref, release[0]):.1f}")
 
     delays, unpaired = measure.replica_delays(ref, fb, release[0], end=times[-1])
-    print_lock(delays, unpaired, times, [row[3] for row in rows])
+    gain = print_lock(delays, unpaired, times, [row[3] for row in rows])
+
+    try:
+        lag = replica_lag(bus_lags(os.path.join(run_folder(), "run.log")))
+    except (OSError, ValueError) as error:
+        print(f"replica lag not measured: {error}")
+        return
+    print(f"replica_lag_ns = {lag:.3f}")
+    print(f"lag_budget_met = {lag_budget_met(lag, gain)}")
+
+
+def relock_records(path):
+    """Replica delays of the first release up to the fall of en, and of the release after
+    en rises again, each with its unpaired edges and VCTRL at its end, from a wave of time,
+    ref, fb, vctrl, release and en."""
+    rows = measure.read_wave(path, 6)
+    times = [row[0] * 1e12 for row in rows]
+    half = threshold()
+    ref = measure.crossings(times, [row[1] for row in rows], half)
+    fb = measure.crossings(times, [row[2] for row in rows], half)
+    rises = [edge for edge in measure.crossings(times, [row[5] for row in rows], half)
+             if edge > DLL_SETTLED_PS]
+    falls = [edge for edge in measure.crossings(times, [row[5] for row in rows], half, rising=False)
+             if rises and edge > rises[0]]
+    if len(rises) != 2 or len(falls) != 1 or not falls[0] < rises[1]:
+        raise ValueError(f"{path}: en must rise, fall and rise again, "
+                         f"found {len(rises)} rises and {len(falls)} falls")
+    releases = measure.crossings(times, [row[4] for row in rows], half)
+    first = [edge for edge in releases if rises[0] < edge < falls[0]]
+    second = [edge for edge in releases if edge > rises[1]]
+    if not first or not second:
+        raise ValueError(f"{path}: the PFD is not released after each rise of en")
+
+    # the first record stops two periods before en falls, so that every edge has its partner
+    first_ref, first_fb = measure.edges_from(ref, fb, first[0])
+    first_ref = [edge for edge in first_ref if edge < falls[0] - 2 * measure.PERIOD_PS]
+    first_delays, first_unpaired = measure.replica_delays(first_ref, first_fb[:len(first_ref)],
+                                                          first[0])
+    again_ref, again_fb = measure.edges_from(ref, fb, second[0])
+    again_delays, again_unpaired = measure.replica_delays(again_ref, again_fb, second[0],
+                                                          end=times[-1])
+    vctrl = [row[3] for row in rows]
+    at_fall = vctrl[max(index for index, time in enumerate(times) if time <= falls[0])]
+    at_release = vctrl[max(index for index, time in enumerate(times) if time <= second[0])]
+    return {
+        "en_low_ps": rises[1] - falls[0],
+        "first": (first_delays, first_unpaired, at_fall),
+        "again": (again_delays, again_unpaired, vctrl[-1]),
+        "vctrl_release_v": at_release,
+    }
+
+
+def relock():
+    """Lock before en is pulsed low, and relock from the release that follows."""
+    records = relock_records(os.path.join(run_folder(), "relock_wave.txt"))
+    print(f"en_low_ps = {records['en_low_ps']:.1f}")
+    delays, unpaired, level = records["first"]
+    print_lock(delays, unpaired, None, [level])
+    delays, unpaired, level = records["again"]
+    print(f"relock_vctrl_release_v = {records['vctrl_release_v']:.4f}")
+    if delays:
+        print(f"relock_start_delay_ps = {delays[0]:.1f}")
+    print_lock(delays, unpaired, None, [level], names=RELOCK_NAMES)
 
 
 def conversions(log, label):
@@ -148,7 +264,7 @@ def convert_fast():
 
 
 if __name__ == "__main__":
-    commands = {"dll": dll, "convert": convert, "convert_fast": convert_fast}
+    commands = {"dll": dll, "relock": relock, "convert": convert, "convert_fast": convert_fast}
     if len(sys.argv) != 2 or sys.argv[1] not in commands:
         raise SystemExit(f"usage: python3 -m anktick.figures {'|'.join(commands)}")
     commands[sys.argv[1]]()

@@ -1,3 +1,7 @@
+import bisect
+import os
+import re
+
 import pytest
 
 from anktick import figures
@@ -64,3 +68,176 @@ def test_lock_record_needs_no_partner_for_the_last_reference_edge(tmp_path, supp
     delays, unpaired, _, _ = figures.lock_record(str(path))
     assert unpaired == 0
     assert delays[-1] == pytest.approx(1000.0, abs=1.0)
+
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+# bus lags
+
+def test_bus_lags_reads_every_bus():
+    lags = figures.bus_lags(os.path.join(CASES, "dll_run_lags.log"))
+    assert lags == {"vbn_r": 0.58, "vbp_r": 0.8, "vbn_s": 2.9, "vbp_s": 3.4,
+                    "vbn_f": 3.1, "vbp_f": 3.6}
+
+
+def test_replica_lag_is_the_longer_replica_bus_in_either_order():
+    lags = figures.bus_lags(os.path.join(CASES, "dll_run_lags.log"))
+    assert figures.replica_lag(lags) == pytest.approx(0.8)
+    lags["vbn_r"], lags["vbp_r"] = lags["vbp_r"], lags["vbn_r"]
+    assert figures.replica_lag(lags) == pytest.approx(0.8)
+    # the line buses lag longer, but do not count
+    assert figures.replica_lag(lags) < lags["vbn_s"]
+
+
+@pytest.mark.parametrize("case", ["dll_run_lags_missing.log", "dll_run_lags_garbled.log",
+                                  "dll_run_lags_nan.log", "no_such_run.log"])
+def test_bus_lags_of_a_bad_record_fail(case):
+    with pytest.raises((ValueError, OSError)):
+        figures.bus_lags(os.path.join(CASES, case))
+
+
+@pytest.mark.parametrize("lag, gain, met", [(0.38, None, 1), (0.8, 0.15, 1), (0.8, 0.25, 0),
+                                            (0.8, None, 0), (0.42, 0.2, 1)])
+def test_lag_budget(lag, gain, met):
+    assert figures.lag_budget_met(lag, gain) == met
+
+
+# relock after en is pulsed low
+
+def levels(edges, times, width=400.0):
+    """1.2 V for width after each edge, sampled at times."""
+    values = []
+    for time in times:
+        index = bisect.bisect_right(edges, time) - 1
+        values.append(1.2 if index >= 0 and time < edges[index] + width else 0.0)
+    return values
+
+
+def ramp(start, step, cycles):
+    """Delays rising by step a cycle from start, then one period."""
+    return [min(start + step * cycle, 1000.0) if cycle < cycles else 1000.0
+            for cycle in range(10000)]
+
+
+def write_relock(path, first, again, enable=20000.0, release=20500.0, fall=90000.0,
+                 rise=93000.0, again_release=95500.0, end=170000.0):
+    """A record of the dll_enable_pulse deck: delays follow first from the first release,
+    sit at 700 ps while en is low, and follow again from the second release."""
+    ref = [1000.0 * n for n in range(1, int(end / 1000.0))]
+    fb = []
+    for edge in ref:
+        if release < edge < fall:
+            delay = first[sum(1 for other in ref if release < other < edge)]
+        elif edge > again_release:
+            delay = again[sum(1 for other in ref if again_release < other < edge)]
+        else:
+            delay = 700.0
+        fb.append(edge + delay)
+    times = [step * 10.0 for step in range(int(end / 10.0))]
+    columns = [levels(ref, times), levels(fb, times), [0.5] * len(times),
+               [1.2 if release <= time < fall or time >= again_release else 0.0 for time in times],
+               [1.2 if enable <= time < fall or time >= rise else 0.0 for time in times]]
+    with open(path, "w") as wave:
+        wave.write("time ref fb vctrl release en\n")
+        for index, time in enumerate(times):
+            wave.write(" ".join(f"{value:.6g}" for value in [time * 1e-12] + [column[index] for column in columns]) + "\n")
+
+
+def printed(capsys):
+    values = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            values[name] = float(value)
+    return values
+
+
+def test_relock_counts_from_the_second_release(tmp_path, supply, monkeypatch, capsys):
+    # 30 cycles to the first lock, 12 to the relock
+    write_relock(tmp_path / "relock_wave.txt", ramp(700.0, 10.0, 30), ramp(700.0, 25.0, 12))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    figures.relock()
+    values = printed(capsys)
+    assert values["en_low_ps"] == pytest.approx(3000.0, abs=10.0)
+    assert values["lock_cycles"] == 30
+    assert values["relock_cycles"] == 12
+    assert values["relock_monotonic"] == 1
+    assert values["relock_slips"] == 0
+    assert values["relock_start_delay_ps"] == pytest.approx(700.0, abs=2.0)
+    assert values["relock_static_phase_error_ps"] == pytest.approx(0.0, abs=1.0)
+
+
+def test_relock_that_falls_back_is_not_monotonic(tmp_path, supply, monkeypatch, capsys):
+    # the relock approach dips by 20 ps at its fifth cycle; the first lock does not
+    again = ramp(700.0, 25.0, 12)
+    again[5] -= 45.0
+    write_relock(tmp_path / "relock_wave.txt", ramp(700.0, 10.0, 30), again)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    figures.relock()
+    values = printed(capsys)
+    assert values["phase_monotonic"] == 1
+    assert values["relock_monotonic"] == 0
+    assert values["relock_cycles"] == 12
+
+
+def test_relock_off_target_is_no_lock(tmp_path, supply, monkeypatch, capsys):
+    # the loop settles 20 ps short after the pulse
+    write_relock(tmp_path / "relock_wave.txt", ramp(700.0, 10.0, 30),
+                 [min(delay, 980.0) for delay in ramp(700.0, 25.0, 12)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    figures.relock()
+    values = printed(capsys)
+    assert values["lock_cycles"] == 30
+    assert values["relock_cycles"] == 999
+    assert values["relock_monotonic"] == 0
+
+
+def test_relock_without_a_pulse_fails(tmp_path, supply, monkeypatch):
+    # en never falls
+    write_relock(tmp_path / "relock_wave.txt", ramp(700.0, 10.0, 30), ramp(700.0, 25.0, 12),
+                 fall=1e9, rise=2e9, again_release=3e9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        figures.relock()
+
+
+def test_relock_of_a_missing_or_garbled_record_fails(tmp_path, supply, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(OSError):
+        figures.relock()
+    write_relock(tmp_path / "relock_wave.txt", ramp(700.0, 10.0, 30), ramp(700.0, 25.0, 12))
+    lines = (tmp_path / "relock_wave.txt").read_text().splitlines()
+    lines[5000] = " ".join(lines[5000].split()[:-1])
+    (tmp_path / "relock_wave.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        figures.relock()
+
+
+# skewed pump of the dll_pump_skew deck
+
+def device_lines(path, subckt):
+    lines, inside = {}, False
+    with open(path) as deck:
+        for line in deck:
+            if line.startswith(".subckt " + subckt + " "):
+                inside = True
+            elif line.startswith(".ends"):
+                inside = False
+            elif inside and line.strip() and not line.startswith("*"):
+                lines[line.split()[0]] = line.strip()
+    return lines
+
+
+def test_skewed_pump_matches_the_product_but_for_its_widths():
+    product = device_lines(os.path.join(ROOT, "design", "charge_pump.sp"), "charge_pump")
+    skewed = device_lines(os.path.join(ROOT, "benches", "dll_pump_skew.sp"), "charge_pump_skewed")
+    assert list(skewed) == list(product) and len(product) > 10
+    widened = {"xmn_sink": "w={24u*(1 + max(-skew, 0))}", "xmp_source": "w={48u*(1 + max(skew, 0))}"}
+    for name, line in skewed.items():
+        if name in widened:
+            assert widened[name] in line
+            assert re.sub(r"w=\S+", "", product[name]) == line.replace(widened[name], "")
+        else:
+            assert line == product[name]

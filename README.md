@@ -93,7 +93,7 @@ On a fresh clone:
     make          # builds the Python environment and runs the whole circuit at the typical corner, printing its codes
     make test     # pytest, then signoff run on every configuration in signoff/
 
-`make tables` regenerates the gm/ID and delay tables in `tables/` (about 2 minutes on three cores). `make layout` draws the Vernier core into `build/gds/` from the schematics (`layout/anktick_layout.py`, with gdstk), `make drc` runs the kit's KLayout deck on one thread on every leaf, tile and the core, and `make layout-png` plots `doc/layout_stage.png` and `doc/layout_core.png`. `make crossings` runs the dll bench beyond the specification's corners and the array over ten seeded mismatch runs (`signoff/crossings/crossings.toml`), outside CI. `.ci/run` installs what CI needs and calls `make test`, which draws the core before signoff runs.
+`make tables` regenerates the gm/ID and delay tables in `tables/` (about 2 minutes on three cores). `make layout` draws the Vernier core into `build/gds/` from the schematics (`layout/anktick_layout.py`, with gdstk), `make drc` runs the kit's KLayout deck on one thread on every leaf, tile and the core, and `make layout-png` plots `doc/layout_stage.png` and `doc/layout_core.png`. `make crossings` runs the dll bench beyond the specification's corners, the relock after EN is pulsed low for 3 and 30 ns, the loop with the pump's up or down current 5% strong, and the array over ten seeded mismatch runs (`signoff/crossings/crossings.toml`), outside CI. `.ci/run` installs what CI needs and calls `make test`, which draws the core before signoff runs.
 
 `signoff/anktick.toml` holds every locked row on the schematic, and `signoff/vernier_array.toml` judges the drawn core (DRC, LVS, extraction and the full scale of the extracted array) with its planted layout slip.
 
@@ -101,13 +101,15 @@ On a fresh clone:
 |---|---|---|
 | convert | `benches/convert.sp` | whole circuit from a supply ramp with EN low: lock, eight stops at 100 MS/s with codes registered on DONE, two stops past full scale |
 | convert_fast | `benches/convert_fast.sp` | the same start, then eight stops at 250 MS/s |
-| dll | `benches/dll.sp` | replica, loop and bias with the lines' cells as bus load, 240 cycles from EN |
+| dll | `benches/dll.sp` | replica, loop and bias with the lines' cells as bus load, 240 cycles from EN, then the lag from VCTRL to every bias bus |
+| dll_enable_pulse | `benches/dll_enable_pulse.sp` | the same circuit locked, EN low from 140 ns for `en_low` (3 or 30 ns), relock (crossing) |
+| dll_pump_skew | `benches/dll_pump_skew.sp` | the same circuit with a copy of the pump whose up current exceeds its down current by `pump_skew` (5% either way, crossing) |
 | array | `benches/array.sp` | the array with the replica locked by a VCTRL search, full scale |
 | stage | `benches/stage.sp` | a replica-locked bias search and three stages, per-stage LSB of an odd and an even stage |
 | arbiter | `benches/arbiter.sp` | odd and even arbiters driven by delay cells, offset search |
 | ratio | `benches/ratio.sp` | two short chains of the line cells on ideal references at the slow line's lock current, q and the current to spare at the clamp |
 
-The convert and dll benches write waveforms that `anktick/figures.py` reads, and the lock and code figures are computed by `anktick/measure.py` (tests in `tests/test_measure.py` and `tests/test_figures.py`).
+The dll benches share `benches/dll_loop.sp` and add their own enable source and pump. The convert and dll benches write waveforms that `anktick/figures.py` reads, and the lock and code figures are computed by `anktick/measure.py` (tests in `tests/test_measure.py` and `tests/test_figures.py`).
 
 ## Run times
 
