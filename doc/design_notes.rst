@@ -432,6 +432,122 @@ break the loop's monotonic approach. With the replica at about 2.1 mW and the li
 0.8 mW at 100 MS/s, the 3 mW row needs a replica node well under the present 80 fF, and the
 half-size cell shows that the taps and wires then take the reach at ss.
 
+Lock at the slow corners
+------------------------
+
+At slow_hot and slow_cold the loop does not lock (dll bench, CI). A DC sweep of VCTRL on the
+mirror alone, with one starving finger on each bus, showed why: at slow_cold the p reference
+diode, eight cell fingers at half an n finger's current, takes 0.79 V of the 1.08 V supply at
+the clamp, which leaves the two-unit V-to-I 0.3 V of drain and puts it in triode. The current
+then levels off near 159 uA an n finger at any VCTRL, where the replica needs more. A replica
+driven from ideal bus levels at slow_cold gave 1.02 ns at 0.70 V / 0.35 V (n / p bus), 0.97 ns
+at 0.75 V / 0.30 V and 0.93 ns at 0.80 V / 0.25 V, so the p bus matters as much as the n bus
+there, because the even cells' hit edge is starved from it.
+
+A mirror with more headroom was tried (branch ``mirror`` of the repository, ``signoff sim``
+outside CI, schematic). The V-to-I drains into a master diode of copy units, each four starving
+fingers in one device, so that the master runs at a quarter of the cell's p density. The master
+copies into the replica's and the lines' n diodes as before, and a separate n copy feeds the p
+reference of cell fingers that the p buses follow. With three V-to-I units and a limit device of
+32 fingers, the replica reached 955 ps at slow_cold and 953 ps at slow_hot with VCTRL at
+1 V, against 1.0 ns and over with the mirror of the circuit.
+
+.. list-table:: dll bench with the master mirror
+   :header-rows: 1
+
+   * - variant
+     - slow_cold
+     - typical
+     - fast_cold
+   * - three V-to-I units, pump as in the circuit
+     - start 941 ps, approaches monotonically with K near 0.02, 995 ps at 200 ns, no lock
+     - not run
+     - replica lag 1.37 / 1.66 ns (n / p), overshoots, settles at 994 ps, no lock
+   * - pump sink and its replica leg gated from the replica's n bus (5 um / 0.18 um)
+     - lock in 143 cycles, monotonic, no slip, -1.5 ps, K 0.018
+     - settles 15 ps short, no lock
+     - settles 21 ps short at a VCTRL of 0.36 V, no lock
+   * - the same with 12 um / 0.5 um sinks
+     - 995 ps at 200 ns, no lock
+     - lock in 36 cycles, K 0.32, overshoot 10 ps
+     - lock in 58 cycles, K 0.16, overshoot 122 ps, ringing
+   * - two V-to-I units, 12 um / 0.5 um sinks
+     - start 952 ps, 995 ps at 200 ns, no lock
+     - lock in 31 cycles, K 0.34, not monotonic
+     - lock in 46 cycles, K 0.25, not monotonic
+
+The master's copy units load the master node with about 1 pF, and the lag from VCTRL to the
+replica's buses rose to 1.1 to 1.7 ns at typical and fast_cold. The cause of the slow approach at
+ss is the cell: with tau_0 near 84% of the 62.5 ps slow cell, the replica delay moves about four
+times less for the same share of current than at fast_cold, and the V-to-I runs near triode, so
+its gm over current is lower as well. K at ss, measured or read from the slope of the approach, came
+out 12 to 15 times smaller than at typical. With K at typical held near 0.2 for a monotonic approach behind the buses' lag,
+K at ss is near 0.015, and the final approach from 30 ps to within 2 ps alone takes some 180
+cycles, so a loop of fixed gain cannot hold dll_lock (200 cycles) at ss and at the other corners
+together. A pump current that tracks the bias raised K at ss, but raised it at typical by as much. This is the third recorded design for the slow-corner lock, after the mirror of the
+circuit and the 1 um bias of the previous entry, and the circuit is left as it was.
+
+Crossings of the DLL
+--------------------
+
+``make crossings`` runs the loop past the specification's corners, outside CI
+(``signoff/crossings/crossings.toml``, schematic, ``signoff sim`` one corner at a time). The
+dll bench ends with an AC run from VCTRL to all six bias buses, with VCTRL held at its mean over
+the last 20 cycles and the clock stopped, and prints the group delay of each bus between 1 and
+21 MHz, which sums the time constants on its path. The enable deck (``dll_enable_pulse``) drops
+EN for at least 3 ns or 30 ns after lock and raises it again just after a feedback edge, the
+phase at which an unsynchronised release would pair the wrong edges, and counts the relock from
+the second release as ``lock_cycles`` counts the first. The pump deck (``dll_pump_skew``) uses a
+copy of the charge pump whose source or sink is 5% wider, and a test keeps the copy's other
+devices equal to the pump's.
+
+.. list-table:: Crossing runs on the circuit as it stands
+   :header-rows: 1
+
+   * - run
+     - corner
+     - result
+   * - dll
+     - fast_bcs_cold_low (largest K)
+     - lock in 71 cycles, monotonic, no slip, -1.85 ps, K 0.152, replica lag 0.55 / 0.75 ns
+   * - dll
+     - fast_hot_low
+     - lock in 88 cycles, monotonic, no slip, -0.98 ps, K 0.096, start 695 ps, replica lag
+       0.70 / 0.90 ns
+   * - dll
+     - slow_wcs_hot_high (smallest K)
+     - lock in 94 cycles, monotonic, no slip, +2.09 ps, K 0.094, start 719 ps, replica lag
+       0.62 / 0.89 ns
+   * - dll_enable_pulse, 3 ns (3.49 ns measured)
+     - typical
+     - VCTRL 0.926 V at the release (park 0.983 V), relock in 71 cycles from 674 ps, monotonic,
+       no slip, -0.59 ps, K 0.136
+   * - dll_enable_pulse, 30 ns
+     - typical
+     - relock in 79 cycles from 664 ps, as from power-up, -0.61 ps, K 0.137
+   * - dll_enable_pulse, 3 ns
+     - fast_bcs_cold_low
+     - relock in 68 cycles, -1.85 ps, K 0.154
+   * - dll_pump_skew, up 5% strong
+     - typical
+     - lock in 79 cycles, -0.71 ps, K 0.134
+   * - dll_pump_skew, down 5% strong
+     - typical
+     - lock in 76 cycles, -0.08 ps, K 0.140
+   * - dll_pump_skew, down 5% strong
+     - fast_bcs_cold_low
+     - lock in 68 cycles, -1.27 ps, K 0.156
+
+At typical the replica's buses lag VCTRL by 0.58 ns (n) and 0.80 ns (p) with K 0.134, so the
+lag is over 0.4 ns and the budget is held by K under 0.2. The lines' buses lag by 1.2 to 6.2 ns
+behind their decoupling capacitors, which lie outside the loop. At fast_hot_low and
+slow_wcs_hot_high K falls to 0.096 and 0.094, just under the loop's window of 0.1 to 0.35,
+although both lock within 94 cycles. A 5% skew over a reset pulse of 60 to 100 ps would predict
+3 to 5 ps of static phase error, but the runs moved it by 0.1 to 0.6 ps. The cause was not
+analysed. Not run: the enable and pump decks at fast_cold and slow_wcs_hot_high, the 30 ns
+pulse and the strong up current at fast_bcs_cold_low, and all crossings at ss with 1.08 V,
+where the loop does not lock.
+
 Stage sigma and the copies of the bias
 --------------------------------------
 
