@@ -61,8 +61,10 @@ belongs to a part that is not built yet. Planned items are listed in ``signoff/p
      - serious
      - Crossings are fast with best-case capacitors at 1.08 V and -40 C, slow with worst-case
        capacitors at 125 C, and fast and hot at 1.08 V.
-     - partly done: ``make crossings`` runs the dll bench at those three corners
-       (``signoff/crossings/crossings.toml``); the runs are not recorded yet.
+     - done for the dll bench: ``make crossings`` runs it at those three corners
+       (``signoff/crossings/crossings.toml``). It locks in 71, 88 and 94 cycles with K of
+       0.152, 0.096 and 0.094 (fast_bcs_cold_low, fast_hot_low, slow_wcs_hot_high), so K falls
+       just under 0.1 at the two hot crossings (design notes, Crossings of the DLL).
    * - R7
      - A slow reference diode on a bias bus of about 3 pF makes a pole inside the loop, and the
        delay overshoots.
@@ -186,7 +188,8 @@ belongs to a part that is not built yet. Planned items are listed in ``signoff/p
        lock at most 0.2 where it is longer.
      - done where the loop locks: the replica has buses of its own, and the dll bench reads K at
        lock of 0.134 with lags of 0.58 and 0.80 ns at typical and 0.191 with 0.58 and 0.61 ns at
-       fast_cold (``signoff sim``). The crossing at the largest K is not run yet.
+       fast_cold (``signoff sim``), and K 0.152 with 0.55 and 0.75 ns at fast_bcs_cold_low,
+       the crossing of the largest K.
    * - R18
      - EN raised 0.5 ns after a CLK edge releases an unsynchronised PFD before replica edge n,
        so the planted fault pairs the right edges and locks in 40 to 80% of cases.

@@ -47,7 +47,7 @@ Every row of the specification with its figure, from `signoff sim` runs of the c
 
 Project rows hold the even stages to the same limits as the odd ones: `lsb_sigma_even` reads 1.83, 2.24, 1.96 and 1.58 ps at typical, slow_hot, slow_cold and fast_cold (CI), and `arbiter_offset_sigma_even` 1.81, 2.66, 2.81 and 1.22 ps at typical, slow_hot, slow_cold and fast_cold.
 
-The slow corners (ss, 1.08 V) do not lock yet, although the codes there stay within 0.7 LSB because the replica rests within about 5% of one period at the clamp. The delay cell reaches 62.5 ps there on the ratio bench, with ideal references and 1.25 to 1.44 times the lock current to spare, but with VCTRL at the clamp the replica's least delay is still 1.05 ns at slow_hot, so the mirror does not deliver the cells' current at ss. The DLL alone draws 5.7 mW at typical, because the 17 replica nodes of about 80 fF switch at 1 GHz and the reference branches copy whole cell fingers. `doc/design_notes.rst` records the attempts.
+The slow corners (ss, 1.08 V) do not lock, although the codes there stay within 0.7 LSB because the replica rests within about 5% of one period at the clamp. There the mirror's p reference takes 0.79 V of the supply at the clamp and leaves the V-to-I in triode, so the replica's least delay is 1.05 ns at slow_hot. A mirror with a quarter-density master brought it to 941 ps at slow_cold, but the loop gain at ss is then 12 to 15 times smaller than at typical, because the cell's current-independent delay is about 84% of the slow-cell delay there, and no fixed loop gain locked ss within 200 cycles without overshooting at typical. The DLL alone draws 5.7 mW at typical, because the 17 replica nodes of about 80 fF switch at 1 GHz and the reference branches copy whole cell fingers. `doc/design_notes.rst` records the attempts.
 
 ## Blocks
 
