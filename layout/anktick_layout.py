@@ -237,6 +237,7 @@ class Leaf:
     exit_x: dict = field(default_factory=dict)
     strap: float = None
     taps: set = field(default_factory=set)
+    ground_riser: float = None
 
 
 def rail(kind):
@@ -327,6 +328,8 @@ def route(leaf):
 
     # vertical wires between channels and out of the tile
     taken = [x for x in leaf.exits.values() if x is not None]
+    if leaf.ground_riser is not None:
+        taken.append(leaf.ground_riser)
     crossings = {}
     placed = {}
     for net in nets:
@@ -580,6 +583,16 @@ def draw_leaf(leaf, frame):
             canvas.square(via, leaf.strap, y, VIA)
         canvas.box(METAL5, leaf.strap - 0.5, 0, leaf.strap + 0.5, height)
 
+    # a leaf without a VSS track takes VSS from the row that it faces, because its rail
+    # would otherwise reach VSS only through the substrate ties
+    if leaf.ground_riser is not None:
+        x = leaf.ground_riser
+        y = RAIL / 2
+        canvas.square(METAL2, x, y, 0.5)
+        for via in (VIA1, VIA2):
+            canvas.square(via, x, y, VIA)
+        canvas.box(METAL3, x - M3_WIDTH / 2, y - VIA / 2 - 0.05, x + M3_WIDTH / 2, height)
+
     # devices
     for kind, row in leaf.rows.items():
         def targets(net, x, gate=False, kind=kind):
@@ -714,8 +727,9 @@ def stage_pair(design, parity, reach, role="line"):
     drain = min(x for x, net in fast_switch.columns() if net == nets["f_out"])
     centre = snap(width / 2)
     offset = snap(max(reach, drain - centre))
-    exits = {"s_out": snap(centre - offset), "f_out": snap(centre + offset)}
-    exit_edges = {"s_out": "top", "f_out": "top"}
+    # VSS rises to the arbiter above, whose rail has no other way to it
+    exits = {"s_out": snap(centre - offset), "f_out": snap(centre + offset), "vss": None}
+    exit_edges = {"s_out": "top", "f_out": "top", "vss": "top"}
     edges = {net: "both" for net in ("vbn_s", "vbn_f", "vbp_s", "vbp_f", "vdd", "vss")}
     lines = {"n": ["s_in", "s_out"], "p": ["f_in", "f_out"]}
     lifted = {"s_in": "n", "s_out": "n", "f_in": "p", "f_out": "p"}
@@ -734,7 +748,7 @@ def stage_pair(design, parity, reach, role="line"):
         ports = ["s_in", "f_in", "vbn_s", "vbp_s", "vbn_f", "vbp_f", "vdd", "vss"]
         lifted = {"s_in": "n", "f_in": "p"}
         edges = {net: edge for net, edge in edges.items() if net not in ("s_out", "f_out")}
-        exits = {net: None for net in ("s_in", "f_in", "vbn_s", "vbp_s")}
+        exits = {net: None for net in ("s_in", "f_in", "vbn_s", "vbp_s", "vss")}
         exit_edges = {net: "top" for net in exits}
 
     fixed = line_tracks({"line": lines["n"], "bias_s": ["vbn_s"], "bias_f": ["vbn_f"]},
@@ -797,7 +811,7 @@ def end_detect(design, pair):
     fixed = line_tracks({"line": ["s32"], "bias_s": ["vbn_s"]}, {"line": ["f32"], "bias_s": ["vbp_s"]})
     edges = {"vbn_s": "both", "vbp_s": "both", "vdd": "both", "vss": "both"}
     exits = {"s32": pair.exit_x["s_in"], "f32": pair.exit_x["f_in"],
-             "vbn_s": pair.exit_x["vbn_s"], "vbp_s": pair.exit_x["vbp_s"]}
+             "vbn_s": pair.exit_x["vbn_s"], "vbp_s": pair.exit_x["vbp_s"], "vss": pair.exit_x["vss"]}
     return Leaf(name, subcircuits[name].ports, rows, width, fixed, edges, exits, {net: "top" for net in exits})
 
 
@@ -846,6 +860,7 @@ def arbiter(design, parity, pair):
     # nets of the two halves, routed as mirror images
     leaf.axis = axis
     leaf.taps = {"s", "f"}
+    leaf.ground_riser = pair.exit_x["vss"]
     nets = {n for d in devices for n in (d.drain, d.gate, d.source)}
     mates = {"s": "f", "t": "grant_f"}
     mates.update({net: partner(net) for net in nets if partner(net) != net})
