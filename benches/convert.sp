@@ -1,6 +1,8 @@
 anktick convert: start from a supply ramp, lock, then eight stops at 100 MS/s and two past full scale
-.param ramp=2n en_time=10.95n lock_wait=100n
+.param ramp=2n en_time=10.95n lock_wait=85n
 .param slot=10n width=3.95n
+* the two stops past full scale follow at 250 MS/s, after the power window
+.param over_slot=4n over_width=2.95n
 .include whole_circuit.sp
 
 * one pulse per conversion on each input, stacked in series
@@ -12,8 +14,8 @@ vstart4 start_4 start_3 pulse(0 {vdd} {first + 4*slot} 50p 50p {width} 1)
 vstart5 start_5 start_4 pulse(0 {vdd} {first + 5*slot} 50p 50p {width} 1)
 vstart6 start_6 start_5 pulse(0 {vdd} {first + 6*slot} 50p 50p {width} 1)
 vstart7 start_7 start_6 pulse(0 {vdd} {first + 7*slot} 50p 50p {width} 1)
-vstart8 start_8 start_7 pulse(0 {vdd} {first + 8*slot} 50p 50p {width} 1)
-vstart9 start_source start_8 pulse(0 {vdd} {first + 9*slot} 50p 50p {width} 1)
+vstart8 start_8 start_7 pulse(0 {vdd} {first + 8*slot} 50p 50p {over_width} 1)
+vstart9 start_source start_8 pulse(0 {vdd} {first + 8*slot + over_slot} 50p 50p {over_width} 1)
 
 vstop0 stop_0 0 pulse(0 {vdd} {first + 0*slot + 2.5*lsb} 50p 50p {width} 1)
 vstop1 stop_1 stop_0 pulse(0 {vdd} {first + 1*slot + 6.5*lsb} 50p 50p {width} 1)
@@ -23,12 +25,12 @@ vstop4 stop_4 stop_3 pulse(0 {vdd} {first + 4*slot + 18.5*lsb} 50p 50p {width} 1
 vstop5 stop_5 stop_4 pulse(0 {vdd} {first + 5*slot + 22.5*lsb} 50p 50p {width} 1)
 vstop6 stop_6 stop_5 pulse(0 {vdd} {first + 6*slot + 26.5*lsb} 50p 50p {width} 1)
 vstop7 stop_7 stop_6 pulse(0 {vdd} {first + 7*slot + 29.5*lsb} 50p 50p {width} 1)
-vstop8 stop_8 stop_7 pulse(0 {vdd} {first + 8*slot + 31.5*lsb} 50p 50p {width} 1)
-vstop9 stop_source stop_8 pulse(0 {vdd} {first + 9*slot + 33.5*lsb} 50p 50p {width} 1)
+vstop8 stop_8 stop_7 pulse(0 {vdd} {first + 8*slot + 31.5*lsb} 50p 50p {over_width} 1)
+vstop9 stop_source stop_8 pulse(0 {vdd} {first + 8*slot + over_slot + 33.5*lsb} 50p 50p {over_width} 1)
 
 .control
 * keep the forced 5 ps step: error control moves the line arrivals and DONE by picoseconds
-tran 5p 212n
+tran 5p 185n
 
 * lock record for the product script
 set wr_singlescale
@@ -41,11 +43,12 @@ let first = v(first_time)[0] * 1e-9
 compose stops values 2.5 6.5 10.5 14.5 18.5 22.5 26.5 29.5 31.5 33.5
 let j = 0
 while j < length(stops)
-  let ts = first + j*10n + 3.9n
   let stop = stops[j]
   if j < 8
+    let ts = first + j*10n + 3.9n
     set line = ( conversion $&stop )
   else
+    let ts = first + 80n + (j - 8)*4n + 3.9n
     set line = ( overrange $&stop )
   end
   let k = 1

@@ -1,5 +1,5 @@
 anktick convert_fast: start from a supply ramp, lock, then eight stops at 250 MS/s
-.param ramp=2n en_time=10.95n lock_wait=100n
+.param ramp=2n en_time=10.95n lock_wait=85n
 .param slot=4n width=2.95n
 .include whole_circuit.sp
 
@@ -24,7 +24,7 @@ vstop7 stop_source stop_6 pulse(0 {vdd} {first + 7*slot + 29.5*lsb} 50p 50p {wid
 
 .control
 * keep the forced 5 ps step: error control moves the line arrivals and DONE by picoseconds
-tran 5p 144n
+tran 5p 129n
 
 * lock record for the product script
 set wr_singlescale

@@ -16,7 +16,11 @@ ribias vdd ibias 5meg
 cibias vdd ibias 0.5p
 
 * clock from 2 ns
-vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p 450p 1n)
+* the clock is a behavioural source, because a pulse source sets four breakpoints a period and
+* each one cuts the 5 ps step to 0.5 ps
+.func clock_phase(t) {t - 2n - 1n*floor((t - 2n)/1n)}
+bclk clk_src 0 v = {vdd} * (time >= 2n)
++ * max(0, min(1, min(clock_phase(time)/50p, (550p - clock_phase(time))/50p)))
 rclk clk_src clk 50
 cclk clk 0 20f
 

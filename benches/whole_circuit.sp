@@ -5,8 +5,8 @@
 
 .param lsb=15.625p
 
-* the lock wait covers the slowest recorded lock, 90 cycles from a release near 12.6 ns,
-* with 8 ns to spare
+* the lock wait covers the slowest recorded lock, 79 cycles from a release near 12.6 ns,
+* with 4 ns to spare
 .param first={en_time + lock_wait}
 
 * supply and bias from 0 V, enable low
@@ -19,7 +19,11 @@ rbias_source bias_supply ibias 5meg
 cbias_source bias_supply ibias 0.5p
 
 * clock and enable, 50 ps edges behind 50 ohm and 20 fF
-vclk clk_source 0 pulse(0 {vdd} 0.5n 50p 50p 450p 1n)
+* the clock is a behavioural source, because a pulse source sets four breakpoints a period and
+* each one cuts the 5 ps step to 0.5 ps
+.func clock_phase(t) {t - 0.5n - 1n*floor((t - 0.5n)/1n)}
+bclk clk_source 0 v = {vdd} * (time >= 0.5n)
++ * max(0, min(1, min(clock_phase(time)/50p, (550p - clock_phase(time))/50p)))
 rclk clk_source clk 50
 cclk clk 0 20f
 ven en_source 0 pwl(0 0 {en_time} 0 {en_time + 50p} {vdd})
@@ -104,6 +108,6 @@ xwire_t32 t32 0 cparasitic c=2f
 
 .option klu
 
-.save v(first_time) v(vdd) v(en) v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v(xdut.rst_n) v(done) i(vvdd)
+.save v(first_time) v(vdd) v(en) v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v(xdut.rst_n) i(vvdd)
 + v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16)
 + v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32)
