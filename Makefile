@@ -26,11 +26,25 @@ pytest: $(VENV)/ready
 
 # every configuration, whole; signoff exits non-zero on SIGNOFF FAIL or ERROR
 # signoff builds nothing, so the drawn leaves and the core are made first
+# the configurations run side by side, because the array's configuration has only two long runs
+# (the extracted core at two corners) and would leave most cores idle after the models one.
+# Its cores are taken from the others' share, so that no run waits for a core and meets its
+# time-out. Each log is printed once all have finished.
+ARRAY_CORES := 2
+
 signoff: $(VENV)/ready layout
-	@set -e; for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue ;; esac; \
-		signoff run $$config -j $(CORES); \
-	done
+	@mkdir -p build/logs; pids=""; \
+	for config in signoff/*.toml; do \
+		case $$config in \
+		*.limits.toml) continue ;; \
+		signoff/vernier_array.toml) jobs=$(ARRAY_CORES) ;; \
+		*) jobs=$$(( $(CORES) - $(ARRAY_CORES) )) ;; \
+		esac; \
+		name=$$(basename $$config .toml); \
+		signoff run $$config -j $$jobs > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	cat build/logs/*.log; exit $$status
 
 # drawn leaves of the Vernier array, the row-end tiles, and the stage tiles and core abutted from them, into build/gds
 LEAVES := stage_pair_odd stage_pair_even arbiter_odd arbiter_even replica_stage_odd replica_stage_even end_detect
