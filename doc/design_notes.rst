@@ -732,6 +732,20 @@ so 12 minutes would cover some 70 ns, less than the release and the lock alone. 
 meets it must either shorten the lock itself or accept movements of about a picosecond in the
 line arrivals.
 
+Three means were kept after the runs above, each checked by ``signoff sim`` runs at typical
+(convert and convert_fast) and fast_cold (convert_fast) against the unchanged benches. A pulse
+clock sets four breakpoints a period, and each cut the step to as little as 0.5 ps, so the
+benches now take the same 50 ps trapezoid from a behavioural source. The lock wait is 85 ns,
+which covers the slowest recorded lock (79 cycles, dll bench at typical) with 4 ns to spare, and
+the two stops past full scale in convert follow at 250 MS/s after the power window, so the run
+ends at 185 ns. Together these cut convert from 30.5 to 26.0 CPU minutes (45135 to 37257 time
+points) and convert_fast from 21.2 to 18.3, and the dll bench from 3.9 to 3.5. Codes, lock
+cycles and power did not change, and the static phase error moved by at most 0.015 ps. Device
+loading takes 91% of the CPU time at 3.1 Newton iterations a point, and no point is rejected at
+the forced 5 ps step, so step-control options cannot help. The budget stays out of reach at this
+step. The 85 ns wait was not run at the slow corners, where the loop does not lock. The two
+configurations of CI now run side by side, the drawn core on two cores and the rest on six.
+
 Layout
 ------
 
@@ -875,12 +889,10 @@ placed as copies without labels).
 
 The line frame is 0.42 um taller than before, since the start tile needs an eighth track in
 its p channel for the VSS that holds its dummy's p switch off. The configuration
-``signoff/vernier_array.toml`` checks the core. It lists the cells that the array instantiates
-with ``layout = ""``, so that their schematics serve as subcircuits, and runs the array bench on
-the extracted core through ``benches/array_extracted.sp``, which takes the bias block from its
-schematic. ``signoff/anktick.toml`` names the drawn leaves' layouts, and its fault
+``signoff/vernier_array.toml`` checks the core, whose schematic includes its subcells, and
+runs the array bench on the extracted core with the bias block from its schematic. Its fault
 ``stage_tile_slip`` drops the Via3 between the slow output's Metal4 run and its riser, which
-lvs of stage_pair_odd must catch.
+lvs of the core must catch.
 
 Failures met while drawing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1047,6 +1059,28 @@ after the later of its two taps. The run took about 20 minutes. The same bench o
 schematics alone (``--schematic``, which have neither the start dummy nor the replica tap
 ports yet) gave 439.4 ps, with cells of 62.33 and 48.61 ps at a VCTRL of 0.568 V, so the
 extracted wire moves the full scale up by 63 ps.
+
+Wire estimates and lvs of the core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drawn leaves and the core's schematic lost their estimated wire loads, which lvs refuses as
+ideal elements, and the wires outside the core (ref, fb and T) moved to the whole circuit and
+the decks. lvs of the core then found two devices that reached their net only through the
+substrate: the arbiter row's and the end detect's VSS rails had no metal path to VSS. A Metal3
+riser from each line tile's VSS track to the rail above joins them, and ``make drc`` stays clean.
+``signoff run signoff/vernier_array.toml --only lock,drc,lvs,pex`` passes, and the planted slip
+in the stage tile fails lvs of the core (672 nets against 640).
+
+With the drawn leaves given their layout key in anktick.toml (a branch run at typical, outside
+CI), every bench simulated Magic's extraction of them, which splits every finger into a device
+of its own (4904 devices in the core against 1384 in the schematic). The arbiter bench took 4.1
+times its CPU time, the stage bench 4.0 and the array bench 1.7, and convert would take about
+two hours a corner. A 7 ns array run with the fingers merged back took the schematic's time but
+moved the replica delay by 3.6%, and capacitors cost almost nothing. The leaves therefore keep
+their schematics in anktick.toml, without wire, and the drawn core is simulated extracted in its
+own configuration. On the extracted leaves at typical the arbiter offset read 1.75 / 1.70 ps,
+lsb_sigma 2.18 / 1.63 ps and the full scale 548 ps. Without the estimates the schematic arbiter
+bench read 2.17 / 1.82 ps at typical.
 
 Open items
 ~~~~~~~~~~
