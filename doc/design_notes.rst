@@ -548,6 +548,18 @@ analysed. Not run: the enable and pump decks at fast_cold and slow_wcs_hot_high,
 pulse and the strong up current at fast_bcs_cold_low, and all crossings at ss with 1.08 V,
 where the loop does not lock.
 
+Full scale over seeded mismatch
+-------------------------------
+
+``make crossings`` runs the array bench over ten seeded mismatch samples of the array and the
+mirror at typical (``signoff sim``, schematic, outside CI). With the replica locked by the
+bench's bias search in every sample (999.4 to 1000.6 ps), the full scale read 482, 497, 487,
+453, 469, 531, 520, 482, 482 and 505 ps (samples 1 to 10), a sigma of 23.1 ps or 4.6% of the
+nominal 497 ps, and three samples fell outside 470 to 530 ps. The slow cell's delay spread by
+1.08 ps sigma about 62.5 ps and the fast cell's by 0.75 ps, so each line's bus carries its own
+copy error of one to two percent. The plan's budget allows 0.15% sigma for each copy of the
+reference, and the mirror's diodes of 4 to 8 cell fingers cannot reach it (next entry).
+
 Stage sigma and the copies of the bias
 --------------------------------------
 

@@ -133,8 +133,10 @@ belongs to a part that is not built yet. Planned items are listed in ``signoff/p
      - serious
      - Add accumulated stage and replica mismatch to the budget and record full scale over
        seeded mismatch runs of the array and mirror.
-     - partly done: ``make crossings`` runs the array over ten seeded mismatch runs; not run
-       yet, and listed in ``signoff/pending``.
+     - run, not met: ``make crossings`` ran the array over ten seeded mismatch samples at
+       typical. The full scale spread by 23.1 ps sigma (453 to 531 ps), three samples outside
+       470 to 530 ps, because each line's bus copy errs by one to two percent (design notes,
+       Full scale over seeded mismatch). Listed in ``signoff/pending``.
    * - S4
      - T is captured by the DONE edge that announces it, but a flow told only "100 MHz on DONE"
        does not count the clock tree's insertion delay against T's valid window.
