@@ -1,4 +1,7 @@
 anktick array: full scale of the stage array with the replica locked to 1 ns by a bias search
+.include ../design/input_buffer.sp
+.include ../design/vernier_stage_odd.sp
+.include ../design/vernier_stage_even.sp
 .include ../design/vernier_array.sp
 .include ../design/mirror_bias.sp
 
@@ -38,17 +41,14 @@ xmp_ref ref_n ref vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.8
 xmn_ref ref_n ref 0 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmp_fb fb_n fb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xmn_fb fb_n fb 0 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xwire_ref ref 0 cparasitic c=10f
-xwire_fb fb 0 cparasitic c=10f
 
 * encoder clock net, 32 flip-flop clocks and wire (estimate)
 xload_done done 0 cparasitic c=60f
 
-* encoder input flip-flops, each with its wire (estimate)
+* encoder input flip-flops
 .subckt register_input d vdd vss
 xmp q d vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xmn q d vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xwire d vss cparasitic c=2f
 .ends
 xreg1 t1 vdd 0 register_input
 xreg2 t2 vdd 0 register_input

@@ -1,5 +1,8 @@
 * whole circuit from a supply ramp, shared by the convert benches
 
+.include ../design/input_buffer.sp
+.include ../design/vernier_stage_odd.sp
+.include ../design/vernier_stage_even.sp
 .include ../design/vernier_array.sp
 .include ../design/anktick.sp
 
@@ -71,40 +74,6 @@ xq30 t30 done vdd q30 vdd 0 flip_flop
 xq31 t31 done vdd q31 vdd 0 flip_flop
 xq32 t32 done vdd q32 vdd 0 flip_flop
 xdone_wire done 0 cparasitic c=10f
-
-* thermometer wires to the register (estimate)
-xwire_t1 t1 0 cparasitic c=2f
-xwire_t2 t2 0 cparasitic c=2f
-xwire_t3 t3 0 cparasitic c=2f
-xwire_t4 t4 0 cparasitic c=2f
-xwire_t5 t5 0 cparasitic c=2f
-xwire_t6 t6 0 cparasitic c=2f
-xwire_t7 t7 0 cparasitic c=2f
-xwire_t8 t8 0 cparasitic c=2f
-xwire_t9 t9 0 cparasitic c=2f
-xwire_t10 t10 0 cparasitic c=2f
-xwire_t11 t11 0 cparasitic c=2f
-xwire_t12 t12 0 cparasitic c=2f
-xwire_t13 t13 0 cparasitic c=2f
-xwire_t14 t14 0 cparasitic c=2f
-xwire_t15 t15 0 cparasitic c=2f
-xwire_t16 t16 0 cparasitic c=2f
-xwire_t17 t17 0 cparasitic c=2f
-xwire_t18 t18 0 cparasitic c=2f
-xwire_t19 t19 0 cparasitic c=2f
-xwire_t20 t20 0 cparasitic c=2f
-xwire_t21 t21 0 cparasitic c=2f
-xwire_t22 t22 0 cparasitic c=2f
-xwire_t23 t23 0 cparasitic c=2f
-xwire_t24 t24 0 cparasitic c=2f
-xwire_t25 t25 0 cparasitic c=2f
-xwire_t26 t26 0 cparasitic c=2f
-xwire_t27 t27 0 cparasitic c=2f
-xwire_t28 t28 0 cparasitic c=2f
-xwire_t29 t29 0 cparasitic c=2f
-xwire_t30 t30 0 cparasitic c=2f
-xwire_t31 t31 0 cparasitic c=2f
-xwire_t32 t32 0 cparasitic c=2f
 
 .option klu
 

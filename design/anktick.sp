@@ -12,11 +12,6 @@ xpfd ref fb rst_n up dn vdd vss pfd
 xpump up dn vctrl vbn_cp vdd vss charge_pump
 xfilter vctrl vss loop_filter
 
-* runs from the core's taps to the PFD (estimate)
-* the PFD belongs at the middle of the replica column, so ref and fb get equal runs
-xwire_ref ref vss cparasitic c=10f
-xwire_fb fb vss cparasitic c=10f
-
 * tracking bias
 xbias vctrl ibias vpark vbn_cp vbn_r vbp_r vbn_s vbp_s vbn_f vbp_f vdd vss mirror_bias
 

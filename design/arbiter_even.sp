@@ -35,4 +35,9 @@ xmn_filter_f grant_f q_f vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p
 * the stop grant carries a copy of the flip-flop input, so both nands see the same load
 xmp_dummy dummy grant_f vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xmn_dummy dummy grant_f vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* mutex wiring (estimate)
+xwire_s q_s vss cparasitic c=0.5f
+xwire_f q_f vss cparasitic c=0.5f
+xwire_grant grant_f vss cparasitic c=2f
 .ends

@@ -1,10 +1,4 @@
 * Vernier stage array with its replica, clock path and end detect
-.include input_buffer.sp
-.include vernier_stage_odd.sp
-.include vernier_stage_even.sp
-.include end_detect.sp
-.include replica_stage_odd.sp
-.include replica_stage_even.sp
 
 * the replica has buses of its own, so conversions on the lines cannot move the locked delay
 
@@ -80,5 +74,50 @@ xreplica15 r14 r15 r15_tap vbn_r vbp_r vdd vss replica_stage_odd
 xreplica16 r15 r16 fb vbn_r vbp_r vdd vss replica_stage_even
 * node 16 gets a dummy cell input, so it carries the same load as node 0
 xreplica_dummy r16 r_dummy r_dummy_tap vbn_r vbp_r vdd vss replica_stage_odd
+
+* wires (estimate)
+* the PFD belongs at the middle of the replica column, so ref and fb get equal runs
+xwire_ref ref vss cparasitic c=10f
+xwire_fb fb vss cparasitic c=10f
+* bias buses along the 32 stages and along the replica
+xwire_vbn_s vbn_s vss cparasitic c=50f
+xwire_vbp_s vbp_s vss cparasitic c=50f
+xwire_vbn_f vbn_f vss cparasitic c=50f
+xwire_vbp_f vbp_f vss cparasitic c=50f
+xwire_vbn_r vbn_r vss cparasitic c=25f
+xwire_vbp_r vbp_r vss cparasitic c=25f
+* thermometer outputs to the encoder's input register
+xwire_t1 t1 vss cparasitic c=2f
+xwire_t2 t2 vss cparasitic c=2f
+xwire_t3 t3 vss cparasitic c=2f
+xwire_t4 t4 vss cparasitic c=2f
+xwire_t5 t5 vss cparasitic c=2f
+xwire_t6 t6 vss cparasitic c=2f
+xwire_t7 t7 vss cparasitic c=2f
+xwire_t8 t8 vss cparasitic c=2f
+xwire_t9 t9 vss cparasitic c=2f
+xwire_t10 t10 vss cparasitic c=2f
+xwire_t11 t11 vss cparasitic c=2f
+xwire_t12 t12 vss cparasitic c=2f
+xwire_t13 t13 vss cparasitic c=2f
+xwire_t14 t14 vss cparasitic c=2f
+xwire_t15 t15 vss cparasitic c=2f
+xwire_t16 t16 vss cparasitic c=2f
+xwire_t17 t17 vss cparasitic c=2f
+xwire_t18 t18 vss cparasitic c=2f
+xwire_t19 t19 vss cparasitic c=2f
+xwire_t20 t20 vss cparasitic c=2f
+xwire_t21 t21 vss cparasitic c=2f
+xwire_t22 t22 vss cparasitic c=2f
+xwire_t23 t23 vss cparasitic c=2f
+xwire_t24 t24 vss cparasitic c=2f
+xwire_t25 t25 vss cparasitic c=2f
+xwire_t26 t26 vss cparasitic c=2f
+xwire_t27 t27 vss cparasitic c=2f
+xwire_t28 t28 vss cparasitic c=2f
+xwire_t29 t29 vss cparasitic c=2f
+xwire_t30 t30 vss cparasitic c=2f
+xwire_t31 t31 vss cparasitic c=2f
+xwire_t32 t32 vss cparasitic c=2f
 
 .ends

@@ -901,10 +901,10 @@ placed as copies without labels).
 
 The line frame is 0.42 um taller than before, since the start tile needs an eighth track in
 its p channel for the VSS that holds its dummy's p switch off. The configuration
-``signoff/vernier_array.toml`` checks the core, whose schematic includes its subcells, and
-runs the array bench on the extracted core with the bias block from its schematic. Its fault
-``stage_tile_slip`` drops the Via3 between the slow output's Metal4 run and its riser, which
-lvs of the core must catch.
+``signoff/vernier_array.toml`` checks the core. It lists the cells that the array instantiates
+with ``layout = ""``, so that their schematics serve as subcircuits, and runs the array bench on
+the extracted core with the bias block from its schematic. Its fault ``stage_tile_slip`` drops
+the Via3 between the slow output's Metal4 run and its riser, which lvs of the core must catch.
 
 Failures met while drawing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1075,24 +1075,29 @@ extracted wire moves the full scale up by 63 ps.
 Wire estimates and lvs of the core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The drawn leaves and the core's schematic lost their estimated wire loads, which lvs refuses as
-ideal elements, and the wires outside the core (ref, fb and T) moved to the whole circuit and
-the decks. lvs of the core then found two devices that reached their net only through the
-substrate: the arbiter row's and the end detect's VSS rails had no metal path to VSS. A Metal3
-riser from each line tile's VSS track to the rail above joins them, and ``make drc`` stays clean.
-``signoff run signoff/vernier_array.toml --only lock,drc,lvs,pex`` passes, and the planted slip
-in the stage tile fails lvs of the core (672 nets against 640).
+lvs refuses the estimated wire loads (``cparasitic``) that the drawn leaves and the core's
+schematic carry. With them removed, and the wires outside the core (ref, fb and T) moved to the
+whole circuit and the decks, lvs of the core found two devices that reached their net only
+through the substrate: the arbiter row's and the end detect's VSS rails had no metal path to
+VSS. A Metal3 riser from each line tile's VSS track to the rail above joins them, and ``make
+drc`` stays clean. ``signoff run signoff/vernier_array.toml --only lock,drc,lvs,pex`` then
+passed, and the planted slip in the stage tile failed lvs of the core (672 nets against 640).
 
 With the drawn leaves given their layout key in anktick.toml (a branch run at typical, outside
 CI), every bench simulated Magic's extraction of them, which splits every finger into a device
 of its own (4904 devices in the core against 1384 in the schematic). The arbiter bench took 4.1
 times its CPU time, the stage bench 4.0 and the array bench 1.7, and convert would take about
 two hours a corner. A 7 ns array run with the fingers merged back took the schematic's time but
-moved the replica delay by 3.6%, and capacitors cost almost nothing. The leaves therefore keep
-their schematics in anktick.toml, without wire, and the drawn core is simulated extracted in its
-own configuration. On the extracted leaves at typical the arbiter offset read 1.75 / 1.70 ps,
-lsb_sigma 2.18 / 1.63 ps and the full scale 548 ps. Without the estimates the schematic arbiter
-bench read 2.17 / 1.82 ps at typical.
+moved the replica delay by 3.6%, and capacitors cost almost nothing. On the extracted leaves at
+typical the arbiter offset read 1.75 / 1.70 ps, lsb_sigma 2.18 / 1.63 ps and the full scale
+548 ps.
+
+The leaves were then kept on their schematics in anktick.toml without the estimates, and a CI
+run of that state read codes 2 6 9 13 16 20 24 26 at fast_cold in convert, a last code under 27,
+so code_error_lsb was 32 there, and 0.44 LSB at typical. The lighter nodes move q, and the mirror
+ratio was set with the estimates. The estimates were therefore restored, so lvs of the core
+fails on them again and the planted slip cannot be counted. The risers stay. Both want the
+mirror ratio set on the extracted leaves and a faster extracted view before the estimates go.
 
 Open items
 ~~~~~~~~~~

@@ -24,7 +24,7 @@ anktick is a 5-bit Vernier fine time-to-digital converter on IHP SG13G2 (sg13_lv
 
 ## Results
 
-Every row of the specification with its figure, from `signoff sim` runs of the circuit as it stands (outside CI, one bench at one corner) and from CI where named. Schematic figures are transistors with junction areas and no wire inside the core; extracted figures come from the drawn core. A row that is not met stands in `signoff/pending` with its reason.
+Every row of the specification with its figure, from `signoff sim` runs of the circuit as it stands (outside CI, one bench at one corner) and from CI where named. Schematic figures are transistors with junction areas and estimated wire loads; extracted figures come from the drawn core. A row that is not met stands in `signoff/pending` with its reason.
 
 | row | limit | figure | view | run | status |
 |---|---|---|---|---|---|
