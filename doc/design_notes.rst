@@ -1093,7 +1093,7 @@ typical the arbiter offset read 1.75 / 1.70 ps, lsb_sigma 2.18 / 1.63 ps and the
 548 ps.
 
 The leaves were then kept on their schematics in anktick.toml without the estimates, and a CI
-run of that state read codes 2 6 9 13 16 20 24 26 at fast_cold in convert, a last code under 27,
+run of that state (convert, schematic, stopped after the convert runs) read codes 2 6 9 13 16 20 24 26 at fast_cold in convert, a last code under 27,
 so code_error_lsb was 32 there, and 0.44 LSB at typical. The lighter nodes move q, and the mirror
 ratio was set with the estimates. The estimates were therefore restored, so lvs of the core
 fails on them again and the planted slip cannot be counted. The risers stay. Both want the

@@ -29,10 +29,10 @@ Every row of the specification with its figure, from `signoff sim` runs of the c
 | row | limit | figure | view | run | status |
 |---|---|---|---|---|---|
 | conversion_typical | at most 1 LSB | 0 LSB (codes 2 6 10 14 18 22 26 29) | schematic | convert, typical | met |
-| conversion | at most 1 LSB, every corner | 0 typical, 0.48 slow_hot, 0.70 slow_cold, 0.48 fast_cold (CI) | schematic | convert, every corner | met |
+| conversion | at most 1 LSB, every corner | 0 typical, 0.48 slow_hot, 0.56 slow_cold, 0.48 fast_cold (CI) | schematic | convert, every corner | met |
 | conversion_lock | at most 200 cycles | 65 typical, 69 fast_cold; no lock at slow_hot and slow_cold (CI) | schematic | convert, every corner | pending |
 | power | at most 3 mW, typical | 6.72 mW | schematic | convert, typical | pending |
-| conversion_250msps (stretch) | at most 1 LSB | 0 typical (codes 2 6 10 14 18 22 26 29, lock in 65 cycles), 0.48 slow_hot, 0.70 slow_cold, 0.78 fast_cold (CI) | schematic | convert_fast, every corner | printed |
+| conversion_250msps (stretch) | at most 1 LSB | 0 typical (codes 2 6 10 14 18 22 26 29, lock in 65 cycles), 0.48 slow_hot, 0.56 slow_cold, 0.78 fast_cold (CI) | schematic | convert_fast, every corner | printed |
 | full_scale | 470 to 530 ps | 497 typical, 501 slow_hot, 543 fast_cold; no operating point at slow_cold (CI) | schematic | array, every corner | pending |
 | full_scale (drawn core) | 470 to 530 ps | 547 typical, 609 slow_hot; no operating point at slow_cold and fast_cold (CI) | extracted | array in `signoff/vernier_array.toml`, every corner | pending |
 | lsb_sigma | at most 1.5 ps, 20 samples | 2.89 typical, 2.16 slow_hot (14 samples gave a figure), 2.03 slow_cold, 3.47 fast_cold (CI) | schematic | stage, every corner | pending |
@@ -47,7 +47,7 @@ Every row of the specification with its figure, from `signoff sim` runs of the c
 
 Project rows hold the even stages to the same limits as the odd ones: `lsb_sigma_even` reads 1.83, 2.24, 1.96 and 1.58 ps at typical, slow_hot, slow_cold and fast_cold (CI), and `arbiter_offset_sigma_even` 1.81, 2.66, 2.81 and 1.22 ps at typical, slow_hot, slow_cold and fast_cold.
 
-The slow corners (ss, 1.08 V) do not lock, although the codes there stay within 0.7 LSB because the replica rests within about 5% of one period at the clamp. There the mirror's p reference takes 0.79 V of the supply at the clamp and leaves the V-to-I in triode, so the replica's least delay is 1.05 ns at slow_hot. A mirror with a quarter-density master brought it to 941 ps at slow_cold, but the loop gain at ss is then 12 to 15 times smaller than at typical, because the cell's current-independent delay is about 84% of the slow-cell delay there, and no fixed loop gain locked ss within 200 cycles without overshooting at typical. The DLL alone draws 5.7 mW at typical, because the 17 replica nodes of about 80 fF switch at 1 GHz and the reference branches copy whole cell fingers. `doc/design_notes.rst` records the attempts.
+The slow corners (ss, 1.08 V) do not lock, although the codes there stay within 0.56 LSB (convert, schematic, CI) because the replica rests within about 5% of one period at the clamp. There the mirror's p reference takes 0.79 V of the supply at the clamp and leaves the V-to-I in triode, so the replica's least delay is 1.05 ns at slow_hot (dll, schematic, CI). A mirror with a quarter-density master brought it to 941 ps at slow_cold (dll, schematic, `signoff sim` on a branch), but the loop gain at ss is then 12 to 15 times smaller than at typical, because the cell's current-independent delay is about 84% of the slow-cell delay there, and no fixed loop gain locked ss within 200 cycles without overshooting at typical (design notes). The DLL alone draws 5.7 mW at typical, because the 17 replica nodes of about 80 fF switch at 1 GHz and the reference branches copy whole cell fingers. `doc/design_notes.rst` records the attempts.
 
 ## Blocks
 
@@ -117,12 +117,12 @@ Wall time of one run on one thread, from `signoff sim` runs outside CI while six
 
 | bench | typical | slow_hot | slow_cold | fast_cold | plan's budget |
 |---|---|---|---|---|---|
-| convert (whole circuit, 212 ns) | 38 min | | | | 12 min |
-| convert_fast (whole circuit, 144 ns) | 26 min | | | | 10 min |
-| dll (200 ns) | 4 min | 4 min | 4 min | 4 min | 4 min |
+| convert (whole circuit, 185 ns) | 26 min | | | | 12 min |
+| convert_fast (whole circuit, 129 ns) | 18 min | | | 19 min | 10 min |
+| dll (200 ns) | 3.5 min | 4 min | 4 min | 4 min | 4 min |
 | array, schematic | 9 min | 11 min | | 10 min | 4 min |
 | array, extracted core | 17 min; 35 min (CI) | 35 min (CI) | | | 4 min |
 | stage, one sample | 36 s | | | | 15 s |
 | arbiter, one sample | 10 s | 12 s | | | 9 s |
 
-Both convert benches share `benches/whole_circuit.sp` and run with KLU and a forced 5 ps step. Error control with a 20 ps maximum step halved the CPU time but moved the line arrivals at tap 32 and DONE by 2 to 8 ps, so the step stays (design notes). The whole circuit costs about 10 CPU s a simulated ns at that step, so 12 minutes cover about 70 ns, less than the release and the lock. One whole `.ci/run` on a clean clone took 91 minutes on eight cores: 51 for the rows of `signoff/anktick.toml` and 35 for the extracted array of `signoff/vernier_array.toml`. `.ci/run` prints `CI time` when it passes.
+Both convert benches share `benches/whole_circuit.sp` and run with KLU and a forced 5 ps step. Error control with a 20 ps maximum step halved the CPU time but moved the line arrivals at tap 32 and DONE by 2 to 8 ps, so the step stays (design notes). The whole circuit costs about 10 CPU s a simulated ns at that step, so 12 minutes cover about 70 ns, less than the release and the lock. One whole `.ci/run` on a clean clone took 58 minutes (3506 s) on eight cores, with `signoff/anktick.toml` on six cores and `signoff/vernier_array.toml` beside it on two; the extracted array's slow_cold run reached its 40-minute time-out there. The convert times above are CPU times of `signoff sim` runs on a shared machine. `.ci/run` prints `CI time` when it passes.
