@@ -34,7 +34,7 @@ Every row of the specification with its figure, from `signoff sim` runs of the c
 | power | at most 3 mW, typical | 6.72 mW | schematic | convert, typical | pending |
 | conversion_250msps (stretch) | at most 1 LSB | 0 typical (codes 2 6 10 14 18 22 26 29, lock in 65 cycles), 0.48 slow_hot, 0.56 slow_cold, 0.78 fast_cold (CI) | schematic | convert_fast, every corner | printed |
 | full_scale | 470 to 530 ps | 497 typical, 501 slow_hot, 543 fast_cold; no operating point at slow_cold (CI) | schematic | array, every corner | pending |
-| full_scale (drawn core) | 470 to 530 ps | 547 typical, 609 slow_hot; no operating point at slow_cold and fast_cold (CI) | extracted | array in `signoff/vernier_array.toml`, every corner | pending |
+| full_scale (drawn core) | 470 to 530 ps | 550 typical, 612 slow_hot; slow_cold not finished in 40 minutes, fast_cold voided by an ngspice error after printing 615 (CI) | extracted | array in `signoff/vernier_array.toml`, every corner | pending |
 | lsb_sigma | at most 1.5 ps, 20 samples | 2.89 typical, 2.16 slow_hot (14 samples gave a figure), 2.03 slow_cold, 3.47 fast_cold (CI) | schematic | stage, every corner | pending |
 | arbiter_offset_sigma | at most 2 ps, 20 samples | 2.06 typical, 2.10 slow_hot, 1.91 slow_cold, 1.81 fast_cold | schematic | arbiter, every corner | pending |
 | dll_lock | at most 200 cycles | 79 typical, 70 fast_cold; no lock at slow_hot, slow_cold | schematic | dll, every corner | pending |
