@@ -26,10 +26,10 @@ pytest: $(VENV)/ready
 
 # every configuration, whole; signoff exits non-zero on SIGNOFF FAIL or ERROR
 # signoff builds nothing, so the drawn leaves and the core are made first
-# the configurations run side by side, because the array's configuration has only two long runs
-# (the extracted core at two corners) and would leave most cores idle after the models one.
-# Its cores are taken from the others' share, so that no run waits for a core and meets its
-# time-out. Each log is printed once all have finished.
+# the configurations run side by side, because the array's configuration is four long runs of
+# the extracted core, which would leave most cores idle after the models one. Its two cores are
+# taken from the others' share, so that no run waits for a core and meets its time-out. Each log
+# is printed once all have finished.
 ARRAY_CORES := 2
 
 signoff: $(VENV)/ready layout
