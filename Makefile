@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 CORES := $(shell nproc)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all convert tables test pytest signoff layout drc layout-png crossings clean
+.PHONY: all convert tables test pytest signoff layout drc layout-png crossings encoder flow clean
 
 all: convert
 
@@ -45,6 +45,13 @@ signoff: $(VENV)/ready layout
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	cat build/logs/*.log; exit $$status
+
+# encoder: Icarus benches against the model's vectors, and the stock OpenROAD flow on two cores
+encoder: $(VENV)/ready
+	$(PYTHON) -m anktick.encoder_bench build/encoder
+
+flow: $(VENV)/ready
+	NUM_CORES=2 $(PYTHON) -m anktick.flow_bench build
 
 # drawn leaves of the Vernier array, the row-end tiles, and the stage tiles and core abutted from them, into build/gds
 LEAVES := stage_pair_odd stage_pair_even arbiter_odd arbiter_even replica_stage_odd replica_stage_even end_detect

@@ -1,6 +1,6 @@
 # anktick
 
-anktick is a 5-bit Vernier fine time-to-digital converter on IHP SG13G2 (sg13_lv MOS, 1.2 V). It measures the time from a hit (START) to the next edge of a 1 GHz double-data-rate coarse counter (STOP) in 32 codes of 15.625 ps, for the coarse-fine time-mode ADCs that interpolate one half period of that counter. A delay-locked loop sets the slow line's current from the clock period, and a mirror bias gives the fast line 13/14 of it. The fast/slow delay ratio q comes from a dummy load on every slow node together with that current ratio, so that q, and with it the LSB, holds over process, supply and temperature. The block delivers a raw thermometer (T[32:1]) and the DONE strobe that registers it. The Vernier core is drawn (`layout/`), while the thermometer-to-binary encoder and the error model are not built yet.
+anktick is a 5-bit Vernier fine time-to-digital converter on IHP SG13G2 (sg13_lv MOS, 1.2 V). It measures the time from a hit (START) to the next edge of a 1 GHz double-data-rate coarse counter (STOP) in 32 codes of 15.625 ps, for the coarse-fine time-mode ADCs that interpolate one half period of that counter. A delay-locked loop sets the slow line's current from the clock period, and a mirror bias gives the fast line 13/14 of it. The fast/slow delay ratio q comes from a dummy load on every slow node together with that current ratio, so that q, and with it the LSB, holds over process, supply and temperature. The block delivers a raw thermometer (T[32:1]) and the DONE strobe that registers it. The Vernier core is drawn (`layout/`), and the thermometer-to-binary encoder is SystemVerilog (`rtl/`), while the error model is not built yet.
 
 ```
           IBIAS            CLK (1 GHz)               EN
@@ -19,7 +19,7 @@ anktick is a 5-bit Vernier fine time-to-digital converter on IHP SG13G2 (sg13_lv
  START -> input buffer -> slow line s1 .. s32 -> end detect --+
  STOP  -> input buffer -> fast line f1 .. f32 -> end detect --+-> DONE
           arbiter k compares tap k of both lines -> T[k]
- T[32:1] registered on DONE (encoder input register)
+ T[32:1] registered on DONE -> encoder -> CODE[4:0], OVER
 ```
 
 ## Results
@@ -42,8 +42,8 @@ Every row of the specification with its figure, from `signoff sim` runs of the c
 | dll_cycle_slip | 0 | 0 typical, fast_cold; 1 slow_hot, 174 slow_cold | schematic | dll, every corner | pending |
 | dnl, dnl_stretch, inl, jitter | 0.5 (0.3) LSB, 1 LSB, 0.3 LSB | not built | model | model | pending |
 | model_agreement | at most 0.3 LSB | not built | model against extracted | model, typical | pending |
-| encoder_bench, encoder_reset | 0 failures, 0 unknowns | not built | logic | encoder | pending |
-| encoder_setup_slack, encoder_hold_slack, encoder_route | at least 0 ns, 0 violations | not built | flow | flow | pending |
+| encoder_bench, encoder_reset | 0 failures, 0 unknowns | 0 failures in 5000 vectors, 0 unknowns | RTL in Icarus | encoder | met |
+| encoder_setup_slack, encoder_hold_slack, encoder_route | at least 0 ns, 0 violations | setup 0.080 ns, hold 0.504 ns (both at fast), 0 violations | routed, nominal extraction | flow | met |
 
 Project rows hold the even stages to the same limits as the odd ones: `lsb_sigma_even` reads 1.83, 2.24, 1.96 and 1.58 ps at typical, slow_hot, slow_cold and fast_cold (CI), and `arbiter_offset_sigma_even` 1.81, 2.66, 2.81 and 1.22 ps at typical, slow_hot, slow_cold and fast_cold.
 
@@ -93,7 +93,7 @@ On a fresh clone:
     make          # builds the Python environment and runs the whole circuit at the typical corner, printing its codes
     make test     # pytest, then signoff run on every configuration in signoff/
 
-`make tables` regenerates the gm/ID and delay tables in `tables/` (about 2 minutes on three cores). `make layout` draws the Vernier core into `build/gds/` from the schematics (`layout/anktick_layout.py`, with gdstk), `make drc` runs the kit's KLayout deck on one thread on every leaf, tile and the core, and `make layout-png` plots `doc/layout_stage.png` and `doc/layout_core.png`. `make crossings` runs the dll bench beyond the specification's corners, the relock after EN is pulsed low for 3 and 30 ns, the loop with the pump's up or down current 5% strong, and the array over ten seeded mismatch runs (`signoff/crossings/crossings.toml`), outside CI. `.ci/run` installs what CI needs and calls `make test`, which draws the core before signoff runs.
+`make tables` regenerates the gm/ID and delay tables in `tables/` (about 2 minutes on three cores). `make layout` draws the Vernier core into `build/gds/` from the schematics (`layout/anktick_layout.py`, with gdstk), `make drc` runs the kit's KLayout deck on one thread on every leaf, tile and the core, and `make layout-png` plots `doc/layout_stage.png` and `doc/layout_core.png`. `make crossings` runs the dll bench beyond the specification's corners, the relock after EN is pulsed low for 3 and 30 ns, the loop with the pump's up or down current 5% strong, and the array over ten seeded mismatch runs (`signoff/crossings/crossings.toml`), outside CI. `.ci/run` installs what CI needs and calls `make test`, which draws the core before signoff runs. `make encoder` runs the encoder's benches into `build/encoder/`, and `make flow` takes it through the stock OpenROAD flow in `build/flow/` on two cores.
 
 `signoff/anktick.toml` holds every locked row on the schematic, and `signoff/vernier_array.toml` judges the drawn core (DRC, LVS, extraction and the full scale of the extracted array) with its planted layout slip.
 
@@ -126,3 +126,41 @@ Wall time of one run on one thread, from `signoff sim` runs outside CI while six
 | arbiter, one sample | 10 s | 12 s | | | 9 s |
 
 Both convert benches share `benches/whole_circuit.sp` and run with KLU and a forced 5 ps step. Error control with a 20 ps maximum step halved the CPU time but moved the line arrivals at tap 32 and DONE by 2 to 8 ps, so the step stays (design notes). The whole circuit costs about 10 CPU s a simulated ns at that step, so 12 minutes cover about 70 ns, less than the release and the lock. One whole `.ci/run` on a clean clone took 58 minutes (3506 s) on eight cores, with `signoff/anktick.toml` on six cores and `signoff/vernier_array.toml` beside it on two; the extracted array's slow_cold run reached its 40-minute time-out there. The convert times above are CPU times of `signoff sim` runs on a shared machine. `.ci/run` prints `CI time` when it passes.
+
+## Encoder
+
+The encoder (`rtl/encoder.sv`) registers T[32:1] on the rising edge of DONE, replaces each bit by the majority of itself and its two neighbours, with a one below T[1] and a zero above T[32], and counts the ones. {OVER, CODE} is that count, so a full thermometer reads OVER high and CODE 0. The input register is the only register. CODE and OVER follow the DONE edge that captured T through logic and hold until the next DONE edge, so each conversion's code comes out after its own DONE edge, 5.2 ns after it at the slow corner and 2.1 ns at the fast one (flow). A second register on DONE would hold each code until the next hit, because DONE rises once a hit. RST_N clears the input register asynchronously, and the outputs then read 0 until the first DONE edge.
+
+| port | direction | description |
+|---|---|---|
+| done | input | clock, T is captured on its rising edge |
+| rst_n | input | asynchronous reset, active low, released while no hit arrives |
+| t[32:1] | input | thermometer from the arbiters |
+| code[4:0] | output | number of ones after the bubble filter, modulo 32 |
+| over | output | high for a count of 32 |
+
+The `encoder` bench (`anktick/encoder_bench.py`) writes 5000 vectors with the model's `write_vectors` (seed 4, 195 of them with bubbles) and runs two Icarus testbenches. `benches/encoder_tb.sv` applies each vector before a DONE edge, changes T right after the edge, and compares CODE and OVER with the model. `benches/encoder_reset_tb.sv` counts every output bit that is x or z, in reset with T unknown and DONE toggling, after the release before any DONE edge, after DONE edges, and through a reset asserted while DONE is high. It also compares the values with those expected. The bench stops with an error when a tool is missing, a source does not compile, a vector line does not parse or fewer vectors were checked than written. Its planted fault, `tests/cases/bubble_filter_off_by_one.patch`, shifts the majority window up by one bit and gives 4601 failing vectors.
+
+The `flow` bench (`anktick/flow_bench.py`) calls `flow/run.sh`, which copies the RTL, `flow/config.mk`, the SDC and the track scripts into the run folder and takes the encoder through the stock OpenROAD flow for ihp-sg13g2 on two cores, repairing at the slow and fast corners. `flow/report.tcl` then times the routed design with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, the flow's own extraction at both corners and the clock propagated. Router violations are those left after detailed routing plus nets that break the antenna rule.
+
+| constraint (`flow/encoder.sdc`) | value |
+|---|---|
+| DONE | 10 ns period, no uncertainty |
+| T valid before the DONE edge | 0.05 ns, until the convert bench's measured figure replaces it |
+| T valid after the DONE edge | 2.5 ns, likewise |
+| CODE, OVER | output delay 2.0 ns max and 0 ns min against DONE, 10 fF load |
+| RST_N | at most 5 ns to every register, no removal check |
+| derate | 5% early and late on cells and nets |
+| inputs | driven by sg13g2_buf_4 |
+
+T and DONE leave the core together, so T's window counts from DONE at the encoder's port, and the clock tree's insertion delay (0.36 ns at slow) is timed against it. The window that the routed design needs is the given window less the slack of the paths from T.
+
+| figure (flow, routed) | slow | fast |
+|---|---|---|
+| worst setup slack | 0.116 ns | 0.080 ns |
+| worst hold slack | 1.234 ns | 0.504 ns |
+| T needed valid before the DONE edge | -0.066 ns | -0.030 ns |
+| T needed valid after the DONE edge | 0.274 ns | 0.111 ns |
+| CODE and OVER settle after DONE | 5.21 ns | 2.05 ns |
+
+A negative figure before the edge means that T may still settle that long after DONE rises. The routed encoder has 468 cells in 5975 um2 (fillers excluded) and no router or antenna violation. One run took 108 s of wall time and 141 CPU s on two cores. Both corners read the same nominal extraction, and the 5% net derate is the only RC margin.
