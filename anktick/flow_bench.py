@@ -32,7 +32,8 @@ def number(text, what):
 
 
 def read_report(text):
-    """Lines 'timing CORNER NAME VALUE' and 'design NAME VALUE' of flow/report.tcl, each exactly once."""
+    """Lines 'timing CORNER NAME VALUE' and 'design NAME VALUE' of flow/report.tcl, each exactly once,
+    from a design whose every driver carries extracted parasitics."""
     timing = {corner: {} for corner in CORNERS}
     design = {}
     for line in text.splitlines():
@@ -57,6 +58,11 @@ def read_report(text):
     missing = [name for name in DESIGN_NAMES if name not in design]
     if missing:
         raise ValueError(f"not reported: {', '.join(missing)}")
+    unannotated = re.findall(r"^Found (\d+) (unannotated|partially unannotated) drivers\.", text, re.MULTILINE)
+    if sorted(kind for _, kind in unannotated) != ["partially unannotated", "unannotated"]:
+        raise ValueError("no single parasitic annotation report")
+    if any(int(count) for count, _ in unannotated):
+        raise ValueError("drivers without extracted parasitics: " + ", ".join(" ".join(pair) for pair in unannotated))
     return timing, design
 
 

@@ -5,6 +5,7 @@ read_liberty -corner fast $::env(FAST_LIB)
 read_spef $::env(RESULTS)/6_final.spef
 read_sdc $::env(SDC)
 set_propagated_clock [all_clocks]
+report_parasitic_annotation -report_unannotated
 
 # a property of the worst path, read at once because the next search frees the paths
 proc worst {property kind corner args} {

@@ -16,7 +16,9 @@ METRICS = {
 
 
 def report(slow_setup=0.12, fast_setup=0.08, slow_hold=1.23, fast_hold=0.50):
-    return f"""timing slow setup_slack_ns {slow_setup}
+    return f"""Found 0 unannotated drivers.
+Found 0 partially unannotated drivers.
+timing slow setup_slack_ns {slow_setup}
 timing slow hold_slack_ns {slow_hold}
 timing slow t_setup_slack_ns 0.116
 timing slow t_hold_slack_ns 2.226
@@ -126,3 +128,15 @@ def test_garbled_route_count_fails():
     metrics = dict(METRICS, detailedroute__route__drc_errors="N/A")
     with pytest.raises(ValueError, match="not a count"):
         flow_bench.flow_figures(report(), SDC, metrics)
+
+
+def test_unannotated_driver_fails():
+    text = report().replace("Found 0 unannotated", "Found 3 unannotated")
+    with pytest.raises(ValueError, match="3 unannotated"):
+        flow_bench.flow_figures(text, SDC, METRICS)
+
+
+def test_missing_annotation_report_fails():
+    text = report().replace("Found 0 partially unannotated drivers.\n", "")
+    with pytest.raises(ValueError, match="annotation"):
+        flow_bench.flow_figures(text, SDC, METRICS)

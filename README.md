@@ -141,7 +141,7 @@ The encoder (`rtl/encoder.sv`) registers T[32:1] on the rising edge of DONE, rep
 
 The `encoder` bench (`anktick/encoder_bench.py`) writes 5000 vectors with the model's `write_vectors` (seed 4, 195 of them with bubbles) and runs two Icarus testbenches. `benches/encoder_tb.sv` applies each vector before a DONE edge, changes T right after the edge, and compares CODE and OVER with the model. `benches/encoder_reset_tb.sv` counts every output bit that is x or z, in reset with T unknown and DONE toggling, after the release before any DONE edge, after DONE edges, and through a reset asserted while DONE is high. It also compares the values with those expected. The bench stops with an error when a tool is missing, a source does not compile, a vector line does not parse or fewer vectors were checked than written. Its planted fault, `tests/cases/bubble_filter_off_by_one.patch`, shifts the majority window up by one bit and gives 4601 failing vectors.
 
-The `flow` bench (`anktick/flow_bench.py`) calls `flow/run.sh`, which copies the RTL, `flow/config.mk`, the SDC and the track scripts into the run folder and takes the encoder through the stock OpenROAD flow for ihp-sg13g2 on two cores, repairing at the slow and fast corners. `flow/report.tcl` then times the routed design with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, the flow's own extraction at both corners and the clock propagated. Router violations are those left after detailed routing plus nets that break the antenna rule.
+The `flow` bench (`anktick/flow_bench.py`) calls `flow/run.sh`, which copies the RTL, `flow/config.mk`, the SDC and the track scripts into the run folder and takes the encoder through the stock OpenROAD flow for ihp-sg13g2 on two cores, repairing at the slow and fast corners. `flow/report.tcl` then times the routed design with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, the flow's own extraction at both corners and the clock propagated, and fails if a driver lacks parasitics. Router violations are those left after detailed routing plus nets that break the antenna rule.
 
 | constraint (`flow/encoder.sdc`) | value |
 |---|---|
@@ -163,4 +163,4 @@ T and DONE leave the core together, so T's window counts from DONE at the encode
 | T needed valid after the DONE edge | 0.274 ns | 0.111 ns |
 | CODE and OVER settle after DONE | 5.21 ns | 2.05 ns |
 
-A negative figure before the edge means that T may still settle that long after DONE rises. The routed encoder has 468 cells in 5975 um2 (fillers excluded) and no router or antenna violation. One run took 108 s of wall time and 141 CPU s on two cores. Both corners read the same nominal extraction, and the 5% net derate is the only RC margin.
+A negative figure before the edge means that T may still settle that long after DONE rises. The routed encoder has 468 cells in 5975 um2 (fillers excluded) and no router or antenna violation. Two runs took 90 and 108 s of wall time and 116 and 141 CPU s on two cores. Both corners read the same nominal extraction, and the 5% net derate is the only RC margin.
