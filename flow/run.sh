@@ -1,9 +1,8 @@
 #!/bin/sh
-# flow/run.sh WORK: the encoder through the stock flow in WORK, then its timing at both corners
 set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-mkdir -p "$1"
+mkdir -p "${1:?usage: flow/run.sh WORK_FOLDER}"
 work=$(cd "$1" && pwd)
 platform="$FLOW_HOME/platforms/ihp-sg13g2"
 

@@ -1,6 +1,3 @@
-// CODE and OVER follow the DONE edge that captures T, through logic only, and hold until the
-// next DONE edge. DONE comes once a hit, so a second register on it would hold each code back
-// until the next hit.
 module encoder (
     input  logic        done,
     input  logic        rst_n,
@@ -35,6 +32,8 @@ module encoder (
     for (int k = 1; k <= 32; k++) count = count + 6'(filtered[k]);
   end
 
+  // no output register: DONE rises once a hit, so a second register on it would hold each code
+  // until the next hit. CODE and OVER settle after the DONE edge that captured T.
   assign {over, code} = count;
 
 endmodule
