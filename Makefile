@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 CORES := $(shell nproc)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all convert tables test pytest signoff layout drc layout-png crossings clean
+.PHONY: all convert tables test pytest signoff layout extracted drc layout-png crossings clean
 
 all: convert
 
@@ -32,7 +32,7 @@ pytest: $(VENV)/ready
 # is printed once all have finished.
 ARRAY_CORES := 2
 
-signoff: $(VENV)/ready layout
+signoff: $(VENV)/ready layout extracted
 	@mkdir -p build/logs; pids=""; \
 	for config in signoff/*.toml; do \
 		case $$config in \
@@ -53,6 +53,10 @@ KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
 layout: $(VENV)/ready
 	$(PYTHON) layout/anktick_layout.py --out build/gds --core
+
+# Magic's extraction of the drawn core, which the model bench compares with its mean transfer
+extracted: layout
+	signoff extract signoff/vernier_array.toml vernier_array
 
 # the kit's KLayout deck on one thread, failing on any error
 drc: layout

@@ -66,3 +66,60 @@ def write_vectors(path, count, seed, bubble_sigma_lsb=0.4):
             bubbles += int(np.any(np.diff(bits) > 0))
             out.write("".join(str(bit) for bit in bits[::-1]) + f" {code} {over}\n")
     return bubbles
+
+
+def code_density(levels_ps, cell_jitter_ps, arbiter_jitter_ps, hits_per_code, seed):
+    """Hits of every code 0 to 32 for uniformly random stops from two LSB before the first threshold
+    to two LSB past the last, hits_per_code being the mean hits of a code one LSB wide."""
+    levels_ps = np.asarray(levels_ps, dtype=float)
+    rng = np.random.default_rng(seed)
+    low = levels_ps[0] - 2 * LSB_PS
+    high = levels_ps[-1] + 2 * LSB_PS
+    count = int(round(hits_per_code * (high - low) / LSB_PS))
+    stops = rng.uniform(low, high, count)
+    return np.bincount(codes(stops, levels_ps, cell_jitter_ps, arbiter_jitter_ps, rng), minlength=STAGES + 1)
+
+
+def dnl(hits):
+    """DNL of the inner codes 1 to 31, each code's hits against their mean; codes 0 and 32 are open."""
+    hits = np.asarray(hits, dtype=float)
+    if hits.shape != (STAGES + 1,) or np.any(hits < 0) or not np.all(np.isfinite(hits)):
+        raise ValueError(f"a code density is {STAGES + 1} counts")
+    inner = hits[1:STAGES]
+    if inner.sum() == 0:
+        raise ValueError("no hit in the inner codes")
+    return inner / inner.mean() - 1
+
+
+def inl(hits):
+    """End-point INL at the 32 code thresholds, against the line through the first and the last."""
+    return np.concatenate(([0.0], np.cumsum(dnl(hits))))
+
+
+def full_scale_jitter_ps(slow_odd_ps, slow_even_ps, fast_odd_ps, fast_even_ps, arbiter_ps):
+    """Jitter at tap 32: the hit has passed 16 odd and 16 even cells of each line, plus one arbiter."""
+    cells = (STAGES // 2) * (slow_odd_ps**2 + slow_even_ps**2 + fast_odd_ps**2 + fast_even_ps**2)
+    return float(np.sqrt(cells + arbiter_ps**2))
+
+
+def parity_levels(lsb_odd_ps, lsb_even_ps, offset_odd_ps, offset_even_ps):
+    """Thresholds of an array whose stages and arbiters of one parity are all alike."""
+    odd = np.arange(1, STAGES + 1) % 2 == 1
+    return thresholds(np.where(odd, lsb_odd_ps, lsb_even_ps), np.where(odd, offset_odd_ps, offset_even_ps))
+
+
+def transfer_error_lsb(levels_ps, reference_levels_ps):
+    """Largest distance between two transfers, threshold by threshold, in LSB."""
+    levels_ps = np.asarray(levels_ps, dtype=float)
+    reference_levels_ps = np.asarray(reference_levels_ps, dtype=float)
+    if levels_ps.shape != (STAGES,) or reference_levels_ps.shape != (STAGES,):
+        raise ValueError(f"a transfer is {STAGES} thresholds")
+    return float(np.max(np.abs(levels_ps - reference_levels_ps)) / LSB_PS)
+
+
+def worst(values):
+    """Largest magnitude of a set of errors, of either sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("no errors to judge")
+    return float(np.max(np.abs(values)))
