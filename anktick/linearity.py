@@ -57,7 +57,9 @@ def lock_point(points, supply, steps_from_bound=3):
     low = [point for point in points if point[1] > PERIOD_PS]
     high = [point for point in points if point[1] <= PERIOD_PS]
     if not low or not high:
-        raise ValueError("the search never crossed one period")
+        nearest = min(points, key=lambda point: abs(point[1] - PERIOD_PS))
+        raise ValueError(f"the search never crossed one period, the nearest replica being {nearest[1]:.1f} ps "
+                         f"at {nearest[0]:.4f} V")
     below = max(low, key=lambda point: point[0])
     above = min(high, key=lambda point: point[0])
     margin = steps_from_bound * supply / 2 ** len(points)

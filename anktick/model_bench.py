@@ -212,7 +212,7 @@ def arbiter_deck_body():
               f"let high = vector({ARBITERS}) * 0", f"let middle = vector({ARBITERS}) * 0",
               "let n = 0", "let launch = 0", "let nand_s = 0", "let nand_f = 0", "",
               "* skew at which both nodes of each arbiter arrive together",
-              f"tran 10p {DECIDE_NS + 0.02}n"]
+              f"tran 10p {DECIDE_NS + 0.02:g}n"]
     for i in range(ARBITERS):
         lines += [f"meas tran arrive_s when v(s{i})=$&half {edge(i)}=1",
                   f"meas tran arrive_f when v(f{i})=$&half {edge(i)}=1",
@@ -225,7 +225,7 @@ def arbiter_deck_body():
         first, second = idle(i)
         lines += [f"  let launch = 100e-12 + middle[{i}]",
                   f"  alter @vstop{i}[pulse] = [ {first} {second} $&launch 50p 50p 0.8n 10n ]"]
-    lines += [f"  tran 10p {DECIDE_NS + 0.02}n"]
+    lines += [f"  tran 10p {DECIDE_NS + 0.02:g}n"]
     for i in range(ARBITERS):
         lines += [f"  meas tran nand_s find v(xarbiter{i}.q_s) at={DECIDE_NS}n > /dev/null",
                   f"  meas tran nand_f find v(xarbiter{i}.q_f) at={DECIDE_NS}n > /dev/null",
@@ -422,6 +422,8 @@ def main():
     figures["cpu_s"] = children_cpu_s()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print("note: jitter_lsb is an estimate from .noise of single stages held at their switching points,"
+          " because ngspice has no periodic noise analysis")
     return 0
 
 

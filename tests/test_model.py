@@ -5,7 +5,7 @@ import pytest
 
 from anktick import linearity, model
 from anktick.model import LSB_PS, STAGES
-from anktick.model_bench import Simulator, by_stage
+from anktick.model_bench import Simulator, by_stage, read_columns
 
 
 def ideal_levels():
@@ -326,3 +326,22 @@ def test_mismatch_header_takes_each_mismatch_section(tmp_path):
     assert ".option seed=7" in text and "seed=1" not in text
     assert simulator.header() == header.read_text()
     assert simulator.supply == pytest.approx(1.2)
+
+
+# waveform files
+
+def test_columns_of_a_wrdata_file(tmp_path):
+    path = tmp_path / "array.txt"
+    path.write_text(" time v(ref) v(xarray.s1)\n 0 0 1.2\n 1e-12 0.5 1.1\n")
+    columns = read_columns(path)
+    assert list(columns) == ["time", "ref", "s1"]
+    assert columns["s1"][1] == pytest.approx(1.1)
+
+
+@pytest.mark.parametrize("text", [" time v(ref)\n 0 0\n 1e-12\n", " time v(ref)\n 0 0\n 1e-12 nan\n", " time v(ref)\n",
+                                  " time v(ref)\n 0 0\n 1e-12 x\n"])
+def test_garbled_wrdata_file_fails(tmp_path, text):
+    path = tmp_path / "array.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        read_columns(path)
