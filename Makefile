@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 CORES := $(shell nproc)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all convert tables test pytest signoff layout drc layout-png crossings clean
+.PHONY: all convert tables test pytest signoff layout drc layout-png crossings datasheet-plots clean
 
 all: convert
 
@@ -70,6 +70,15 @@ crossings: $(VENV)/ready
 	signoff sim signoff/crossings/crossings.toml dll_enable_pulse --corner $(CROSSING_CORNERS) --at en_low=3n,30n --out build/crossings/enable_pulse
 	signoff sim signoff/crossings/crossings.toml dll_pump_skew --corner $(CROSSING_CORNERS) --at pump_skew=0.05,-0.05 --out build/crossings/pump_skew
 	signoff sim signoff/crossings/crossings.toml array --corner typical --samples 10 --out build/crossings/mismatch
+
+# datasheet plots from kept run folders (ROOT/spec/BENCH/CORNER), e.g. of
+# signoff sim signoff/anktick.toml convert --corner typical --out build/sim/convert_typical
+CONVERT_RUNS := $(wildcard build/sim/convert_*/spec/convert/*)
+MODEL_RUNS :=
+PLOTS := build/plots
+
+datasheet-plots: $(VENV)/ready
+	$(PYTHON) -m anktick.plots --out $(PLOTS) --convert $(CONVERT_RUNS) $(if $(MODEL_RUNS),--model $(MODEL_RUNS))
 
 clean:
 	rm -rf build

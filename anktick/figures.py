@@ -32,12 +32,13 @@ def threshold():
     return float(os.environ["SIGNOFF_VDD"]) / 2
 
 
-def lock_record(path):
-    """Replica delays after the release, from a wave of time, ref, fb, vctrl, release, en.
+def lock_record(path, half=None):
+    """Replica delays after the release, from a wave of time, ref, fb, vctrl, release, en,
+    crossing half (mid-rail of the run's supply by default).
     Edges are paired from the release on, because a parked replica may drop edges before it."""
     rows = measure.read_wave(path, 6)
     times = [row[0] * 1e12 for row in rows]
-    half = threshold()
+    half = threshold() if half is None else half
     ref = measure.crossings(times, [row[1] for row in rows], half)
     fb = measure.crossings(times, [row[2] for row in rows], half)
     enable = measure.crossings(times, [row[5] for row in rows], half)
@@ -245,6 +246,27 @@ def print_conversions(log, label):
     print(f"code_error_lsb = {measure.code_error_lsb(stops, codes):.3f}")
 
 
+def thermometer_record(path):
+    """Times in ps, START, DONE and T[1..32] from a wave of time, start, done, t1 .. t32."""
+    rows = measure.read_wave(path, 35)
+    times = [row[0] * 1e12 for row in rows]
+    start = [row[1] for row in rows]
+    done = [row[2] for row in rows]
+    bits = [[row[column] for row in rows] for column in range(3, 35)]
+    return times, start, done, bits
+
+
+def print_register_window(folder, stops=measure.STOPS_LSB):
+    """Least setup and hold of T around the DONE rise over the conversions of the given stops,
+    which come first in the record."""
+    times, start, done, bits = thermometer_record(os.path.join(folder, "convert_thermometer.txt"))
+    windows = measure.register_windows(times, start, done, bits, threshold(), len(stops))
+    print("register window " + " ".join(f"{stop:g}:{setup:.1f}/{hold:.1f}"
+                                        for stop, (setup, hold) in zip(stops, windows)))
+    print(f"t_setup_ps = {min(setup for setup, _ in windows):.1f}")
+    print(f"t_hold_ps = {min(hold for _, hold in windows):.1f}")
+
+
 def convert():
     folder = run_folder()
     log = os.path.join(folder, "run.log")
@@ -255,12 +277,14 @@ def convert():
     if not stops:
         raise ValueError(f"{log}: no conversion past full scale")
     print("overrange codes " + codes_text(stops, codes))
+    print_register_window(folder)
 
 
 def convert_fast():
     folder = run_folder()
     print_lock(*lock_record(os.path.join(folder, "convert_wave.txt")))
     print_conversions(os.path.join(folder, "run.log"), "conversion")
+    print_register_window(folder)
 
 
 if __name__ == "__main__":

@@ -1,3 +1,4 @@
+import bisect
 import math
 import statistics
 
@@ -16,6 +17,9 @@ STOPS_LSB = (2.5, 6.5, 10.5, 14.5, 18.5, 22.5, 26.5, 29.5)
 FIRST_CODES = range(1, 4)
 LAST_CODES = range(27, 32)
 CODE_RANGE_FAIL_LSB = 32.0
+
+# a bit nearer mid-rail than this fraction of the supply from either rail has not settled
+SETTLED_FRACTION = 0.2
 
 
 def read_wave(path, columns):
@@ -203,3 +207,51 @@ def code_error_lsb(stops, codes):
     slope = (codes[-1] - codes[0]) / (stops[-1] - stops[0])
     return max(abs(code - (codes[0] + slope * (stop - stops[0])))
                for stop, code in zip(stops, codes))
+
+
+def level_at(times, values, time):
+    """Value at time, linearly interpolated."""
+    if not times[0] <= time <= times[-1]:
+        raise ValueError(f"{time} ps lies outside the record")
+    index = bisect.bisect_left(times, time)
+    if times[index] == time:
+        return values[index]
+    fraction = (time - times[index - 1]) / (times[index] - times[index - 1])
+    return values[index - 1] + fraction * (values[index] - values[index - 1])
+
+
+def register_windows(times, start, done, bits, threshold, count):
+    """Setup and hold in ps of the thermometer around the DONE rise of each of the first
+    count conversions, a conversion lasting from its START rise to the next one.
+    Setup runs from the last transition of any bit before the DONE rise, and hold from
+    that rise to the first transition of any bit after it. A conversion without exactly
+    one DONE rise, or with a bit away from both rails when DONE rises, fails."""
+    starts = crossings(times, start, threshold)
+    if len(starts) < count:
+        raise ValueError(f"{len(starts)} START rises, expected at least {count}")
+    strobes = crossings(times, done, threshold)
+    edges = sorted(edge for bit in bits for rising in (True, False)
+                   for edge in crossings(times, bit, threshold, rising))
+    supply = 2 * threshold
+
+    windows = []
+    for index in range(count):
+        end = starts[index + 1] if index + 1 < len(starts) else times[-1]
+        rises = [strobe for strobe in strobes if starts[index] <= strobe < end]
+        if len(rises) != 1:
+            raise ValueError(f"conversion {index + 1}: {len(rises)} DONE rises, expected 1")
+        strobe = rises[0]
+
+        for number, bit in enumerate(bits, start=1):
+            level = level_at(times, bit, strobe)
+            if SETTLED_FRACTION * supply < level < (1 - SETTLED_FRACTION) * supply:
+                raise ValueError(f"conversion {index + 1}: T[{number}] at {level:.3f} V "
+                                 "when DONE rises")
+
+        before = [edge for edge in edges if edge < strobe]
+        after = [edge for edge in edges if edge > strobe]
+        if not before or not after:
+            raise ValueError(f"conversion {index + 1}: no transition of T "
+                             f"{'before' if not before else 'after'} the DONE rise")
+        windows.append((strobe - before[-1], after[0] - strobe))
+    return windows

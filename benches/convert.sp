@@ -37,6 +37,11 @@ set wr_singlescale
 set wr_vecnames
 wrdata convert_wave.txt v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v(xdut.rst_n) v(en)
 
+* thermometer and its strobe for the setup and hold figures
+wrdata convert_thermometer.txt v(start) v(done)
++ v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16)
++ v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30) v(t31) v(t32)
+
 * registered codes, read just before the next conversion
 let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
 let first = v(first_time)[0] * 1e-9

@@ -241,3 +241,103 @@ def test_skewed_pump_matches_the_product_but_for_its_widths():
             assert re.sub(r"w=\S+", "", product[name]) == line.replace(widened[name], "")
         else:
             assert line == product[name]
+
+
+# window of T around the DONE rise
+
+def ramped(edges, times, edge=20.0):
+    """0 or 1.2 V with a linear edge centred on each time in edges, first edge rising."""
+    values = []
+    for time in times:
+        level = 0.0
+        for number, centre in enumerate(edges):
+            share = min(1.0, max(0.0, (time - centre) / edge + 0.5))
+            level += 1.2 * share if number % 2 == 0 else -1.2 * share
+        values.append(level)
+    return values
+
+
+def write_thermometer(path, conversions, end=None):
+    """A record of the convert decks' thermometer: each conversion is a START rise, its code,
+    the DONE rise (None for none) and the fall of T, in ps; bit k of a conversion rises
+    100 + 20 k ps after START, DONE falls 100 ps after T."""
+    end = end or conversions[-1][0] + 8000.0
+    times = [step * 5.0 for step in range(int(end / 5.0))]
+    start = ramped([edge for first, *_ in conversions for edge in (first, first + 3950.0)], times)
+    done = ramped([edge for _, _, rise, fall in conversions if rise is not None
+                   for edge in (rise, fall + 100.0)], times)
+    bits = []
+    for k in range(1, 33):
+        edges = [edge for first, code, _, fall in conversions if code >= k
+                 for edge in (first + 100.0 + 20.0 * k, fall)]
+        bits.append(ramped(edges, times))
+    with open(path, "w") as wave:
+        wave.write("time v(start) v(done) " + " ".join(f"v(t{k})" for k in range(1, 33)) + "\n")
+        for index, time in enumerate(times):
+            row = [time * 1e-12, start[index], done[index]] + [bit[index] for bit in bits]
+            wave.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+# code 29 ends its last bit 680 ps after START, 220 ps before DONE; T of the second falls first
+NARROW_SETUP = (1000.0, 29, 1900.0, 5000.0)
+NARROW_HOLD = (11000.0, 2, 11900.0, 14500.0)
+
+
+@pytest.mark.parametrize("conversions", [[NARROW_SETUP, NARROW_HOLD],
+                                         [(1000.0, 2, 1900.0, 4500.0), (11000.0, 29, 11900.0, 15000.0)]])
+def test_register_window_takes_the_least_of_each(tmp_path, supply, capsys, conversions):
+    write_thermometer(tmp_path / "convert_thermometer.txt", conversions)
+    figures.print_register_window(str(tmp_path), stops=(2.5, 29.5))
+    values = printed(capsys)
+    assert values["t_setup_ps"] == pytest.approx(220.0, abs=1.0)
+    assert values["t_hold_ps"] == pytest.approx(2600.0, abs=1.0)
+
+
+def test_register_window_counts_only_the_given_conversions(tmp_path, supply, capsys):
+    # a third conversion with DONE 50 ps after its last bit lies past the stops
+    write_thermometer(tmp_path / "convert_thermometer.txt",
+                      [NARROW_SETUP, NARROW_HOLD, (21000.0, 29, 21730.0, 25000.0)])
+    figures.print_register_window(str(tmp_path), stops=(2.5, 29.5))
+    assert printed(capsys)["t_setup_ps"] == pytest.approx(220.0, abs=1.0)
+    figures.print_register_window(str(tmp_path), stops=(2.5, 29.5, 31.5))
+    assert printed(capsys)["t_setup_ps"] == pytest.approx(50.0, abs=1.0)
+
+
+@pytest.mark.parametrize("conversions", [
+    # no DONE rise in the second conversion
+    [NARROW_SETUP, (11000.0, 2, None, 14500.0)],
+    # the last bit of code 29 is still rising when DONE rises
+    [(1000.0, 29, 1685.0, 5000.0), NARROW_HOLD],
+    # T falls before the conversion's DONE, so DONE finds it half way
+    [NARROW_SETUP, (11000.0, 2, 11900.0, 11895.0)],
+])
+def test_register_window_without_a_settled_strobe_fails(tmp_path, supply, capsys, conversions):
+    write_thermometer(tmp_path / "convert_thermometer.txt", conversions)
+    with pytest.raises(ValueError):
+        figures.print_register_window(str(tmp_path), stops=(2.5, 29.5))
+    assert "t_setup_ps" not in capsys.readouterr().out
+
+
+def test_register_window_of_a_stuck_bit_fails(tmp_path, supply):
+    write_thermometer(tmp_path / "convert_thermometer.txt", [NARROW_SETUP, NARROW_HOLD])
+    lines = (tmp_path / "convert_thermometer.txt").read_text().splitlines()
+    # T[31] sits at mid-rail from 1.5 ns on
+    for number in range(301, len(lines)):
+        fields = lines[number].split()
+        fields[33] = "6.0e-01"
+        lines[number] = " ".join(fields)
+    (tmp_path / "convert_thermometer.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        figures.print_register_window(str(tmp_path), stops=(2.5, 29.5))
+
+
+def test_register_window_of_a_missing_or_garbled_record_fails(tmp_path, supply, capsys):
+    with pytest.raises(OSError):
+        figures.print_register_window(str(tmp_path))
+    write_thermometer(tmp_path / "convert_thermometer.txt", [NARROW_SETUP, NARROW_HOLD])
+    lines = (tmp_path / "convert_thermometer.txt").read_text().splitlines()
+    lines[400] = " ".join(lines[400].split()[:-1])
+    (tmp_path / "convert_thermometer.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        figures.print_register_window(str(tmp_path), stops=(2.5, 29.5))
+    assert "t_setup_ps" not in capsys.readouterr().out

@@ -45,6 +45,15 @@ Every row of the specification with its figure, from `signoff sim` runs of the c
 | encoder_bench, encoder_reset | 0 failures, 0 unknowns | not built | logic | encoder | pending |
 | encoder_setup_slack, encoder_hold_slack, encoder_route | at least 0 ns, 0 violations | not built | flow | flow | pending |
 
+The thermometer's window around the DONE rise that registers it, least over the eight 100 MS/s conversions (convert, schematic, `signoff sim` runs outside CI), is a project figure with no row. Setup is least at the 29.5 LSB stop, whose last bit rises latest, and hold at the first stops, whose T[1] falls first after START.
+
+| corner | t_setup_ps | t_hold_ps | codes |
+|---|---|---|---|
+| typical | 408.3 | 1930.0 | 2 6 10 14 18 22 26 29 |
+| slow_hot | 640.8 | 1717.9 | 2 6 9 13 17 21 24 27 |
+| slow_cold | 379.7 | 1800.7 | 2 6 10 15 19 23 27 30 |
+| fast_cold | 490.8 | 1962.5 | 2 6 9 13 17 21 24 27 |
+
 Project rows hold the even stages to the same limits as the odd ones: `lsb_sigma_even` reads 1.83, 2.24, 1.96 and 1.58 ps at typical, slow_hot, slow_cold and fast_cold (CI), and `arbiter_offset_sigma_even` 1.81, 2.66, 2.81 and 1.22 ps at typical, slow_hot, slow_cold and fast_cold.
 
 The slow corners (ss, 1.08 V) do not lock, although the codes there stay within 0.56 LSB (convert, schematic, CI) because the replica rests within about 5% of one period at the clamp. There the mirror's p reference takes 0.79 V of the supply at the clamp and leaves the V-to-I in triode, so the replica's least delay is 1.05 ns at slow_hot (dll, schematic, CI). A mirror with a quarter-density master brought it to 941 ps at slow_cold (dll, schematic, `signoff sim` on a branch), but the loop gain at ss is then 12 to 15 times smaller than at typical, because the cell's current-independent delay is about 84% of the slow-cell delay there, and no fixed loop gain locked ss within 200 cycles without overshooting at typical (design notes). The DLL alone draws 5.7 mW at typical, because the 17 replica nodes of about 80 fF switch at 1 GHz and the reference branches copy whole cell fingers. `doc/design_notes.rst` records the attempts.
@@ -93,13 +102,13 @@ On a fresh clone:
     make          # builds the Python environment and runs the whole circuit at the typical corner, printing its codes
     make test     # pytest, then signoff run on every configuration in signoff/
 
-`make tables` regenerates the gm/ID and delay tables in `tables/` (about 2 minutes on three cores). `make layout` draws the Vernier core into `build/gds/` from the schematics (`layout/anktick_layout.py`, with gdstk), `make drc` runs the kit's KLayout deck on one thread on every leaf, tile and the core, and `make layout-png` plots `doc/layout_stage.png` and `doc/layout_core.png`. `make crossings` runs the dll bench beyond the specification's corners, the relock after EN is pulsed low for 3 and 30 ns, the loop with the pump's up or down current 5% strong, and the array over ten seeded mismatch runs (`signoff/crossings/crossings.toml`), outside CI. `.ci/run` installs what CI needs and calls `make test`, which draws the core before signoff runs.
+`make tables` regenerates the gm/ID and delay tables in `tables/` (about 2 minutes on three cores). `make layout` draws the Vernier core into `build/gds/` from the schematics (`layout/anktick_layout.py`, with gdstk), `make drc` runs the kit's KLayout deck on one thread on every leaf, tile and the core, and `make layout-png` plots `doc/layout_stage.png` and `doc/layout_core.png`. `make crossings` runs the dll bench beyond the specification's corners, the relock after EN is pulsed low for 3 and 30 ns, the loop with the pump's up or down current 5% strong, and the array over ten seeded mismatch runs (`signoff/crossings/crossings.toml`), outside CI. `make datasheet-plots` draws the transfer and the lock transient of each kept convert run under `build/sim/convert_*` (`signoff sim ... --out build/sim/convert_CORNER`), and DNL and INL from the `density.csv` of the model runs named in `MODEL_RUNS`, into `build/plots/` (`anktick/plots.py`); each plot names its bench, corner and view. `.ci/run` installs what CI needs and calls `make test`, which draws the core before signoff runs.
 
 `signoff/anktick.toml` holds every locked row on the schematic, and `signoff/vernier_array.toml` judges the drawn core (DRC, LVS, extraction and the full scale of the extracted array) with its planted layout slip.
 
 | bench | deck | what it runs |
 |---|---|---|
-| convert | `benches/convert.sp` | whole circuit from a supply ramp with EN low: lock, eight stops at 100 MS/s with codes registered on DONE, two stops past full scale |
+| convert | `benches/convert.sp` | whole circuit from a supply ramp with EN low: lock, eight stops at 100 MS/s with codes registered on DONE and the window of T around each DONE rise, two stops past full scale |
 | convert_fast | `benches/convert_fast.sp` | the same start, then eight stops at 250 MS/s |
 | dll | `benches/dll.sp` | replica, loop and bias with the lines' cells as bus load, 240 cycles from EN, then the lag from VCTRL to every bias bus |
 | dll_enable_pulse | `benches/dll_enable_pulse.sp` | the same circuit locked, EN low from 140 ns for `en_low` (3 or 30 ns), relock (crossing) |
@@ -109,7 +118,7 @@ On a fresh clone:
 | arbiter | `benches/arbiter.sp` | odd and even arbiters driven by delay cells, offset search |
 | ratio | `benches/ratio.sp` | two short chains of the line cells on ideal references at the slow line's lock current, q and the current to spare at the clamp |
 
-The dll benches share `benches/dll_loop.sp` and add their own enable source and pump. The convert and dll benches write waveforms that `anktick/figures.py` reads, and the lock and code figures are computed by `anktick/measure.py` (tests in `tests/test_measure.py` and `tests/test_figures.py`).
+The dll benches share `benches/dll_loop.sp` and add their own enable source and pump. The convert and dll benches write waveforms that `anktick/figures.py` reads, and the lock and code figures are computed by `anktick/measure.py` (tests in `tests/test_measure.py` and `tests/test_figures.py`). The convert benches also record START, DONE and T[1..32] (`convert_thermometer.txt`), from which `t_setup_ps` is the least time, over their eight conversions, from the last transition of any T[k] to the DONE rise that registers it, and `t_hold_ps` the least time from that rise to the next transition of any T[k], both at mid-rail. A conversion without one DONE rise, or with a bit away from both rails when DONE rises, fails the bench.
 
 ## Run times
 
