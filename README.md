@@ -54,6 +54,17 @@ The thermometer's window around the DONE rise that registers it, least over the 
 | slow_cold | 379.7 | 1800.7 | 2 6 10 15 19 23 27 30 |
 | fast_cold | 490.8 | 1962.5 | 2 6 9 13 17 21 24 27 |
 
+At 250 MS/s (convert_fast, schematic, `signoff sim` runs outside CI) the hold shrinks with the 2.95 ns pulses, and from the second conversion on the setup is set by T[32] falling at the end of a pulse that the previous conversion's reset left on the losing taps, not by the conversion's own last bit.
+
+| corner | t_setup_ps | t_hold_ps | codes |
+|---|---|---|---|
+| typical | 412.0 | 930.0 | 2 6 10 14 18 22 26 29 |
+| slow_hot | 639.0 | 717.9 | 2 6 9 13 17 21 24 27 |
+| slow_cold | 389.4 | 800.8 | 2 6 10 15 19 23 27 30 |
+| fast_cold | 496.7 | 963.6 | 2 6 9 13 17 21 25 27 |
+
+While START and STOP fall, the fast line's reset edge overtakes the slow line's, so each losing arbiter from about tap 8 (fast_cold) or 16 (slow_hot) up sees its slow input high alone and raises T[k] for 70 to 400 ps, 0.7 to 2.7 ns after START falls (convert, every corner). DONE registers T only on its rise, so the codes are unaffected, but T is not a clean output after START falls.
+
 Project rows hold the even stages to the same limits as the odd ones: `lsb_sigma_even` reads 1.83, 2.24, 1.96 and 1.58 ps at typical, slow_hot, slow_cold and fast_cold (CI), and `arbiter_offset_sigma_even` 1.81, 2.66, 2.81 and 1.22 ps at typical, slow_hot, slow_cold and fast_cold.
 
 The slow corners (ss, 1.08 V) do not lock, although the codes there stay within 0.56 LSB (convert, schematic, CI) because the replica rests within about 5% of one period at the clamp. There the mirror's p reference takes 0.79 V of the supply at the clamp and leaves the V-to-I in triode, so the replica's least delay is 1.05 ns at slow_hot (dll, schematic, CI). A mirror with a quarter-density master brought it to 941 ps at slow_cold (dll, schematic, `signoff sim` on a branch), but the loop gain at ss is then 12 to 15 times smaller than at typical, because the cell's current-independent delay is about 84% of the slow-cell delay there, and no fixed loop gain locked ss within 200 cycles without overshooting at typical (design notes). The DLL alone draws 5.7 mW at typical, because the 17 replica nodes of about 80 fF switch at 1 GHz and the reference branches copy whole cell fingers. `doc/design_notes.rst` records the attempts.
