@@ -63,7 +63,7 @@ At 250 MS/s (convert_fast, schematic, `signoff sim` runs outside CI) the hold sh
 | slow_cold | 389.4 | 800.8 | 2 6 10 15 19 23 27 30 |
 | fast_cold | 496.7 | 963.6 | 2 6 9 13 17 21 25 27 |
 
-While START and STOP fall, the fast line's reset edge overtakes the slow line's, so each losing arbiter from about tap 8 (fast_cold) or 16 (slow_hot) up sees its slow input high alone and raises T[k] for 70 to 400 ps, 0.7 to 2.7 ns after START falls (convert, every corner). DONE registers T only on its rise, so the codes are unaffected, but T is not a clean output after START falls.
+While START and STOP fall, the fast line's reset edge overtakes the slow line's, so losing arbiters from tap 8 (fast_cold) to tap 18 (slow_cold) up, fewer at the later stops, see the slow input high alone and raise T[k] between 0.7 and 3.0 ns after START falls, for 70 to 450 ps at typical (convert, every corner). DONE registers T only on its rise, so the codes are unaffected, but T is not a clean output after START falls.
 
 Project rows hold the even stages to the same limits as the odd ones: `lsb_sigma_even` reads 1.83, 2.24, 1.96 and 1.58 ps at typical, slow_hot, slow_cold and fast_cold (CI), and `arbiter_offset_sigma_even` 1.81, 2.66, 2.81 and 1.22 ps at typical, slow_hot, slow_cold and fast_cold.
 
