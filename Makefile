@@ -84,9 +84,10 @@ crossings: $(VENV)/ready
 
 # datasheet plots from kept run folders (ROOT/spec/BENCH/CORNER), e.g. of
 # signoff sim signoff/anktick.toml convert --corner typical --out build/sim/convert_typical
-CONVERT_RUNS := $(wildcard build/sim/convert_*/spec/convert/*)
-MODEL_RUNS :=
-PLOTS := build/plots
+# the datasheet's plots in doc/plots are made by this target from the typical runs
+CONVERT_RUNS := $(wildcard build/sim/convert_typical/spec/convert/*)
+MODEL_RUNS := $(wildcard build/sim/model_typical/spec/model/*)
+PLOTS := doc/plots
 
 datasheet-plots: $(VENV)/ready
 	$(PYTHON) -m anktick.plots --out $(PLOTS) --convert $(CONVERT_RUNS) $(if $(MODEL_RUNS),--model $(MODEL_RUNS))

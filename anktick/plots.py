@@ -10,6 +10,7 @@ import matplotlib.pyplot as plt
 
 from anktick import figures
 from anktick import measure
+from anktick import model
 
 SIZE_INCHES = (6.0, 3.5)
 DPI = 100
@@ -155,21 +156,13 @@ def read_density(path):
 
 
 def linearity(codes, hits):
-    """DNL of each inner code from its share of the hits, and the end-point INL at each
-    inner code's upper threshold, both in LSB."""
-    counts = dict(zip(codes, hits))
-    missing = [code for code in INNER_CODES if code not in counts]
-    if missing:
-        raise ValueError(f"no hits recorded for codes {missing}")
-    mean = sum(counts[code] for code in INNER_CODES) / len(INNER_CODES)
-    if mean <= 0:
-        raise ValueError("no hits on the inner codes")
-    dnl = [counts[code] / mean - 1 for code in INNER_CODES]
-    inl, total = [], 0.0
-    for step in dnl:
-        total += step
-        inl.append(total)
-    return list(INNER_CODES), dnl, inl
+    """DNL of each inner code and the end-point INL at the thresholds above codes 1 to 31,
+    both in LSB, as the model bench reports them."""
+    if codes != list(range(model.STAGES + 1)):
+        raise ValueError(f"a code density holds every code 0 to {model.STAGES}")
+    dnl = model.dnl(hits)
+    inl = model.inl(hits)[1:]
+    return list(INNER_CODES), list(dnl), list(inl)
 
 
 def density(path, out, label, name):
@@ -198,7 +191,7 @@ def main(arguments=None):
     parser.add_argument("--convert", nargs="*", default=[],
                         help="run folders of the convert bench (ROOT/spec/convert/CORNER)")
     parser.add_argument("--model", nargs="*", default=[],
-                        help="run folders of the model bench, each with density.csv")
+                        help="run folders of the model bench, each with code_density.csv")
     options = parser.parse_args(arguments)
     if not options.convert and not options.model:
         parser.error("give at least one run folder")
@@ -208,7 +201,7 @@ def main(arguments=None):
         written.append(transfer(folder, options.out))
         written.append(lock_transient(folder, options.out))
     for folder in options.model:
-        written.append(density(os.path.join(folder, "density.csv"), options.out,
+        written.append(density(os.path.join(folder, "code_density.csv"), options.out,
                                run_label(folder, "model"), label_name(folder)))
     for path in written:
         print(path)

@@ -1,6 +1,9 @@
 # T valid window around the capturing DONE edge, at the encoder's ports
-set t_valid_before_done_ns 0.05
-set t_valid_after_done_ns 2.5
+# least over the convert bench's 100 MS/s conversions at slow_hot, slow_cold and fast_cold
+# (379.7 ps before at slow_cold, 1717.9 ps after at slow_hot, schematic); the rows
+# register_setup and register_hold hold the convert bench to these values at every corner
+set t_valid_before_done_ns 0.35
+set t_valid_after_done_ns 1.7
 
 # the stock flow reads clk_period for synthesis
 set clk_period 10.0

@@ -81,7 +81,7 @@ def test_plots_are_small_and_named_after_their_run(tmp_path):
     write_conversions(convert, [2, 6, 10, 14, 18, 22, 26, 29])
     write_lock(convert)
     model = run_folder(tmp_path / "model_run", "model", "typical")
-    (model / "density.csv").write_text(open(os.path.join(CASES, "model_density.csv")).read())
+    (model / "code_density.csv").write_text(open(os.path.join(CASES, "model_density.csv")).read())
     out = tmp_path / "plots"
     plots.main(["--out", str(out), "--convert", str(convert), "--model", str(model)])
     written = sorted(path.name for path in out.iterdir())
