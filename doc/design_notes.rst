@@ -1113,3 +1113,56 @@ Open items
 - The core matches the array schematic only once the replica has its tap port, the PFD's tap
   buffers are the replica's own and the start dummy is in place. Until then ``make layout``
   still draws every leaf from ``design/``, and each leaf matches it.
+
+Model bench, encoder and the window of T
+----------------------------------------
+
+The model bench first ran its searches and array runs on the replica's first clock edge, which
+leaves a rested replica and reads about 8 ps fast (1000.0 ps against 1007.7 ps on the second
+edge and 1008.2 ps in steady state, typical). The search and the array runs now measure the
+second edge, within 0.5 ps of the steady state. A 10 ps step against 5 ps moved the stage LSBs
+by at most 0.21 ps, the full scale by 0.7 ps and the replica by 1.0 ps at about 60% of the CPU
+time, so the model's decks use 10 ps (``signoff sim`` runs of the model bench, typical).
+
+The first jitter estimate held each whole tap buffer at its switching point, and the even tap
+read 38 mV rms, because its second stage multiplies the first stage's noise by its DC gain. Only
+the tap buffers' input stages are now held, so the arbiter's share leaves out the even tap's
+second stage and the mutex. Flicker noise dominates the integral from 1 kHz to 1 THz, whose
+lower end is near the length of a code-density record. Starting it at 1 MHz reads about 16%
+lower. The estimate follows the cell's current as it should: the slow odd cell read 0.077,
+0.090, 0.0995 and 0.108 ps at VCTRL of 0.65, 0.60, 0.5705 and 0.55 V (typical). The delay
+cells hold no resistor. A 2 um / 0.5 um rsil into 1 pF integrated to 63.8 uV against 64.3 uV
+for kT/C, so the kit's poly resistors make noise in ``.noise``. Further ngspice traps met here:
+a noise input source without ``ac 1`` skips the analysis without an error, ``meas ... deriv``
+is not supported (the slew comes from the 40% and 60% crossings in Python), and every analysis
+opens a new plot, so each spectrum is read with ``setplot previous``.
+
+At typical the model misses dnl (0.616 LSB, model bench), because the threshold step sigma of
+its sample is 0.19 LSB against the 0.12 LSB of the budget, and the odd and even stage LSBs
+differ by 1.4 ps (4.7 ps at fast_cold). This follows the stage and arbiter sigmas that are
+already over their rows. At fast_cold dnl reads 0.489 LSB. The planted fault with minimum-length
+starving devices read 0.691 LSB there in a patched copy, but signoff counts a fault only on a
+row that passes at every corner, so it cannot count this one while dnl fails at typical. At
+slow_hot the array's replica cannot reach 1 ns (1016.9 ps with VCTRL at the supply), as on the
+dll bench. At slow_cold the first mismatch run of the array read 1005.6 ps, and the second, at
+a secant step to 1.052 V, stopped with timestep too small at the mirror's p bias, as the array
+bench's own run did in CI. The model bench therefore gives no figure at either slow corner.
+
+The model's mean transfer reaches 491.7 ps at its top threshold and the drawn core 543.8 ps, so
+model_agreement reads 3.33 LSB (typical). The model's stage delays come from the schematics,
+whose wire estimate is 2 fF a node, and the cause is the drawn wire of the full-scale entry
+above, not the model.
+
+The convert benches now record T and DONE. While START and STOP fall, the fast line's reset
+edge overtakes the slow line's, so the losing arbiters from tap 8 (fast_cold) to tap 18
+(slow_cold) up see their slow input high alone and raise T[k] for 70 to 450 ps (typical),
+0.7 to 3.0 ns after START falls. DONE registers T only on its rise, well before, so no code
+changes. At 250 MS/s the T[32] pulse of one conversion ends about 2.26 ns into the next one at
+slow_hot and sets that conversion's setup window, with about 0.4 ns to spare. The fix would keep
+the order of the lines' reset edges or make the arbiter ignore a lone slow input, and is not
+made. The encoder's flow first timed T with a window of 0.05 ns before the DONE rise, and before the
+clock tree was built it logged that it could not repair every setup path, because only the
+tree's insertion delay (0.36 ns at slow) closes a window that short. The routed design met
+setup and hold even then. The flow now times T with the window that the convert bench measured
+at the slow and fast corners (0.35 ns before and 1.7 ns after the DONE rise), and no longer
+logs the miss.

@@ -40,12 +40,15 @@ Every row of the specification with its figure, from `signoff sim` runs of the c
 | dll_lock | at most 200 cycles | 79 typical, 70 fast_cold; no lock at slow_hot, slow_cold | schematic | dll, every corner | pending |
 | dll_monotonic | 1 | 1 typical, fast_cold; 0 slow_hot, slow_cold | schematic | dll, every corner | pending |
 | dll_cycle_slip | 0 | 0 typical, fast_cold; 1 slow_hot, 174 slow_cold | schematic | dll, every corner | pending |
-| dnl, dnl_stretch, inl, jitter | 0.5 (0.3) LSB, 1 LSB, 0.3 LSB | not built | model | model | pending |
-| model_agreement | at most 0.3 LSB | not built | model against extracted | model, typical | pending |
+| dnl | at most 0.5 LSB | 0.616 typical, 0.489 fast_cold; no figure at slow_hot and slow_cold | model | model, every corner | pending |
+| dnl_stretch | at most 0.3 LSB | as dnl | model | model, every corner | printed |
+| inl | at most 1 LSB | 0.638 typical, 0.527 fast_cold; no figure at slow_hot and slow_cold | model | model, every corner | pending |
+| jitter | at most 0.3 LSB | 0.045 typical, 0.052 fast_cold (estimate from .noise); no figure at slow_hot and slow_cold | model | model, every corner | pending |
+| model_agreement | at most 0.3 LSB | 3.33 LSB | model against extracted | model, typical | pending |
 | encoder_bench, encoder_reset | 0 failures, 0 unknowns | 0 failures in 5000 vectors, 0 unknowns | RTL in Icarus | encoder | met |
-| encoder_setup_slack, encoder_hold_slack, encoder_route | at least 0 ns, 0 violations | setup 0.080 ns, hold 0.504 ns (both at fast), 0 violations | routed, nominal extraction | flow | met |
+| encoder_setup_slack, encoder_hold_slack, encoder_route | at least 0 ns, 0 violations | setup 0.380 ns, hold 0.504 ns (both at fast), 0 violations, with T valid from 0.35 ns before to 1.7 ns after the DONE rise | routed, nominal extraction | flow | met |
 
-The thermometer's window around the DONE rise that registers it, least over the eight 100 MS/s conversions (convert, schematic, `signoff sim` runs outside CI), is a project figure with no row. Setup is least at the 29.5 LSB stop, whose last bit rises latest, and hold at the first stops, whose T[1] falls first after START.
+The thermometer's window around the DONE rise that registers it, least over the eight 100 MS/s conversions (convert, schematic, `signoff sim` runs outside CI), sets the window with which the encoder's flow times T (0.35 ns before and 1.7 ns after the DONE rise, `flow/encoder.sdc`), and the project rows `register_setup` and `register_hold` hold the convert bench to it at every corner. Setup is least at the 29.5 LSB stop, whose last bit rises latest, and hold at the first stops, whose T[1] falls first after START.
 
 | corner | t_setup_ps | t_hold_ps | codes |
 |---|---|---|---|
@@ -171,21 +174,21 @@ The `flow` bench (`anktick/flow_bench.py`) calls `flow/run.sh`, which copies the
 | constraint (`flow/encoder.sdc`) | value |
 |---|---|
 | DONE | 10 ns period, no uncertainty |
-| T valid before the DONE edge | 0.05 ns, until the convert bench's measured figure replaces it |
-| T valid after the DONE edge | 2.5 ns, likewise |
+| T valid before the DONE edge | 0.35 ns (convert measured 379.7 ps at slow_cold, its least) |
+| T valid after the DONE edge | 1.7 ns (convert measured 1717.9 ps at slow_hot, its least) |
 | CODE, OVER | output delay 2.0 ns max and 0 ns min against DONE, 10 fF load |
 | RST_N | at most 5 ns to every register, no removal check |
 | derate | 5% early and late on cells and nets |
 | inputs | driven by sg13g2_buf_4 |
 
-T and DONE leave the core together, so T's window counts from DONE at the encoder's port, and the clock tree's insertion delay (0.36 ns at slow) is timed against it. The window that the routed design needs is the given window less the slack of the paths from T.
+T and DONE leave the core together, so T's window counts from DONE at the encoder's port, and the clock tree's insertion delay (0.36 ns at slow) is timed against it. The window that the routed design needs is the given window less the slack of the paths from T. The figures below come from the `flow` bench (`signoff sim`, outside CI) with the measured window.
 
 | figure (flow, routed) | slow | fast |
 |---|---|---|
-| worst setup slack | 0.116 ns | 0.080 ns |
+| worst setup slack | 0.416 ns | 0.380 ns |
 | worst hold slack | 1.234 ns | 0.504 ns |
 | T needed valid before the DONE edge | -0.066 ns | -0.030 ns |
 | T needed valid after the DONE edge | 0.274 ns | 0.111 ns |
 | CODE and OVER settle after DONE | 5.21 ns | 2.05 ns |
 
-A negative figure before the edge means that T may still settle that long after DONE rises. The routed encoder has 468 cells in 5975 um2 (fillers excluded) and no router or antenna violation. Two runs took 90 and 108 s of wall time and 116 and 141 CPU s on two cores. Both corners read the same nominal extraction, and the 5% net derate is the only RC margin.
+A negative figure before the edge means that T may still settle that long after DONE rises. The routed encoder has 468 cells in 5975 um2 (fillers excluded) and no router or antenna violation. A run takes about 90 s of wall time and 116 CPU s on two cores. Both corners read the same nominal extraction, and the 5% net derate is the only RC margin.
