@@ -47,8 +47,8 @@ belongs to a part that is not built yet. Planned items are listed in ``signoff/p
      - serious
      - The row is the slow minus fast delay of one stage at its arbiter's inputs, with the stage
        pair, tap buffers and arbiter under mismatch.
-     - done: the stage bench, 20 samples at every corner, for both parities.
-       Planned: the model's threshold step sigma.
+     - done: the stage bench, 20 samples at every corner, for both parities, and the model
+       bench's threshold step sigma (``step_sigma_lsb``) beside DNL at every corner.
    * - R5
      - With VCTRL parked at VDD the delay is flat there, and lock took 125 to 210 cycles.
      - serious
@@ -143,7 +143,10 @@ belongs to a part that is not built yet. Planned items are listed in ``signoff/p
      - serious
      - Constrain T in the flow with its measured valid window around the capturing DONE edge,
        for setup and hold at the slow and fast corners.
-     - planned with the encoder and its flow; listed in ``signoff/pending``.
+     - done: the convert benches print T's window around the DONE rise (``t_setup_ps``,
+       ``t_hold_ps``), the flow times T with the least of it at the slow and fast corners, and
+       the rows ``register_setup`` and ``register_hold`` hold the convert bench to that window
+       at every corner.
    * - S5
      - Odd and even stages are different circuits, but one arbiter leaf was to be drawn and one
        instance sampled, so an even arbiter could miss the offset limit unseen.

@@ -141,17 +141,22 @@ The jitter figure is an estimate. ngspice has no periodic noise analysis and its
 
 ## Run times
 
-Wall time of one run on one thread, from `signoff sim` runs outside CI while six to ten other runs shared the eight cores. Sampled benches give the time of one sample.
+CPU time of one run on one thread, from `signoff sim` runs outside CI while six to ten other runs shared the eight cores. Sampled benches give the time of one sample.
 
 | bench | typical | slow_hot | slow_cold | fast_cold | plan's budget |
 |---|---|---|---|---|---|
-| convert (whole circuit, 185 ns) | 26 min | | | | 12 min |
-| convert_fast (whole circuit, 129 ns) | 18 min | | | 19 min | 10 min |
+| convert (whole circuit, 185 ns) | 33 min | 31 min | 32 min | 35 min | 12 min |
+| convert_fast (whole circuit, 129 ns) | 23 min | 21 min | 21 min | 24 min | 10 min |
 | dll (200 ns) | 3.5 min | 4 min | 4 min | 4 min | 4 min |
 | array, schematic | 9 min | 11 min | | 10 min | 4 min |
 | array, extracted core | 17 min; 35 min (CI) | 35 min (CI) | | | 4 min |
 | stage, one sample | 36 s | | | | 15 s |
 | arbiter, one sample | 10 s | 12 s | | | 9 s |
+| model (its own block runs and the code density) | 8.7 min | 0.5 min, no figure | no figure | 3.6 min | 8 min |
+| encoder (Icarus) | 2 s, no corners | | | | |
+| flow (stock OpenROAD flow, two cores) | 116 CPU s, 90 s wall, no corners | | | | |
+
+The model bench's 8.7 minutes at typical are its two mismatch runs and one nominal run of the schematic array (2.7 min), two runs of the extracted core (3.1 min), the 32 arbiters (2.2 min), the bias search and the noise runs.
 
 Both convert benches share `benches/whole_circuit.sp` and run with KLU and a forced 5 ps step. Error control with a 20 ps maximum step halved the CPU time but moved the line arrivals at tap 32 and DONE by 2 to 8 ps, so the step stays (design notes). The whole circuit costs about 10 CPU s a simulated ns at that step, so 12 minutes cover about 70 ns, less than the release and the lock. One whole `.ci/run` on a clean clone took 58 minutes (3506 s) on eight cores, with `signoff/anktick.toml` on six cores and `signoff/vernier_array.toml` beside it on two; the extracted array's slow_cold run reached its 40-minute time-out there. The convert times above are CPU times of `signoff sim` runs on a shared machine. `.ci/run` prints `CI time` when it passes.
 
