@@ -129,6 +129,12 @@ end
 let islow_found = i_new
 alterparam islow = $&islow_found
 
+* a current held at a clamp leaves the cells off 62.5 ps, and the offset is not taken there
+if islow_found le 30e-6 | islow_found ge 1e-3
+  let failures = failures + 1
+  echo "arbiter bias search ends at a bound"
+end
+
 * bisection on the launch skew, 24 ps / 2^7 = 0.19 ps
 * the fast cells carry no line load, so the bracket is centred where both nodes arrive together
 reset

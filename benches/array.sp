@@ -93,6 +93,8 @@ tran 5p 10p
 let top = 2 * v(half)[0]
 set low = 0
 set high = "$&top"
+set low_moved = 0
+set high_moved = 0
 set iteration = 0
 while $iteration < 11
   let middle = ($low + $high) / 2
@@ -107,67 +109,95 @@ while $iteration < 11
   let delay = search_fb - search_ref
   if search_fb < 0
     set low = "$&middle"
+    set low_moved = 1
   else
     if delay > 1n
       set low = "$&middle"
+      set low_moved = 1
     else
       set high = "$&middle"
+      set high_moved = 1
     end
   end
   let next = $iteration + 1
   set iteration = "$&next"
 end
 
-* START and STOP launched together at the found bias, after the replica's edge has reached fb
-* so that the lines' kick on the bias buses stays out of the replica delay
-let middle = ($low + $high) / 2
-set found = "$&middle"
-alterparam vctrl = $&middle
-alterparam launch = 2.5n
-reset
-tran 5p 7n
-let tref = -1
-let tfb = -1
-let ts0 = -1
-let tf0 = -1
-let ts32 = -1
-let tf32 = -1
-let tap_s = -1
-let tap_f = -1
-let end_s = -1
-let end_f = -1
-let tdone = -1
-meas tran tref when v(ref)=v(half) rise=1
-meas tran tfb when v(fb)=v(half) rise=1
-meas tran ts0 when v(xarray.s0)=v(half) rise=1
-meas tran tf0 when v(xarray.f0)=v(half) rise=1
-meas tran ts32 when v(xarray.s32)=v(half) rise=1
-meas tran tf32 when v(xarray.f32)=v(half) rise=1
-meas tran tap_s when v(xarray.xstage32.xarbiter.tap_s)=v(half) rise=1
-meas tran tap_f when v(xarray.xstage32.xarbiter.tap_f)=v(half) rise=1
-meas tran end_s when v(xarray.xend.tap_s)=v(half) rise=1
-meas tran end_f when v(xarray.xend.tap_f)=v(half) rise=1
-meas tran tdone when v(done)=v(half) rise=1
-
-let fired = tref gt 0 and tfb gt 0 and ts0 gt 0 and tf0 gt 0 and ts32 gt 0 and tf32 gt 0 and tap_s gt 0 and tap_f gt 0 and end_s gt 0 and end_f gt 0 and tdone gt 0
-if fired
-  let replica = (tfb - tref) * 1e12
-  let full_scale = (tap_s - tap_f) * 1e12
-  let slow_cell = (ts32 - ts0) / 32 * 1e12
-  let fast_cell = (tf32 - tf0) / 32 * 1e12
-  let later = end_s
-  if end_f > end_s
-    let later = end_f
+* a bound that never moved holds the lock outside the range, so the search gives no bias and the
+* full scale is not taken; the last search run's delay is printed in its place
+let last_delay = delay * 1e12
+set bounded = 1
+if $low_moved = 0
+  set bounded = 0
+  echo "array: the search ends at ground, the replica is faster than 1 ns at every bias tried"
+end
+if $high_moved = 0
+  set bounded = 0
+  echo "array: the search ends at the supply, the replica is slower than 1 ns at every bias tried"
+end
+if $bounded = 0
+  if search_fb > 0
+    echo "search_delay_ps = $&last_delay"
   end
-  let done_wait = (tdone - later) * 1e12
-  echo "replica_delay_ps = $&replica"
-  echo "full_scale_ps = $&full_scale"
-  echo "slow_cell_ps = $&slow_cell"
-  echo "fast_cell_ps = $&fast_cell"
-  echo "done_wait_ps = $&done_wait"
-  echo "vctrl_v = $found"
+  echo "array: no full scale off lock"
 else
-  echo "array: a measure at the found bias did not fire, no figures"
+
+  * START and STOP launched together at the found bias, after the replica's edge has reached fb
+  * so that the lines' kick on the bias buses stays out of the replica delay
+  let middle = ($low + $high) / 2
+  set found = "$&middle"
+  alterparam vctrl = $&middle
+  alterparam launch = 2.5n
+  reset
+  tran 5p 7n
+  let tref = -1
+  let tfb = -1
+  let ts0 = -1
+  let tf0 = -1
+  let ts32 = -1
+  let tf32 = -1
+  let tap_s = -1
+  let tap_f = -1
+  let end_s = -1
+  let end_f = -1
+  let tdone = -1
+  meas tran tref when v(ref)=v(half) rise=1
+  meas tran tfb when v(fb)=v(half) rise=1
+  meas tran ts0 when v(xarray.s0)=v(half) rise=1
+  meas tran tf0 when v(xarray.f0)=v(half) rise=1
+  meas tran ts32 when v(xarray.s32)=v(half) rise=1
+  meas tran tf32 when v(xarray.f32)=v(half) rise=1
+  meas tran tap_s when v(xarray.xstage32.xarbiter.tap_s)=v(half) rise=1
+  meas tran tap_f when v(xarray.xstage32.xarbiter.tap_f)=v(half) rise=1
+  meas tran end_s when v(xarray.xend.tap_s)=v(half) rise=1
+  meas tran end_f when v(xarray.xend.tap_f)=v(half) rise=1
+  meas tran tdone when v(done)=v(half) rise=1
+
+  * the row is judged at lock only, the replica within 5 ps of 1 ns
+  let fired = tref gt 0 and tfb gt 0 and ts0 gt 0 and tf0 gt 0 and ts32 gt 0 and tf32 gt 0 and tap_s gt 0 and tap_f gt 0 and end_s gt 0 and end_f gt 0 and tdone gt 0
+  if fired
+    let replica = (tfb - tref) * 1e12
+    let full_scale = (tap_s - tap_f) * 1e12
+    let slow_cell = (ts32 - ts0) / 32 * 1e12
+    let fast_cell = (tf32 - tf0) / 32 * 1e12
+    let later = end_s
+    if end_f > end_s
+      let later = end_f
+    end
+    let done_wait = (tdone - later) * 1e12
+    echo "replica_delay_ps = $&replica"
+    echo "vctrl_v = $found"
+    if abs(replica - 1000) < 5
+      echo "full_scale_ps = $&full_scale"
+      echo "slow_cell_ps = $&slow_cell"
+      echo "fast_cell_ps = $&fast_cell"
+      echo "done_wait_ps = $&done_wait"
+    else
+      echo "array: the replica ends at $&replica ps, not within 5 ps of 1 ns, so no full scale is taken"
+    end
+  else
+    echo "array: a measure at the found bias did not fire, no figures"
+  end
 end
 .endc
 .end

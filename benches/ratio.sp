@@ -140,6 +140,8 @@ save v(half) v(vbn_s) v(vbp_s) v(s2) v(s3) v(s4) v(s5) v(s6) v(f2) v(f3) v(f4) v
 * reached node 6 by the end of a run counts as too slow
 set low = 3e-6
 set high = 300e-6
+set low_moved = 0
+set high_moved = 0
 set iteration = 0
 while $iteration < 16
   let middle = sqrt($low * $high)
@@ -154,11 +156,14 @@ while $iteration < 16
   let cell = (search_last - search_first) / 4
   if search_last lt 0
     set low = "$&middle"
+    set low_moved = 1
   else
     if cell gt 62.5e-12
       set low = "$&middle"
+      set low_moved = 1
     else
       set high = "$&middle"
+      set high_moved = 1
     end
   end
   let next = $iteration + 1
@@ -166,6 +171,17 @@ while $iteration < 16
 end
 let lock = sqrt($low * $high)
 set lock = "$&lock"
+
+* a bound that never moved holds the lock current outside the range, and no figure is taken there
+set bounded = 1
+if $low_moved = 0
+  set bounded = 0
+  echo "ratio: the search ends at its least current, the cell is faster than 62.5 ps at every current tried"
+end
+if $high_moved = 0
+  set bounded = 0
+  echo "ratio: the search ends at its greatest current, the cell is slower than 62.5 ps at every current tried"
+end
 
 * hit and reset edges of both lines at the lock current
 alterparam unit = $lock
@@ -290,47 +306,51 @@ let phase_high = (replica_next_fall - replica_rise) * 1e12
 let phase_low = (replica_rise - replica_fall) * 1e12
 let replica_cell = (replica_rise - replica_r0) / 16 * 1e12
 
-if $lock_fired and $spare_fired gt 0 and $floor_fired
-  let q = $fast_cell / $slow_cell
-  let lsb = $slow_cell - $fast_cell
-  let lsb_odd = $slow_fall - $fast_fall
-  let lsb_even = $slow_rise - $fast_rise
-  let full_scale = 32 * lsb
-  let lock_ua = $lock * 1e6
-  let spare_ratio = $clamp_unit / $lock
-  let slow_reset_minus_hit = $slow_reset - $slow_cell
-  let fast_reset_minus_hit = $fast_reset - $fast_cell
-  echo "q = $&q"
-  echo "slow_cell_ps = $slow_cell"
-  echo "fast_cell_ps = $fast_cell"
-  echo "slow_fall_ps = $slow_fall"
-  echo "slow_rise_ps = $slow_rise"
-  echo "fast_fall_ps = $fast_fall"
-  echo "fast_rise_ps = $fast_rise"
-  echo "lsb_ps = $&lsb"
-  echo "lsb_odd_ps = $&lsb_odd"
-  echo "lsb_even_ps = $&lsb_even"
-  echo "full_scale_est_ps = $&full_scale"
-  echo "lock_current_ua = $&lock_ua"
-  echo "clamp_n_ua = $clamp_n_ua"
-  echo "clamp_p_ua = $clamp_p_ua"
-  echo "current_spare = $&spare_ratio"
-  echo "bus_n_v = $bus_n"
-  echo "bus_p_v = $bus_p"
-  echo "slow_spare_ps = $spare_cell"
-  echo "slow_floor_ps = $slow_floor"
-  echo "fast_floor_ps = $fast_floor"
-  echo "reset_minus_hit_ps = $&slow_reset_minus_hit"
-  echo "fast_reset_minus_hit_ps = $&fast_reset_minus_hit"
+if $bounded = 0
+  echo "ratio: no figures off the lock current"
 else
-  echo "ratio: a measure of the lines at the lock current did not fire, no line figures"
-end
-if replica_fired
-  echo "replica_cell_ps = $&replica_cell"
-  echo "phase_high_ps = $&phase_high"
-  echo "phase_low_ps = $&phase_low"
-else
-  echo "ratio: node 16 of the replica lost a clock phase, no replica figures"
+  if $lock_fired and $spare_fired gt 0 and $floor_fired
+    let q = $fast_cell / $slow_cell
+    let lsb = $slow_cell - $fast_cell
+    let lsb_odd = $slow_fall - $fast_fall
+    let lsb_even = $slow_rise - $fast_rise
+    let full_scale = 32 * lsb
+    let lock_ua = $lock * 1e6
+    let spare_ratio = $clamp_unit / $lock
+    let slow_reset_minus_hit = $slow_reset - $slow_cell
+    let fast_reset_minus_hit = $fast_reset - $fast_cell
+    echo "q = $&q"
+    echo "slow_cell_ps = $slow_cell"
+    echo "fast_cell_ps = $fast_cell"
+    echo "slow_fall_ps = $slow_fall"
+    echo "slow_rise_ps = $slow_rise"
+    echo "fast_fall_ps = $fast_fall"
+    echo "fast_rise_ps = $fast_rise"
+    echo "lsb_ps = $&lsb"
+    echo "lsb_odd_ps = $&lsb_odd"
+    echo "lsb_even_ps = $&lsb_even"
+    echo "full_scale_est_ps = $&full_scale"
+    echo "lock_current_ua = $&lock_ua"
+    echo "clamp_n_ua = $clamp_n_ua"
+    echo "clamp_p_ua = $clamp_p_ua"
+    echo "current_spare = $&spare_ratio"
+    echo "bus_n_v = $bus_n"
+    echo "bus_p_v = $bus_p"
+    echo "slow_spare_ps = $spare_cell"
+    echo "slow_floor_ps = $slow_floor"
+    echo "fast_floor_ps = $fast_floor"
+    echo "reset_minus_hit_ps = $&slow_reset_minus_hit"
+    echo "fast_reset_minus_hit_ps = $&fast_reset_minus_hit"
+  else
+    echo "ratio: a measure of the lines at the lock current did not fire, no line figures"
+  end
+  if replica_fired
+    echo "replica_cell_ps = $&replica_cell"
+    echo "phase_high_ps = $&phase_high"
+    echo "phase_low_ps = $&phase_low"
+  else
+    echo "ratio: node 16 of the replica lost a clock phase, no replica figures"
+  end
 end
 .endc
 .end
