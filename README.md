@@ -104,10 +104,12 @@ On a fresh clone:
 | dll | `benches/dll.sp` | replica, loop and bias with the lines' cells as bus load, 240 cycles from EN, then the lag from VCTRL to every bias bus |
 | dll_enable_pulse | `benches/dll_enable_pulse.sp` | the same circuit locked, EN low from 140 ns for `en_low` (3 or 30 ns), relock (crossing) |
 | dll_pump_skew | `benches/dll_pump_skew.sp` | the same circuit with a copy of the pump whose up current exceeds its down current by `pump_skew` (5% either way, crossing) |
-| array | `benches/array.sp` | the array with the replica locked by a VCTRL search, full scale |
-| stage | `benches/stage.sp` | a replica-locked bias search and three stages, per-stage LSB of an odd and an even stage |
+| array | `benches/array.sp` | the array with the replica locked by a VCTRL search, full scale with the replica within 5 ps of 1 ns |
+| stage | `benches/stage.sp` | a replica-locked bias search, a start stage and two stages of each parity, stage-to-stage LSB sigma of each parity with the replica within 5 ps of 1 ns |
 | arbiter | `benches/arbiter.sp` | odd and even arbiters driven by delay cells, offset search |
 | ratio | `benches/ratio.sp` | two short chains of the line cells on ideal references at the slow line's lock current, q and the current to spare at the clamp |
+
+A bias search that ends at either of its bounds gives no figure, because the lock then lies outside its range, and signoff counts the missing figure as a failure. The stage bench takes each parity's figure as the difference of the LSBs of its two stages divided by the square root of 2, so that the bias copies, which all stages share, leave only the stage-to-stage part. An LSB is the growth of the skew between a stage's arbiter inputs over that of the stage before.
 
 The dll benches share `benches/dll_loop.sp` and add their own enable source and pump. The convert and dll benches write waveforms that `anktick/figures.py` reads, and the lock and code figures are computed by `anktick/measure.py` (tests in `tests/test_measure.py` and `tests/test_figures.py`).
 
@@ -120,9 +122,9 @@ Wall time of one run on one thread, from `signoff sim` runs outside CI while six
 | convert (whole circuit, 185 ns) | 26 min | | | | 12 min |
 | convert_fast (whole circuit, 129 ns) | 18 min | | | 19 min | 10 min |
 | dll (200 ns) | 3.5 min | 4 min | 4 min | 4 min | 4 min |
-| array, schematic | 9 min | 11 min | | 10 min | 4 min |
+| array, schematic | 10 min | 9 min, the search alone (it ends at the supply) | | 10 min | 4 min |
 | array, extracted core | 17 min; 35 min (CI) | 35 min (CI) | | | 4 min |
-| stage, one sample | 36 s | | | | 15 s |
+| stage, one sample (five stages) | 44 s | | | 40 s | 15 s |
 | arbiter, one sample | 10 s | 12 s | | | 9 s |
 
 Both convert benches share `benches/whole_circuit.sp` and run with KLU and a forced 5 ps step. Error control with a 20 ps maximum step halved the CPU time but moved the line arrivals at tap 32 and DONE by 2 to 8 ps, so the step stays (design notes). The whole circuit costs about 10 CPU s a simulated ns at that step, so 12 minutes cover about 70 ns, less than the release and the lock. One whole `.ci/run` on a clean clone took 58 minutes (3506 s) on eight cores, with `signoff/anktick.toml` on six cores and `signoff/vernier_array.toml` beside it on two; the extracted array's slow_cold run reached its 40-minute time-out there. The convert times above are CPU times of `signoff sim` runs on a shared machine. `.ci/run` prints `CI time` when it passes.
