@@ -287,7 +287,7 @@ if failures = 0
   echo "resolve_odd_ps = $&resolve_odd"
   echo "resolve_even_ps = $&resolve_even"
 else
-  echo "arbiter check failed: $&failures wrong or double grants, or grants held after release"
+  echo "arbiter check failed: $&failures of the faults above, so no offset is taken"
 end
 .endc
 
