@@ -17,6 +17,9 @@ ibias vdd ibias 20u
 rbias vdd ibias 5meg
 cbias vdd ibias 0.5p
 xbias vctrl ibias vpark vbn_cp vbn_r vbp_r vbn_s vbp_s vbn_f vbp_f vdd 0 mirror_bias
+* the operating point failed at ibias on one fast_cold sample at vctrl 0.423 V (gmin, source
+* stepping and the transient start all stopped), and a start near the diode's level cures it
+.nodeset v(ibias)=0.35
 
 * replica clock path on its own buses, as in the array
 * the input cell passes the clock's falling edge as a rising hit, so node 0 and node 16 rise
