@@ -124,7 +124,7 @@ Wall time of one run on one thread, from `signoff sim` runs outside CI while six
 | dll (200 ns) | 3.5 min | 4 min | 4 min | 4 min | 4 min |
 | array, schematic | 10 min | 9 min, the search alone (it ends at the supply) | | 10 min | 4 min |
 | array, extracted core | 17 min; 35 min (CI) | 35 min (CI) | | | 4 min |
-| stage, one sample (five stages) | 44 s | | | 40 s | 15 s |
+| stage, one sample (five stages) | 41 to 44 s | 29 to 40 s, the search alone (it ends at the supply) | 41 s | 43 s | 15 s |
 | arbiter, one sample | 10 s | 12 s | | | 9 s |
 
 Both convert benches share `benches/whole_circuit.sp` and run with KLU and a forced 5 ps step. Error control with a 20 ps maximum step halved the CPU time but moved the line arrivals at tap 32 and DONE by 2 to 8 ps, so the step stays (design notes). The whole circuit costs about 10 CPU s a simulated ns at that step, so 12 minutes cover about 70 ns, less than the release and the lock. One whole `.ci/run` on a clean clone took 58 minutes (3506 s) on eight cores, with `signoff/anktick.toml` on six cores and `signoff/vernier_array.toml` beside it on two; the extracted array's slow_cold run reached its 40-minute time-out there. The convert times above are CPU times of `signoff sim` runs on a shared machine. `.ci/run` prints `CI time` when it passes.
