@@ -127,11 +127,13 @@ On a fresh clone:
 | dll | `benches/dll.sp` | replica, loop and bias with the lines' cells as bus load, 240 cycles from EN, then the lag from VCTRL to every bias bus |
 | dll_enable_pulse | `benches/dll_enable_pulse.sp` | the same circuit locked, EN low from 140 ns for `en_low` (3 or 30 ns), relock (crossing) |
 | dll_pump_skew | `benches/dll_pump_skew.sp` | the same circuit with a copy of the pump whose up current exceeds its down current by `pump_skew` (5% either way, crossing) |
-| array | `benches/array.sp` | the array with the replica locked by a VCTRL search, full scale |
-| stage | `benches/stage.sp` | a replica-locked bias search and three stages, per-stage LSB of an odd and an even stage |
+| array | `benches/array.sp` | the array with the replica locked by a VCTRL search, full scale with the replica within 5 ps of 1 ns |
+| stage | `benches/stage.sp` | a replica-locked bias search, a start stage and two stages of each parity, stage-to-stage LSB sigma of each parity with the replica within 5 ps of 1 ns |
 | arbiter | `benches/arbiter.sp` | odd and even arbiters driven by delay cells, offset search |
 | ratio | `benches/ratio.sp` | two short chains of the line cells on ideal references at the slow line's lock current, q and the current to spare at the clamp |
 | model | `anktick/model_bench.py` with the decks in `benches/model/` | its own block runs at the corner, then the error model's code density: DNL, end-point INL, jitter, and at typical the mean transfer against the extracted core |
+
+A bias search that ends at either of its bounds gives no figure, because the lock then lies outside its range, and signoff counts the missing figure as a failure. The stage bench takes each parity's figure as the difference of the LSBs of its two stages divided by the square root of 2, so that the bias copies, which all stages share, leave only the stage-to-stage part. An LSB is the growth of the skew between a stage's arbiter inputs over that of the stage before.
 
 The dll benches share `benches/dll_loop.sp` and add their own enable source and pump. The convert and dll benches write waveforms that `anktick/figures.py` reads, and the lock and code figures are computed by `anktick/measure.py` (tests in `tests/test_measure.py` and `tests/test_figures.py`). The convert benches also record START, DONE and T[1..32] (`convert_thermometer.txt`), from which `t_setup_ps` is the least time, over their eight conversions, from the last transition of any T[k] to the DONE rise that registers it, and `t_hold_ps` the least time from that rise to the next transition of any T[k], both at mid-rail. A conversion without one DONE rise, or with a bit away from both rails when DONE rises, fails the bench.
 
@@ -148,9 +150,9 @@ CPU time of one run on one thread, from `signoff sim` runs outside CI while six 
 | convert (whole circuit, 185 ns) | 33 min | 31 min | 32 min | 35 min | 12 min |
 | convert_fast (whole circuit, 129 ns) | 23 min | 21 min | 21 min | 24 min | 10 min |
 | dll (200 ns) | 3.5 min | 4 min | 4 min | 4 min | 4 min |
-| array, schematic | 9 min | 11 min | | 10 min | 4 min |
+| array, schematic | 10 min | 9 min, the search alone (it ends at the supply) | | 10 min | 4 min |
 | array, extracted core | 17 min; 35 min (CI) | 35 min (CI) | | | 4 min |
-| stage, one sample | 36 s | | | | 15 s |
+| stage, one sample (five stages) | 41 to 44 s | 29 to 40 s, the search alone (it ends at the supply) | 41 s | 43 s | 15 s |
 | arbiter, one sample | 10 s | 12 s | | | 9 s |
 | model (its own block runs and the code density) | 8.7 min | 0.5 min, no figure | no figure | 3.6 min | 8 min |
 | encoder (Icarus) | 2 s, no corners | | | | |
