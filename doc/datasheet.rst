@@ -107,14 +107,14 @@ the same circuit outside CI. Both run the same decks with the same seeds.
      - run
    * - LSB, full scale / 32
      - 14.7 to 16.6 ps
-     - 15.5 / 15.7 / none / 17.0 ps
+     - 15.5 / none / none / 17.0 ps
      - schematic
-     - array (CI)
+     - array (sim)
    * - full scale
      - 470 to 530 ps
-     - 497 / 501 / no operating point / 543 ps
+     - 497 / none, search at the supply / no operating point (CI) / 543 ps
      - schematic
-     - array (CI)
+     - array (sim)
    * - full scale, drawn core
      - 470 to 530 ps
      - 550 / 612 / not finished / voided after 615 ps
@@ -166,11 +166,11 @@ the same circuit outside CI. Both run the same decks with the same seeds.
      - 3.33 LSB
      - model against extracted
      - model (sim)
-   * - per-stage LSB sigma, odd / even stages, 20 samples
+   * - per-stage LSB sigma, stage to stage, odd / even stages, 20 samples
      - 1.5 ps
-     - 2.89 / 2.16 / 2.03 / 3.47 ps; 1.83 / 2.24 / 1.96 / 1.58 ps
+     - 2.29 / none / not run / 2.63 ps; 2.02 / none / not run / 1.90 ps
      - schematic
-     - stage (CI)
+     - stage (sim)
    * - arbiter offset sigma, odd / even, 20 samples
      - 2 ps
      - 2.06 / 2.10 / 1.91 / 1.81 ps; 1.81 / 2.66 / 2.81 / 1.22 ps

@@ -1166,3 +1166,34 @@ tree's insertion delay (0.36 ns at slow) closes a window that short. The routed 
 setup and hold even then. The flow now times T with the window that the convert bench measured
 at the slow and fast corners (0.35 ns before and 1.7 ns after the DONE rise), and no longer
 logs the miss.
+
+Searches that end at a bound
+----------------------------
+
+At slow_hot the array bench's VCTRL search ended at the supply with the replica at 1016.8 ps,
+and the bench still printed a full scale of 501 ps, while the stage bench took figures with the
+replica up to 20 ps off one period (CI). A bisection whose bound never moves converges on that
+bound and reports it as a bias. Every bias search (array, stage, ratio and arbiter benches) now
+records whether each bound moved and gives no figure when one did not, and the array and stage
+benches print their figures only with the replica within 5 ps of 1 ns. At slow_hot both now give
+no figure (replica 1015 and 1022 ps at the supply, ``signoff sim``). The stage search's old
+floor of 0.4 V lay just under the fast_cold lock (403 to 429 mV), so it now spans ground to the
+supply in seven halvings and interpolates its last bracket, which put the replica within 1.2 ps
+of 1 ns in every sample. One fast_cold stage sample then found no operating point at VCTRL
+0.423 V (gmin and source stepping and the transient start all stopped at the IBIAS node), and
+a bench ``.nodeset`` of that node at its diode's level cures it without moving the typical
+figures.
+
+Stage-to-stage sigma
+--------------------
+
+The per-stage LSB sigma counted the copy error of the fast line's bias, which every stage
+shares and which belongs to the full scale as a gain error. The stage bench now runs a start
+stage and two stages of each parity on one bias search, and takes each parity's figure as the
+difference of its two stages' LSBs divided by the square root of 2. At typical (20 samples,
+schematic, ``signoff sim``) this reads 2.29 ps odd and 2.02 ps even, against 2.75 and 2.90 ps for
+single odd stages and 1.85 and 2.04 ps for single even ones in the same runs, so the common part
+is about 1.7 ps on odd stages and too small to show on even ones. At fast_cold it reads 2.63 and
+1.90 ps. The mean LSB depends on the stage's position (15.9, 18.4, 13.6 and 15.5 ps for stages 2
+to 5 at typical, 15.6, 20.9, 12.2 and 16.5 ps at fast_cold). It does not enter the sigma, and its
+cause is not found yet.

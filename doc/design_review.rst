@@ -213,3 +213,21 @@ belongs to a part that is not built yet. Planned items are listed in ``signoff/p
      - done: ``convert_fast`` has its own bench. Not met: convert took 34 and convert_fast 29
        CPU minutes at typical (``signoff sim`` outside CI), against 12 and 10, and no means that
        kept the line arrivals within 0.2 ps came close (design notes).
+   * - R21
+     - The array bench's VCTRL search ended at the supply at slow_hot with the replica at
+       1016.8 ps and still printed a full scale, and the stage bench took figures with the
+       replica up to 20 ps off one period.
+     - serious
+     - Every bias search fails when it ends at a bound, and block figures are printed only with
+       the replica within 5 ps of 1 ns.
+     - done: array, stage, ratio and arbiter benches; at slow_hot the array and stage benches
+       now give no figure (``signoff sim``).
+   * - R22
+     - The per-stage LSB sigma counted the fast line's bias copy error, which all 32 stages
+       share.
+     - serious
+     - The stage bench takes the difference of two stages of the same parity in one sample,
+       divided by the square root of 2.
+     - done: 2.29 ps odd and 2.02 ps even at typical, 20 samples (stage, ``signoff sim``).
+       The seeded full-scale spread of the array with its bias is still the run of ``make
+       crossings`` recorded in the design notes.

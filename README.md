@@ -33,9 +33,9 @@ Every row of the specification with its figure, from `signoff sim` runs of the c
 | conversion_lock | at most 200 cycles | 65 typical, 69 fast_cold; no lock at slow_hot and slow_cold (CI) | schematic | convert, every corner | pending |
 | power | at most 3 mW, typical | 6.72 mW | schematic | convert, typical | pending |
 | conversion_250msps (stretch) | at most 1 LSB | 0 typical (codes 2 6 10 14 18 22 26 29, lock in 65 cycles), 0.48 slow_hot, 0.56 slow_cold, 0.78 fast_cold (CI) | schematic | convert_fast, every corner | printed |
-| full_scale | 470 to 530 ps | 497 typical, 501 slow_hot, 543 fast_cold; no operating point at slow_cold (CI) | schematic | array, every corner | pending |
-| full_scale (drawn core) | 470 to 530 ps | 550 typical, 612 slow_hot; slow_cold not finished in 40 minutes, fast_cold voided by an ngspice error after printing 615 (CI) | extracted | array in `signoff/vernier_array.toml`, every corner | pending |
-| lsb_sigma | at most 1.5 ps, 20 samples | 2.89 typical, 2.16 slow_hot (14 samples gave a figure), 2.03 slow_cold, 3.47 fast_cold (CI) | schematic | stage, every corner | pending |
+| full_scale | 470 to 530 ps | 497 typical, 543 fast_cold (`signoff sim`); no figure at slow_hot, where the search ends at the supply (replica 1015 ps); no operating point at slow_cold (CI) | schematic | array, every corner | pending |
+| full_scale (drawn core) | 470 to 530 ps | 550 typical; 612 slow_hot with the replica off lock, which the bench now refuses; slow_cold not finished in 40 minutes, fast_cold voided by an ngspice error after printing 615 (CI) | extracted | array in `signoff/vernier_array.toml`, every corner | pending |
+| lsb_sigma | at most 1.5 ps, 20 samples | stage to stage: 2.29 typical, 2.63 fast_cold (`signoff sim`); no figure at slow_hot, where the search ends at the supply | schematic | stage, every corner | pending |
 | arbiter_offset_sigma | at most 2 ps, 20 samples | 2.06 typical, 2.10 slow_hot, 1.91 slow_cold, 1.81 fast_cold | schematic | arbiter, every corner | pending |
 | dll_lock | at most 200 cycles | 79 typical, 70 fast_cold; no lock at slow_hot, slow_cold | schematic | dll, every corner | pending |
 | dll_monotonic | 1 | 1 typical, fast_cold; 0 slow_hot, slow_cold | schematic | dll, every corner | pending |
@@ -68,7 +68,7 @@ At 250 MS/s (convert_fast, schematic, `signoff sim` runs outside CI) the hold sh
 
 While START and STOP fall, the fast line's reset edge overtakes the slow line's, so losing arbiters from tap 8 (fast_cold) to tap 18 (slow_cold) up, fewer at the later stops, see the slow input high alone and raise T[k] between 0.7 and 3.0 ns after START falls, for 70 to 450 ps at typical (convert, every corner). DONE registers T only on its rise, so the codes are unaffected, but T is not a clean output after START falls.
 
-Project rows hold the even stages to the same limits as the odd ones: `lsb_sigma_even` reads 1.83, 2.24, 1.96 and 1.58 ps at typical, slow_hot, slow_cold and fast_cold (CI), and `arbiter_offset_sigma_even` 1.81, 2.66, 2.81 and 1.22 ps at typical, slow_hot, slow_cold and fast_cold.
+Project rows hold the even stages to the same limits as the odd ones: `lsb_sigma_even` reads 2.02 and 1.90 ps stage to stage at typical and fast_cold (stage, `signoff sim`), and `arbiter_offset_sigma_even` 1.81, 2.66, 2.81 and 1.22 ps at typical, slow_hot, slow_cold and fast_cold.
 
 The slow corners (ss, 1.08 V) do not lock, although the codes there stay within 0.56 LSB (convert, schematic, CI) because the replica rests within about 5% of one period at the clamp. There the mirror's p reference takes 0.79 V of the supply at the clamp and leaves the V-to-I in triode, so the replica's least delay is 1.05 ns at slow_hot (dll, schematic, CI). A mirror with a quarter-density master brought it to 941 ps at slow_cold (dll, schematic, `signoff sim` on a branch), but the loop gain at ss is then 12 to 15 times smaller than at typical, because the cell's current-independent delay is about 84% of the slow-cell delay there, and no fixed loop gain locked ss within 200 cycles without overshooting at typical (design notes). The DLL alone draws 5.7 mW at typical, because the 17 replica nodes of about 80 fF switch at 1 GHz and the reference branches copy whole cell fingers. `doc/design_notes.rst` records the attempts.
 
