@@ -117,7 +117,7 @@ the same circuit outside CI. Both run the same decks with the same seeds.
      - array (sim)
    * - full scale, drawn core
      - 470 to 530 ps
-     - 550 / 612 / not finished / voided after 615 ps
+     - 550 / 612 off lock, which the bench now refuses / not finished / voided after 615 ps
      - extracted
      - array in the drawn core's configuration (CI)
    * - code error against the end-point line, 100 MS/s
