@@ -7,6 +7,7 @@ from anktick.model import STAGES
 
 PERIOD_PS = 1000.0
 LOCK_WINDOW_PS = 5.0
+SENSITIVITY_SPAN_PS = 2.0
 BOLTZMANN = 1.380649e-23
 
 RECORD = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S.*?)\s*$")
@@ -143,6 +144,36 @@ def at_one_period(runs):
     measures_a = np.asarray(measures_a, dtype=float)
     measures_b = np.asarray(measures_b, dtype=float)
     return measures_a + weight * (measures_b - measures_a)
+
+
+def sensitivity(runs, least_span_ps=SENSITIVITY_SPAN_PS):
+    """Change of each measure a picosecond of replica delay, from the two runs nearest one period.
+    runs are (replica_ps, measures) pairs, and the two must lie far enough apart that the slope is
+    not the measures' own rounding."""
+    if len(runs) < 2:
+        raise ValueError("a sensitivity needs two runs")
+    ordered = sorted(runs, key=lambda run: abs(run[0] - PERIOD_PS))
+    (replica_a, measures_a), (replica_b, measures_b) = ordered[:2]
+    measures_a = np.asarray(measures_a, dtype=float)
+    measures_b = np.asarray(measures_b, dtype=float)
+    if measures_a.shape != measures_b.shape or measures_a.size == 0:
+        raise ValueError("the runs hold different measures")
+    if abs(replica_b - replica_a) < least_span_ps:
+        raise ValueError(f"the replicas of the two runs lie {abs(replica_b - replica_a):.2f} ps apart, "
+                         f"under {least_span_ps} ps")
+    return (measures_b - measures_a) / (replica_b - replica_a)
+
+
+def corrected_to_one_period(replica_ps, measures, slope, window_ps=LOCK_WINDOW_PS):
+    """One run's measures moved to a replica of exactly one period along a slope measured on other
+    runs. The run must lie within the lock window."""
+    measures = np.asarray(measures, dtype=float)
+    slope = np.asarray(slope, dtype=float)
+    if measures.shape != slope.shape:
+        raise ValueError("the run and the slope hold different measures")
+    if not abs(replica_ps - PERIOD_PS) <= window_ps:
+        raise ValueError(f"the replica is {replica_ps:.2f} ps, not within {window_ps} ps of one period")
+    return measures + (PERIOD_PS - replica_ps) * slope
 
 
 def noise_rms(frequency_hz, density_v2_per_hz):

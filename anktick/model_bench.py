@@ -63,7 +63,7 @@ class Simulator:
         lines.append(f".option seed={seed}")
         return "\n".join(lines) + "\n"
 
-    def deck(self, name, body, parameters=None, upper=(), seed=None, extracted=False):
+    def deck(self, name, body, parameters=None, upper=(), seed=None, extracted=False, options=()):
         title, _, rest = body.partition("\n")
         parts = [title, self.header(seed), f".include {self.netlist_path}"]
         for file_name in upper:
@@ -77,6 +77,8 @@ class Simulator:
         parts.append(body)
         for key, value in (parameters or {}).items():
             parts.append(f".param {key}={value}")
+        for option in options:
+            parts.append(f".option {option}")
         parts.append(".end\n")
         path = self.workdir / f"{name}.sp"
         path.write_text("\n".join(parts))
@@ -130,13 +132,21 @@ def replica_search(simulator):
 
 LAUNCH_NS = 2.9
 LINE_NS = 2.25
+PROBE_NS = 0.2
 
 
-def array_run(simulator, name, vctrl, seed=None, extracted=False):
-    """Replica delay and the hit's arrival at every line node, from one run at one VCTRL."""
+def array_run(simulator, name, vctrl, seed=None, extracted=False, probe=False):
+    """Replica delay and the hit's arrival at every line node, from one run at one VCTRL.
+    A probe stops after the replica's second edge and launches no hit, and gives no arrivals."""
     parameters = {"vctrl": f"{vctrl:.6f}", "launch": f"{LAUNCH_NS}n", "stop_time": f"{LAUNCH_NS + LINE_NS}n"}
+    if probe:
+        parameters.update(launch=f"{2 * (LAUNCH_NS + LINE_NS)}n", stop_time=f"{LAUNCH_NS + PROBE_NS}n")
     upper = EXTRACTED_UPPER if extracted else SCHEMATIC_UPPER
-    deck = simulator.deck(name, (BENCHES / "array.sp").read_text(), parameters, upper, seed, extracted)
+    # the schematic array's operating point fails both kinds of gmin stepping and ends in source
+    # stepping, 25 s of a 55 s run, while plain Newton finds the same point in 7 s; the drawn core
+    # passes dynamic gmin stepping, and plain Newton fails there
+    options = () if extracted else ("gminsteps=0",)
+    deck = simulator.deck(name, (BENCHES / "array.sp").read_text(), parameters, upper, seed, extracted, options)
     simulator.run(deck)
     wave = read_columns(simulator.workdir / "array.txt")
     half = simulator.supply / 2
@@ -144,6 +154,8 @@ def array_run(simulator, name, vctrl, seed=None, extracted=False):
     ref = linearity.first_crossing(wave["time"], wave["ref"], half, True, count=2)
     fb = linearity.first_crossing(wave["time"], wave["fb"], half, True, count=2)
     launch = LAUNCH_NS * 1e-9
+    if probe:
+        return (fb - ref) * 1e12, None
     if fb > launch:
         raise SimulationError(f"{name}: the replica edge reaches fb after the launch")
     slow, fast = linearity.line_arrivals(wave, half, launch)
@@ -168,7 +180,11 @@ def clean(name):
 ARBITERS = 32
 BRACKET_PS = 10.0
 BISECTIONS = 5
-DECIDE_NS = 0.45
+# the centre run must see every arrival, and the nands are read a fixed time after the latest one;
+# a fixed 0.45 ns came 30 ps after the arrivals at slow_cold, before any arbiter had resolved, and
+# every bisection ran to the bracket's edge, and 0.11 ns after still left three there
+ARRIVE_NS = 0.47
+DECIDE_AFTER_NS = 0.2
 
 
 def arbiter_deck_body():
@@ -210,13 +226,17 @@ def arbiter_deck_body():
               "let supply = @vvdd[dc]", "let half = supply / 2",
               f"let centre = vector({ARBITERS}) * 0", f"let low = vector({ARBITERS}) * 0",
               f"let high = vector({ARBITERS}) * 0", f"let middle = vector({ARBITERS}) * 0",
+              f"let latest = vector({2 * ARBITERS}) * 0", "let decide = 0", "let stop = 0",
               "let n = 0", "let launch = 0", "let nand_s = 0", "let nand_f = 0", "",
               "* skew at which both nodes of each arbiter arrive together",
-              f"tran 10p {DECIDE_NS + 0.02:g}n"]
+              f"tran 10p {ARRIVE_NS:g}n"]
     for i in range(ARBITERS):
         lines += [f"meas tran arrive_s when v(s{i})=$&half {edge(i)}=1",
                   f"meas tran arrive_f when v(f{i})=$&half {edge(i)}=1",
-                  f"let centre[{i}] = arrive_s - arrive_f"]
+                  f"let centre[{i}] = arrive_s - arrive_f",
+                  f"let latest[{2 * i}] = arrive_s", f"let latest[{2 * i + 1}] = arrive_f"]
+    lines += [f"let decide = vecmax(latest) + {DECIDE_AFTER_NS}e-9", "let stop = decide + 20e-12",
+              "echo decide_s = $&decide"]
     lines += [f"let low = centre - {BRACKET_PS}e-12", f"let high = centre + {BRACKET_PS}e-12", "",
               f"* bisection on each STOP launch, {2 * BRACKET_PS:g} ps / 2^{BISECTIONS}",
               "* the nands are read in place of the grants, since their sign is set long before a close call resolves",
@@ -225,10 +245,10 @@ def arbiter_deck_body():
         first, second = idle(i)
         lines += [f"  let launch = 100e-12 + middle[{i}]",
                   f"  alter @vstop{i}[pulse] = [ {first} {second} $&launch 50p 50p 0.8n 10n ]"]
-    lines += [f"  tran 10p {DECIDE_NS + 0.02:g}n"]
+    lines += ["  tran 10p $&stop"]
     for i in range(ARBITERS):
-        lines += [f"  meas tran nand_s find v(xarbiter{i}.q_s) at={DECIDE_NS}n > /dev/null",
-                  f"  meas tran nand_f find v(xarbiter{i}.q_f) at={DECIDE_NS}n > /dev/null",
+        lines += [f"  meas tran nand_s find v(xarbiter{i}.q_s) at=$&decide > /dev/null",
+                  f"  meas tran nand_f find v(xarbiter{i}.q_f) at=$&decide > /dev/null",
                   "  if nand_f - nand_s gt 0", f"    let high[{i}] = middle[{i}]", "  else",
                   f"    let low[{i}] = middle[{i}]", "  end"]
     # arrivals move with the launch, so the fast node's lead over the slow node at the flip is the
@@ -243,12 +263,20 @@ def arbiter_offsets(simulator, vctrl, seed):
     """Offsets of 16 odd and 16 even arbiters in one mismatch sample."""
     deck = simulator.deck("arbiters", arbiter_deck_body(), {"vctrl": f"{vctrl:.6f}"}, ["input_buffer.sp"], seed)
     log = simulator.run(deck)
-    offsets = np.asarray(linearity.records(log, ["offsets_ps"])["offsets_ps"])
-    if offsets.shape != (ARBITERS,):
-        raise ValueError("arbiters: the offset record is not 32 long")
-    if np.any(np.abs(offsets) > BRACKET_PS - BRACKET_PS / 2 ** BISECTIONS):
-        raise ValueError("arbiters: a flip lies at the edge of its skew bracket")
+    offsets = checked_offsets(linearity.records(log, ["offsets_ps"])["offsets_ps"])
     return offsets[: ARBITERS // 2], offsets[ARBITERS // 2:]
+
+
+def checked_offsets(offsets):
+    """The 32 offsets, none of them at the last step inside either end of its skew bracket, where an
+    arbiter that never flipped ends up."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.shape != (ARBITERS,):
+        raise ValueError(f"arbiters: the offset record is not {ARBITERS} long")
+    edge = BRACKET_PS - BRACKET_PS / 2 ** BISECTIONS
+    if not np.all(np.abs(offsets) < edge - 1e-9):
+        raise ValueError("arbiters: a flip lies at the edge of its skew bracket")
+    return offsets
 
 
 # cell jitter
@@ -294,10 +322,17 @@ ARRAY_RUNS = 3
 MAX_STEP_V = 0.1
 
 
-def locked_array(simulator, name, vctrl, slope, seed=None, extracted=False):
+def locked_array(simulator, name, vctrl, slope, seed=None, extracted=False, probe=False, sensitivity=None):
     """Line arrivals with the replica at exactly one period: runs at VCTRL and at secant steps from it,
-    interpolated between the two nearest one period. The nearer must be within the lock window."""
+    interpolated between the two nearest one period. The nearer must be within the lock window.
+    With probe, the first run only reads the replica, for a core whose lock lies far from VCTRL.
+    With a sensitivity of the arrivals to the replica, measured on another array, the first whole run
+    within the lock window is moved along it to one period and ends the search."""
     runs = []
+    if probe:
+        replica, _ = array_run(simulator, f"{name}_probe", vctrl, seed, extracted, probe=True)
+        print(f"{name}: probe replica {replica:.2f} ps at {vctrl:.5f} V", file=sys.stderr)
+        vctrl += secant_step(name, replica, slope)
     for index in range(ARRAY_RUNS):
         replica, arrivals = array_run(simulator, f"{name}_{index}", vctrl, seed, extracted)
         print(f"{name}: replica {replica:.2f} ps at {vctrl:.5f} V", file=sys.stderr)
@@ -305,19 +340,25 @@ def locked_array(simulator, name, vctrl, slope, seed=None, extracted=False):
         error = replica - linearity.PERIOD_PS
         if abs(error) < LOCK_STEP_PS and index == 0:
             break
+        if sensitivity is not None and abs(error) < linearity.LOCK_WINDOW_PS:
+            return linearity.corrected_to_one_period(replica, arrivals, sensitivity), replica, runs
         if index > 0 and min(abs(run[1] - linearity.PERIOD_PS) for run in runs) < linearity.LOCK_WINDOW_PS:
             break
         if index > 0:
             (v_a, r_a, _), (v_b, r_b, _) = runs[-2:]
             if r_b != r_a and v_b != v_a:
                 slope = (r_b - r_a) / (v_b - v_a)
-        step = -error / slope
-        if slope >= 0 or abs(step) > MAX_STEP_V:
-            raise ValueError(f"{name}: the replica at {replica:.1f} ps asks for a VCTRL step of {step * 1e3:.1f} mV")
-        vctrl += step
+        vctrl += secant_step(name, replica, slope)
     arrivals = linearity.at_one_period([(run[1], run[2]) for run in runs])
     nearest = min(runs, key=lambda run: abs(run[1] - linearity.PERIOD_PS))
-    return arrivals, nearest[1], len(runs)
+    return arrivals, nearest[1], runs
+
+
+def secant_step(name, replica, slope):
+    step = -(replica - linearity.PERIOD_PS) / slope
+    if slope >= 0 or abs(step) > MAX_STEP_V:
+        raise ValueError(f"{name}: the replica at {replica:.1f} ps asks for a VCTRL step of {step * 1e3:.1f} mV")
+    return step
 
 
 def by_stage(odd, even):
@@ -360,11 +401,12 @@ def measure(simulator):
     # stage LSBs and arbiter offsets, one mismatch sample each
     offset_odd, offset_even = arbiter_offsets(simulator, vctrl, ARBITER_SEED)
     arrivals, replica, runs = locked_array(simulator, "array_mismatch", vctrl, slope, ARRAY_SEED)
+    mismatch_runs = [(run[1], run[2]) for run in runs]
     lsb = linearity.stage_lsbs(arrivals[: model.STAGES], arrivals[model.STAGES:])
     offsets = by_stage(offset_odd, offset_even)
     levels = model.thresholds(lsb, offsets)
     figures["replica_delay_ps"] = replica
-    figures["array_runs"] = runs
+    figures["array_runs"] = len(runs)
     figures["lsb_odd_mean_ps"] = lsb[0::2].mean()
     figures["lsb_odd_sigma_ps"] = lsb[0::2].std(ddof=1)
     figures["lsb_even_mean_ps"] = lsb[1::2].mean()
@@ -397,14 +439,22 @@ def measure(simulator):
         nominal_lsb = linearity.stage_lsbs(nominal[: model.STAGES], nominal[model.STAGES:])
         mean_levels = model.parity_levels(nominal_lsb[0::2].mean(), nominal_lsb[1::2].mean(),
                                           offset_odd.mean(), offset_even.mean())
-        drawn, drawn_replica, drawn_runs = locked_array(simulator, "array_extracted", vctrl, slope, extracted=True)
+        # the drawn replica runs about 80 ps slow at the schematic lock, so a probe reads it first, and
+        # the one whole run near lock moves to one period along the mismatch array's sensitivity
+        try:
+            sensitivity = linearity.sensitivity(mismatch_runs)
+        except ValueError as error:
+            print(f"array_extracted: no sensitivity, {error}; interpolating between whole runs", file=sys.stderr)
+            sensitivity = None
+        drawn, drawn_replica, drawn_runs = locked_array(simulator, "array_extracted", vctrl, slope, extracted=True,
+                                                        probe=True, sensitivity=sensitivity)
         drawn_levels = linearity.stage_lsbs(drawn[: model.STAGES], drawn[model.STAGES:]).cumsum()
         drawn_levels += by_stage(np.full(16, offset_odd.mean()), np.full(16, offset_even.mean()))
         figures["transfer_error_lsb"] = model.transfer_error_lsb(mean_levels, drawn_levels)
         figures["nominal_full_scale_ps"] = nominal_lsb.sum()
         figures["extracted_full_scale_ps"] = drawn[model.STAGES - 1] - drawn[-1]
         figures["extracted_replica_delay_ps"] = drawn_replica
-        figures["extracted_runs"] = drawn_runs
+        figures["extracted_runs"] = len(drawn_runs)
         write_csv(simulator.workdir / "transfer.csv", ["stage", "model_ps", "extracted_ps"],
                   zip(range(1, model.STAGES + 1), mean_levels.tolist(), drawn_levels.tolist()))
     return figures

@@ -5,7 +5,7 @@ import pytest
 
 from anktick import linearity, model
 from anktick.model import LSB_PS, STAGES
-from anktick.model_bench import Simulator, by_stage, read_columns
+from anktick.model_bench import Simulator, by_stage, checked_offsets, read_columns
 
 
 def ideal_levels():
@@ -221,6 +221,64 @@ def test_replica_outside_the_lock_window_fails():
         linearity.at_one_period([(1006.0, [1.0]), (1012.0, [2.0])])
     with pytest.raises(ValueError):
         linearity.at_one_period([])
+
+
+
+# sensitivity and correction to one period
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sensitivity_of_two_runs(order):
+    runs = [(1015.0, [30.0, -15.0]), (999.0, [22.0, -7.0])][::order]
+    assert np.allclose(linearity.sensitivity(runs), [0.5, -0.5])
+
+
+def test_sensitivity_uses_the_two_runs_nearest_one_period():
+    runs = [(1080.0, [0.0]), (1004.0, [8.0]), (998.0, [5.0])]
+    assert linearity.sensitivity(runs)[0] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("runs", [[], [(1004.0, [1.0])], [(1001.0, [1.0]), (999.5, [2.0])],
+                                  [(1004.0, [1.0]), (996.0, [1.0, 2.0])], [(1004.0, []), (996.0, [])]])
+def test_sensitivity_of_too_few_close_or_unequal_runs_fails(runs):
+    with pytest.raises(ValueError):
+        linearity.sensitivity(runs)
+
+
+@pytest.mark.parametrize("replica, expected", [(1004.0, [98.0, 201.0]), (997.0, [101.5, 199.25])])
+def test_run_moved_to_one_period_along_a_slope(replica, expected):
+    # a slow replica moves the arrivals back, a fast one forward
+    measures = [100.0, 200.0]
+    assert np.allclose(linearity.corrected_to_one_period(replica, measures, [0.5, -0.25]), expected)
+
+
+@pytest.mark.parametrize("replica, measures, slope", [(1006.0, [1.0], [0.5]), (993.0, [1.0], [0.5]),
+                                                      (float("nan"), [1.0], [0.5]), (1001.0, [1.0, 2.0], [0.5])])
+def test_correction_outside_the_lock_window_or_of_unequal_measures_fails(replica, measures, slope):
+    with pytest.raises(ValueError):
+        linearity.corrected_to_one_period(replica, measures, slope)
+
+
+
+# arbiter offsets
+
+def test_offsets_inside_their_bracket_pass():
+    offsets = np.linspace(-9.0625, 9.0625, 32)
+    assert np.array_equal(checked_offsets(offsets.tolist()), offsets)
+
+
+@pytest.mark.parametrize("edge", [-9.6875, 9.6875])
+def test_offset_at_either_edge_of_its_bracket_fails(edge):
+    # an arbiter that never flips ends its bisection on the last step inside the bracket
+    offsets = np.zeros(32)
+    offsets[7] = edge
+    with pytest.raises(ValueError):
+        checked_offsets(offsets)
+
+
+@pytest.mark.parametrize("offsets", [np.zeros(31), np.zeros(33), np.full(32, np.nan), []])
+def test_missing_or_garbled_offsets_fail(offsets):
+    with pytest.raises(ValueError):
+        checked_offsets(offsets)
 
 
 # search

@@ -3,6 +3,11 @@ model bench: one run of the stage array at a given VCTRL, every line node writte
 .param vctrl=0.6 launch=2.9n stop_time=5.15n
 .csparam stop_time={stop_time}
 
+* A 1 Tohm shunt on every node lets source stepping finish where the schematic array's operating
+* point at slow_cold and 1.052 V otherwise failed in every gmin and source step, with gear or more
+* iterations too, and it cleared a singular matrix warning at vbn_s in a run of the drawn core.
+.option rshunt=1e12
+
 vvdd vdd 0 {vdd}
 vhalf half 0 {vdd/2}
 

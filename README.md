@@ -135,7 +135,7 @@ On a fresh clone:
 
 The dll benches share `benches/dll_loop.sp` and add their own enable source and pump. The convert and dll benches write waveforms that `anktick/figures.py` reads, and the lock and code figures are computed by `anktick/measure.py` (tests in `tests/test_measure.py` and `tests/test_figures.py`). The convert benches also record START, DONE and T[1..32] (`convert_thermometer.txt`), from which `t_setup_ps` is the least time, over their eight conversions, from the last transition of any T[k] to the DONE rise that registers it, and `t_hold_ps` the least time from that rise to the next transition of any T[k], both at mid-rail. A conversion without one DONE rise, or with a bit away from both rails when DONE rises, fails the bench.
 
-The model bench is one command that takes every parameter of the model from ngspice runs that it makes itself at the corner, through the header and cells that signoff supplies. A bisection of VCTRL on the array's clock path and replica (`benches/model/replica.sp`) finds the lock. One mismatch run of the whole array (fixed seed) then gives 32 stage LSBs from the mid-rail arrivals at the line nodes, with a second run at a secant step of VCTRL so that the arrivals are interpolated to a replica of exactly 1 ns. One mismatch deck of 16 odd and 16 even arbiters, each driven by delay cells on the line buses, gives 32 offsets referred to the same nodes, all bisected in one loop. The model places threshold k at the sum of the first k stage LSBs plus the offset of arbiter k, adds the jitter of both lines' cells as a random walk and the arbiter's own, and counts the codes of about 70,000 uniformly random stops (2000 hits a code on average), from which it reports the worst DNL of codes 1 to 31 and the worst end-point INL. At typical it also runs the array without mismatch and the drawn core extracted by Magic (`make extracted`), each locked the same way, and reports the largest distance between the model's mean transfer (mean LSB and offset of each parity) and the extracted transfer. It writes `code_density.csv`, `thresholds.csv` and, at typical, `transfer.csv` into its run folder. The measurements are in `anktick/model.py` and `anktick/linearity.py` (tests in `tests/test_model.py`).
+The model bench is one command that takes every parameter of the model from ngspice runs that it makes itself at the corner, through the header and cells that signoff supplies. A bisection of VCTRL on the array's clock path and replica (`benches/model/replica.sp`) finds the lock. One mismatch run of the whole array (fixed seed) then gives 32 stage LSBs from the mid-rail arrivals at the line nodes, with a second run at a secant step of VCTRL so that the arrivals are interpolated to a replica of exactly 1 ns. One mismatch deck of 16 odd and 16 even arbiters, each driven by delay cells on the line buses, gives 32 offsets referred to the same nodes, all bisected in one loop, with the decision read 0.11 ns after the latest arrival. A bisection that ends on the last step of its bracket fails the bench. The model places threshold k at the sum of the first k stage LSBs plus the offset of arbiter k, adds the jitter of both lines' cells as a random walk and the arbiter's own, and counts the codes of about 70,000 uniformly random stops (2000 hits a code on average), from which it reports the worst DNL of codes 1 to 31 and the worst end-point INL. At typical it also runs the array without mismatch, locked the same way, and the drawn core extracted by Magic (`make extracted`). The drawn replica runs about 80 ps slow at the schematic lock, so a short run that stops after the replica's second edge reads it first, and the one whole run at the secant step is moved to a replica of 1 ns along the arrivals' sensitivity that the two mismatch runs measured. It then reports the largest distance between the model's mean transfer (mean LSB and offset of each parity) and the extracted transfer. It writes `code_density.csv`, `thresholds.csv` and, at typical, `transfer.csv` into its run folder. The measurements are in `anktick/model.py` and `anktick/linearity.py` (tests in `tests/test_model.py`).
 
 The jitter figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so each line cell and each tap buffer's input stage is held at its switching point (input set where the output rests at mid-rail, buses at lock), its output noise from `.noise` is integrated from 1 kHz to 1 THz, and the result is divided by the slew rate of the same node's edge at lock in a transient. The mutex's own decision noise is not included.
 
