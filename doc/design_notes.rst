@@ -1140,13 +1140,42 @@ opens a new plot, so each spectrum is read with ``setplot previous``.
 At typical the model misses dnl (0.616 LSB, model bench), because the threshold step sigma of
 its sample is 0.19 LSB against the 0.12 LSB of the budget, and the odd and even stage LSBs
 differ by 1.4 ps (4.7 ps at fast_cold). This follows the stage and arbiter sigmas that are
-already over their rows. At fast_cold dnl reads 0.489 LSB. The planted fault with minimum-length
-starving devices read 0.691 LSB there in a patched copy, but signoff counts a fault only on a
-row that passes at every corner, so it cannot count this one while dnl fails at typical. At
-slow_hot the array's replica cannot reach 1 ns (1016.9 ps with VCTRL at the supply), as on the
-dll bench. At slow_cold the first mismatch run of the array read 1005.6 ps, and the second, at
-a secant step to 1.052 V, stopped with timestep too small at the mirror's p bias, as the array
-bench's own run did in CI. The model bench therefore gives no figure at either slow corner.
+already over their rows. At fast_cold dnl read 0.489 LSB with the arbiters' decision at a fixed
+0.45 ns and reads 0.533 LSB with the later reading described below, and at slow_cold it reads
+0.631 LSB. The planted fault with minimum-length starving devices read 0.691 LSB at fast_cold in
+a patched copy, but signoff counts a fault only on a row that passes at every corner, so it
+cannot count this one while dnl fails at typical. At slow_hot the array's replica cannot reach
+1 ns (1016.9 ps with VCTRL at the supply), as on the dll bench, and the model bench gives no
+figure there.
+
+At slow_cold the first mismatch run of the array read 1005.6 ps, and the second, at a secant step
+to 1.052195 V, stopped in its operating point with timestep too small at the mirror's p bias, as
+the array bench's own run did in CI. ngspice tried dynamic gmin stepping, true gmin stepping and
+source stepping there, and all three failed, also with gear and reltol=1e-4, with itl1=500 and
+with 100 gmin and source steps. The same deck at 1.052000 V converged and read 1001.4 ps, so the
+solver failed and not the circuit. The schematic array decks now leave gmin stepping out, so that
+plain Newton iteration runs first with source stepping behind it, and every array deck carries a
+1 Tohm shunt on each node, with which source stepping finishes at that point. Either change alone
+let the run converge, and each read the replica at 1001.40 ps. Plain Newton also finds the
+typical schematic operating point in 7 s against 32 s, and moved the typical replica by less than
+0.05 ps. The drawn core keeps gmin stepping, because plain Newton fails there and source stepping
+took longer. The arbiter deck fails the same way without gmin stepping at slow_cold, and keeps it.
+
+That slow_cold run then showed that the arbiter deck read its nands at a fixed 0.45 ns, only
+30 ps after the arrivals at that corner. No arbiter had resolved, so every bisection ended on the
+last step of its skew bracket, and the edge check let this through because it compared with the
+wrong inequality. The check now fails on that step, and the nands are read 0.2 ns after the
+latest arrival of the centre run, 0.54 ns at typical. Read 0.11 ns after it, three even arbiters
+still ended at the edge at slow_cold. An arbiter that has not resolved counts as a late STOP, so
+reading later moved 12 of the 32 typical offsets by one step of 0.625 ps and the step sigma from
+0.185 to 0.193 LSB, while dnl, inl and jitter kept their typical figures.
+
+The drawn replica reads 1083.7 ps at the schematic lock, so the extracted core's first whole run
+only served to find the step. A probe that stops after the replica's second edge now reads it,
+and the one whole run at the secant step (1004.5 ps) moves to 1 ns along the arrivals' sensitivity
+that the two mismatch runs measured, in place of an interpolation across 80 ps. With the plain
+Newton start this brought the typical run from 547 to 453 CPU s under a similar load, and
+transfer_error reads 3.343 LSB against 3.334 LSB before these changes.
 
 The model's mean transfer reaches 491.7 ps at its top threshold and the drawn core 543.8 ps, so
 model_agreement reads 3.33 LSB (typical). The model's stage delays come from the schematics,

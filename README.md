@@ -40,10 +40,10 @@ Every row of the specification with its figure, from `signoff sim` runs of the c
 | dll_lock | at most 200 cycles | 79 typical, 70 fast_cold; no lock at slow_hot, slow_cold | schematic | dll, every corner | pending |
 | dll_monotonic | 1 | 1 typical, fast_cold; 0 slow_hot, slow_cold | schematic | dll, every corner | pending |
 | dll_cycle_slip | 0 | 0 typical, fast_cold; 1 slow_hot, 174 slow_cold | schematic | dll, every corner | pending |
-| dnl | at most 0.5 LSB | 0.616 typical, 0.489 fast_cold; no figure at slow_hot and slow_cold | model | model, every corner | pending |
+| dnl | at most 0.5 LSB | 0.616 typical, 0.533 fast_cold, 0.631 slow_cold; no figure at slow_hot | model | model, every corner | pending |
 | dnl_stretch | at most 0.3 LSB | as dnl | model | model, every corner | printed |
-| inl | at most 1 LSB | 0.638 typical, 0.527 fast_cold; no figure at slow_hot and slow_cold | model | model, every corner | pending |
-| jitter | at most 0.3 LSB | 0.045 typical, 0.052 fast_cold (estimate from .noise); no figure at slow_hot and slow_cold | model | model, every corner | pending |
+| inl | at most 1 LSB | 0.638 typical, 0.526 fast_cold, 0.745 slow_cold; no figure at slow_hot | model | model, every corner | pending |
+| jitter | at most 0.3 LSB | 0.045 typical, 0.052 fast_cold, 0.032 slow_cold (estimate from .noise); no figure at slow_hot | model | model, every corner | pending |
 | model_agreement | at most 0.3 LSB | 3.33 LSB | model against extracted | model, typical | pending |
 | encoder_bench, encoder_reset | 0 failures, 0 unknowns | 0 failures in 5000 vectors, 0 unknowns | RTL in Icarus | encoder | met |
 | encoder_setup_slack, encoder_hold_slack, encoder_route | at least 0 ns, 0 violations | setup 0.380 ns, hold 0.504 ns (both at fast), 0 violations, with T valid from 0.35 ns before to 1.7 ns after the DONE rise | routed, nominal extraction | flow | met |
@@ -135,7 +135,7 @@ On a fresh clone:
 
 The dll benches share `benches/dll_loop.sp` and add their own enable source and pump. The convert and dll benches write waveforms that `anktick/figures.py` reads, and the lock and code figures are computed by `anktick/measure.py` (tests in `tests/test_measure.py` and `tests/test_figures.py`). The convert benches also record START, DONE and T[1..32] (`convert_thermometer.txt`), from which `t_setup_ps` is the least time, over their eight conversions, from the last transition of any T[k] to the DONE rise that registers it, and `t_hold_ps` the least time from that rise to the next transition of any T[k], both at mid-rail. A conversion without one DONE rise, or with a bit away from both rails when DONE rises, fails the bench.
 
-The model bench is one command that takes every parameter of the model from ngspice runs that it makes itself at the corner, through the header and cells that signoff supplies. A bisection of VCTRL on the array's clock path and replica (`benches/model/replica.sp`) finds the lock. One mismatch run of the whole array (fixed seed) then gives 32 stage LSBs from the mid-rail arrivals at the line nodes, with a second run at a secant step of VCTRL so that the arrivals are interpolated to a replica of exactly 1 ns. One mismatch deck of 16 odd and 16 even arbiters, each driven by delay cells on the line buses, gives 32 offsets referred to the same nodes, all bisected in one loop, with the decision read 0.11 ns after the latest arrival. A bisection that ends on the last step of its bracket fails the bench. The model places threshold k at the sum of the first k stage LSBs plus the offset of arbiter k, adds the jitter of both lines' cells as a random walk and the arbiter's own, and counts the codes of about 70,000 uniformly random stops (2000 hits a code on average), from which it reports the worst DNL of codes 1 to 31 and the worst end-point INL. At typical it also runs the array without mismatch, locked the same way, and the drawn core extracted by Magic (`make extracted`). The drawn replica runs about 80 ps slow at the schematic lock, so a short run that stops after the replica's second edge reads it first, and the one whole run at the secant step is moved to a replica of 1 ns along the arrivals' sensitivity that the two mismatch runs measured. It then reports the largest distance between the model's mean transfer (mean LSB and offset of each parity) and the extracted transfer. It writes `code_density.csv`, `thresholds.csv` and, at typical, `transfer.csv` into its run folder. The measurements are in `anktick/model.py` and `anktick/linearity.py` (tests in `tests/test_model.py`).
+The model bench is one command that takes every parameter of the model from ngspice runs that it makes itself at the corner, through the header and cells that signoff supplies. A bisection of VCTRL on the array's clock path and replica (`benches/model/replica.sp`) finds the lock. One mismatch run of the whole array (fixed seed) then gives 32 stage LSBs from the mid-rail arrivals at the line nodes, with a second run at a secant step of VCTRL so that the arrivals are interpolated to a replica of exactly 1 ns. One mismatch deck of 16 odd and 16 even arbiters, each driven by delay cells on the line buses, gives 32 offsets referred to the same nodes, all bisected in one loop, with the decision read 0.2 ns after the latest arrival. A bisection that ends on the last step of its bracket fails the bench. The model places threshold k at the sum of the first k stage LSBs plus the offset of arbiter k, adds the jitter of both lines' cells as a random walk and the arbiter's own, and counts the codes of about 70,000 uniformly random stops (2000 hits a code on average), from which it reports the worst DNL of codes 1 to 31 and the worst end-point INL. At typical it also runs the array without mismatch, locked the same way, and the drawn core extracted by Magic (`make extracted`). The drawn replica runs about 80 ps slow at the schematic lock, so a short run that stops after the replica's second edge reads it first, and the one whole run at the secant step is moved to a replica of 1 ns along the arrivals' sensitivity that the two mismatch runs measured. It then reports the largest distance between the model's mean transfer (mean LSB and offset of each parity) and the extracted transfer. It writes `code_density.csv`, `thresholds.csv` and, at typical, `transfer.csv` into its run folder. The measurements are in `anktick/model.py` and `anktick/linearity.py` (tests in `tests/test_model.py`).
 
 The jitter figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so each line cell and each tap buffer's input stage is held at its switching point (input set where the output rests at mid-rail, buses at lock), its output noise from `.noise` is integrated from 1 kHz to 1 THz, and the result is divided by the slew rate of the same node's edge at lock in a transient. The mutex's own decision noise is not included.
 
@@ -152,11 +152,11 @@ CPU time of one run on one thread, from `signoff sim` runs outside CI while six 
 | array, extracted core | 17 min; 35 min (CI) | 35 min (CI) | | | 4 min |
 | stage, one sample | 36 s | | | | 15 s |
 | arbiter, one sample | 10 s | 12 s | | | 9 s |
-| model (its own block runs and the code density) | 8.7 min | 0.5 min, no figure | no figure | 3.6 min | 8 min |
+| model (its own block runs and the code density) | 7.5 min | 0.5 min, no figure | 4.0 min | 3.9 min | 8 min |
 | encoder (Icarus) | 2 s, no corners | | | | |
 | flow (stock OpenROAD flow, two cores) | 116 CPU s, 90 s wall, no corners | | | | |
 
-The model bench's 8.7 minutes at typical are its two mismatch runs and one nominal run of the schematic array (2.7 min), two runs of the extracted core (3.1 min), the 32 arbiters (2.2 min), the bias search and the noise runs.
+The model bench's 7.5 minutes at typical are its two mismatch runs and one nominal run of the schematic array (1.7 min), the probe and one whole run of the extracted core (3.1 min), the 32 arbiters (1.8 min), the bias search and the noise runs.
 
 Both convert benches share `benches/whole_circuit.sp` and run with KLU and a forced 5 ps step. Error control with a 20 ps maximum step halved the CPU time but moved the line arrivals at tap 32 and DONE by 2 to 8 ps, so the step stays (design notes). The whole circuit costs about 10 CPU s a simulated ns at that step, so 12 minutes cover about 70 ns, less than the release and the lock. One whole `.ci/run` on a clean clone took 58 minutes (3506 s) on eight cores, with `signoff/anktick.toml` on six cores and `signoff/vernier_array.toml` beside it on two; the extracted array's slow_cold run reached its 40-minute time-out there. The convert times above are CPU times of `signoff sim` runs on a shared machine. `.ci/run` prints `CI time` when it passes.
 
