@@ -143,8 +143,8 @@ def array_run(simulator, name, vctrl, seed=None, extracted=False, probe=False):
         parameters.update(launch=f"{2 * (LAUNCH_NS + LINE_NS)}n", stop_time=f"{LAUNCH_NS + PROBE_NS}n")
     upper = EXTRACTED_UPPER if extracted else SCHEMATIC_UPPER
     # the schematic array's operating point fails both kinds of gmin stepping and ends in source
-    # stepping, 25 s of a 55 s run, while plain Newton finds the same point in 7 s; the drawn core
-    # passes dynamic gmin stepping, and plain Newton fails there
+    # stepping after 32 s, while plain Newton finds it in 7 s; the drawn core passes dynamic gmin
+    # stepping, and plain Newton fails there
     options = () if extracted else ("gminsteps=0",)
     deck = simulator.deck(name, (BENCHES / "array.sp").read_text(), parameters, upper, seed, extracted, options)
     simulator.run(deck)
