@@ -148,22 +148,22 @@ the same circuit outside CI. Both run the same decks with the same seeds.
      - dll (CI)
    * - DNL, code density
      - 0.5 LSB (0.3 LSB stretch)
-     - 0.616 / none / none / 0.489 LSB
+     - 0.616 / none / 0.631 / 0.533 LSB
      - model
      - model (sim)
    * - end-point INL, code density
      - 1 LSB
-     - 0.638 / none / none / 0.527 LSB
+     - 0.638 / none / 0.745 / 0.526 LSB
      - model
      - model (sim)
    * - single-shot jitter at full scale, estimate
      - 0.3 LSB
-     - 0.045 / none / none / 0.052 LSB
+     - 0.045 / none / 0.032 / 0.052 LSB
      - model
      - model (sim)
    * - mean transfer of the model against the drawn core
      - 0.3 LSB
-     - 3.33 LSB
+     - 3.34 LSB
      - model against extracted
      - model (sim)
    * - per-stage LSB sigma, stage to stage, odd / even stages, 20 samples
@@ -194,16 +194,15 @@ the same circuit outside CI. Both run the same decks with the same seeds.
 
 The slow corners do not lock, because the mirror bias's V-to-I runs in triode there and the replica's least delay stays
 above one period (1.05 ns at slow_hot, dll). Their codes stay within 0.56 LSB only because the
-replica rests within about 5% of a period. The model bench gives no figure there, since the
-array's replica cannot reach 1 ns at slow_hot and its second mismatch run at slow_cold stops at
-its operating point. Power is twice the limit, because the replica's 17 nodes switch at 1 GHz
+replica rests within about 5% of a period. The model bench gives no figure at slow_hot, since the
+array's replica cannot reach 1 ns there. Power is twice the limit, because the replica's 17 nodes switch at 1 GHz
 and the bias copies whole cell fingers. Each open row stands in ``signoff/pending`` with its
 reason.
 
 The model's figures come from one mismatch sample of the 32-stage array and of 32 arbiters
 (fixed seeds), simulated on schematic transistors at each corner by the model bench. At typical
 that sample has odd and even stage LSBs of 16.97 and 15.59 ps with sigmas of 1.12 and 1.82 ps,
-arbiter offset sigmas of 1.25 ps (odd) and 1.60 ps (even), and a full scale of 521 ps. Its
+arbiter offset sigmas of 1.36 ps (odd) and 1.67 ps (even), and a full scale of 521 ps. Its
 threshold step sigma of 0.19 LSB is over the 0.12 LSB of the budget, and the 1.4 ps step between
 odd and even LSBs adds to it, so DNL misses its limit. The jitter is an estimate. ngspice has no
 periodic noise analysis and its devices are silent in transient, so each line cell and each tap

@@ -1143,8 +1143,8 @@ differ by 1.4 ps (4.7 ps at fast_cold). This follows the stage and arbiter sigma
 already over their rows. At fast_cold dnl read 0.489 LSB with the arbiters' decision at a fixed
 0.45 ns and reads 0.533 LSB with the later reading described below, and at slow_cold it reads
 0.631 LSB. The planted fault with minimum-length starving devices read 0.691 LSB at fast_cold in
-a patched copy, but signoff counts a fault only on a row that passes at every corner, so it
-cannot count this one while dnl fails at typical. At slow_hot the array's replica cannot reach
+a patched copy, but signoff counts a fault only on a row that passes without it, so it cannot
+count this one while dnl fails at every corner that has a figure. At slow_hot the array's replica cannot reach
 1 ns (1016.9 ps with VCTRL at the supply), as on the dll bench, and the model bench gives no
 figure there.
 
@@ -1178,7 +1178,7 @@ Newton start this brought the typical run from 547 to 453 CPU s under a similar 
 transfer_error reads 3.343 LSB against 3.334 LSB before these changes.
 
 The model's mean transfer reaches 491.7 ps at its top threshold and the drawn core 543.8 ps, so
-model_agreement reads 3.33 LSB (typical). The model's stage delays come from the schematics,
+model_agreement reads 3.34 LSB (typical). The model's stage delays come from the schematics,
 whose wire estimate is 2 fF a node, and the cause is the drawn wire of the full-scale entry
 above, not the model.
 

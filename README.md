@@ -44,7 +44,7 @@ Every row of the specification with its figure, from `signoff sim` runs of the c
 | dnl_stretch | at most 0.3 LSB | as dnl | model | model, every corner | printed |
 | inl | at most 1 LSB | 0.638 typical, 0.526 fast_cold, 0.745 slow_cold; no figure at slow_hot | model | model, every corner | pending |
 | jitter | at most 0.3 LSB | 0.045 typical, 0.052 fast_cold, 0.032 slow_cold (estimate from .noise); no figure at slow_hot | model | model, every corner | pending |
-| model_agreement | at most 0.3 LSB | 3.33 LSB | model against extracted | model, typical | pending |
+| model_agreement | at most 0.3 LSB | 3.34 LSB | model against extracted | model, typical | pending |
 | encoder_bench, encoder_reset | 0 failures, 0 unknowns | 0 failures in 5000 vectors, 0 unknowns | RTL in Icarus | encoder | met |
 | encoder_setup_slack, encoder_hold_slack, encoder_route | at least 0 ns, 0 violations | setup 0.380 ns, hold 0.504 ns (both at fast), 0 violations, with T valid from 0.35 ns before to 1.7 ns after the DONE rise | routed, nominal extraction | flow | met |
 
