@@ -109,15 +109,15 @@ the same circuit outside CI. Both run the same decks with the same seeds.
      - 14.7 to 16.6 ps
      - 15.5 / none / none / 17.0 ps
      - schematic
-     - array (sim)
+     - array (CI)
    * - full scale
      - 470 to 530 ps
-     - 497 / none, search at the supply / no operating point (CI) / 543 ps
+     - 497 / none, search at the supply / no operating point / 543 ps
      - schematic
-     - array (sim)
+     - array (CI)
    * - full scale, drawn core
      - 470 to 530 ps
-     - 550 / 612 off lock, which the bench now refuses / not finished / voided after 615 ps
+     - 549.8 / none, search at the supply / no operating point / no operating point
      - extracted
      - array in the drawn core's configuration (CI)
    * - code error against the end-point line, 100 MS/s
@@ -150,27 +150,27 @@ the same circuit outside CI. Both run the same decks with the same seeds.
      - 0.5 LSB (0.3 LSB stretch)
      - 0.616 / none / 0.631 / 0.533 LSB
      - model
-     - model (sim)
+     - model (CI)
    * - end-point INL, code density
      - 1 LSB
      - 0.638 / none / 0.745 / 0.526 LSB
      - model
-     - model (sim)
+     - model (CI)
    * - single-shot jitter at full scale, estimate
      - 0.3 LSB
      - 0.045 / none / 0.032 / 0.052 LSB
      - model
-     - model (sim)
+     - model (CI)
    * - mean transfer of the model against the drawn core
      - 0.3 LSB
      - 3.34 LSB
      - model against extracted
-     - model (sim)
+     - model (CI)
    * - per-stage LSB sigma, stage to stage, odd / even stages, 20 samples
      - 1.5 ps
-     - 2.29 / none / not run / 2.63 ps; 2.02 / none / not run / 1.90 ps
+     - 2.29 / none / 2.60 / 2.63 ps; 2.02 / none / 2.11 / 1.90 ps (17 samples at slow_cold)
      - schematic
-     - stage (sim)
+     - stage (CI)
    * - arbiter offset sigma, odd / even, 20 samples
      - 2 ps
      - 2.06 / 2.10 / 1.91 / 1.81 ps; 1.81 / 2.66 / 2.81 / 1.22 ps
@@ -185,12 +185,12 @@ the same circuit outside CI. Both run the same decks with the same seeds.
      - 0.35 ns (encoder timing)
      - 408 / 641 / 380 / 491 ps
      - schematic
-     - convert (sim)
+     - convert (CI)
    * - T valid after the DONE rise
      - 1.7 ns (encoder timing)
      - 1930 / 1718 / 1801 / 1963 ps
      - schematic
-     - convert (sim)
+     - convert (CI)
 
 The slow corners do not lock, because the mirror bias's V-to-I runs in triode there and the replica's least delay stays
 above one period (1.05 ns at slow_hot, dll). Their codes stay within 0.56 LSB only because the

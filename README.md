@@ -33,18 +33,18 @@ Every row of the specification with its figure, from `signoff sim` runs of the c
 | conversion_lock | at most 200 cycles | 65 typical, 69 fast_cold; no lock at slow_hot and slow_cold (CI) | schematic | convert, every corner | pending |
 | power | at most 3 mW, typical | 6.72 mW | schematic | convert, typical | pending |
 | conversion_250msps (stretch) | at most 1 LSB | 0 typical (codes 2 6 10 14 18 22 26 29, lock in 65 cycles), 0.48 slow_hot, 0.56 slow_cold, 0.78 fast_cold (CI) | schematic | convert_fast, every corner | printed |
-| full_scale | 470 to 530 ps | 497 typical, 543 fast_cold (`signoff sim`); no figure at slow_hot, where the search ends at the supply (replica 1015 ps); no operating point at slow_cold (CI) | schematic | array, every corner | pending |
-| full_scale (drawn core) | 470 to 530 ps | 550 typical; 612 slow_hot with the replica off lock, which the bench now refuses; slow_cold not finished in 40 minutes, fast_cold voided by an ngspice error after printing 615 (CI) | extracted | array in `signoff/vernier_array.toml`, every corner | pending |
-| lsb_sigma | at most 1.5 ps, 20 samples | stage to stage: 2.29 typical, 2.63 fast_cold (`signoff sim`); no figure at slow_hot, where the search ends at the supply | schematic | stage, every corner | pending |
+| full_scale | 470 to 530 ps | 497 typical, 543 fast_cold (CI); no figure at slow_hot, where the search ends at the supply (replica 1015 ps), nor at slow_cold, where the operating point fails (CI) | schematic | array, every corner | pending |
+| full_scale (drawn core) | 470 to 530 ps | 549.8 typical; no figure at slow_hot (search at the supply, replica 1089 ps), nor at slow_cold and fast_cold, where the operating point fails (CI) | extracted | array in `signoff/vernier_array.toml`, every corner | pending |
+| lsb_sigma | at most 1.5 ps, 20 samples | stage to stage: 2.29 typical, 2.60 slow_cold (17 samples), 2.63 fast_cold; 1 of 20 samples at slow_hot, where the search ends at the supply (CI) | schematic | stage, every corner | pending |
 | arbiter_offset_sigma | at most 2 ps, 20 samples | 2.06 typical, 2.10 slow_hot, 1.91 slow_cold, 1.81 fast_cold | schematic | arbiter, every corner | pending |
 | dll_lock | at most 200 cycles | 79 typical, 70 fast_cold; no lock at slow_hot, slow_cold | schematic | dll, every corner | pending |
 | dll_monotonic | 1 | 1 typical, fast_cold; 0 slow_hot, slow_cold | schematic | dll, every corner | pending |
 | dll_cycle_slip | 0 | 0 typical, fast_cold; 1 slow_hot, 174 slow_cold | schematic | dll, every corner | pending |
-| dnl | at most 0.5 LSB | 0.616 typical, 0.533 fast_cold, 0.631 slow_cold; no figure at slow_hot | model | model, every corner | pending |
+| dnl | at most 0.5 LSB | 0.616 typical, 0.533 fast_cold, 0.631 slow_cold (CI); no figure at slow_hot | model | model, every corner | pending |
 | dnl_stretch | at most 0.3 LSB | as dnl | model | model, every corner | printed |
-| inl | at most 1 LSB | 0.638 typical, 0.526 fast_cold, 0.745 slow_cold; no figure at slow_hot | model | model, every corner | pending |
-| jitter | at most 0.3 LSB | 0.045 typical, 0.052 fast_cold, 0.032 slow_cold (estimate from .noise); no figure at slow_hot | model | model, every corner | pending |
-| model_agreement | at most 0.3 LSB | 3.34 LSB | model against extracted | model, typical | pending |
+| inl | at most 1 LSB | 0.638 typical, 0.526 fast_cold, 0.745 slow_cold (CI); no figure at slow_hot | model | model, every corner | pending |
+| jitter | at most 0.3 LSB | 0.045 typical, 0.052 fast_cold, 0.032 slow_cold (estimate from .noise, CI); no figure at slow_hot | model | model, every corner | pending |
+| model_agreement | at most 0.3 LSB | 3.34 LSB (CI) | model against extracted | model, typical | pending |
 | encoder_bench, encoder_reset | 0 failures, 0 unknowns | 0 failures in 5000 vectors, 0 unknowns | RTL in Icarus | encoder | met |
 | encoder_setup_slack, encoder_hold_slack, encoder_route | at least 0 ns, 0 violations | setup 0.380 ns, hold 0.504 ns (both at fast), 0 violations, with T valid from 0.35 ns before to 1.7 ns after the DONE rise | routed, nominal extraction | flow | met |
 
@@ -68,7 +68,7 @@ At 250 MS/s (convert_fast, schematic, `signoff sim` runs outside CI) the hold sh
 
 While START and STOP fall, the fast line's reset edge overtakes the slow line's, so losing arbiters from tap 8 (fast_cold) to tap 18 (slow_cold) up, fewer at the later stops, see the slow input high alone and raise T[k] between 0.7 and 3.0 ns after START falls, for 70 to 450 ps at typical (convert, every corner). DONE registers T only on its rise, so the codes are unaffected, but T is not a clean output after START falls.
 
-Project rows hold the even stages to the same limits as the odd ones: `lsb_sigma_even` reads 2.02 and 1.90 ps stage to stage at typical and fast_cold (stage, `signoff sim`), and `arbiter_offset_sigma_even` 1.81, 2.66, 2.81 and 1.22 ps at typical, slow_hot, slow_cold and fast_cold.
+Project rows hold the even stages to the same limits as the odd ones: `lsb_sigma_even` reads 2.02, 2.11 and 1.90 ps stage to stage at typical, slow_cold and fast_cold (stage, CI), and `arbiter_offset_sigma_even` 1.81, 2.66, 2.81 and 1.22 ps at typical, slow_hot, slow_cold and fast_cold.
 
 The slow corners (ss, 1.08 V) do not lock, although the codes there stay within 0.56 LSB (convert, schematic, CI) because the replica rests within about 5% of one period at the clamp. There the mirror's p reference takes 0.79 V of the supply at the clamp and leaves the V-to-I in triode, so the replica's least delay is 1.05 ns at slow_hot (dll, schematic, CI). A mirror with a quarter-density master brought it to 941 ps at slow_cold (dll, schematic, `signoff sim` on a branch), but the loop gain at ss is then 12 to 15 times smaller than at typical, because the cell's current-independent delay is about 84% of the slow-cell delay there, and no fixed loop gain locked ss within 200 cycles without overshooting at typical (design notes). The DLL alone draws 5.7 mW at typical, because the 17 replica nodes of about 80 fF switch at 1 GHz and the reference branches copy whole cell fingers. `doc/design_notes.rst` records the attempts.
 
@@ -154,13 +154,13 @@ CPU time of one run on one thread, from `signoff sim` runs outside CI while six 
 | array, extracted core | 17 min; 35 min (CI) | 35 min (CI) | | | 4 min |
 | stage, one sample (five stages) | 41 to 44 s | 29 to 40 s, the search alone (it ends at the supply) | 41 s | 43 s | 15 s |
 | arbiter, one sample | 10 s | 12 s | | | 9 s |
-| model (its own block runs and the code density) | 7.5 min | 0.5 min, no figure | 4.0 min | 3.9 min | 8 min |
+| model (its own block runs and the code density) | 7.5 min; 6.6 min (CI) | 0.5 min, no figure | 4.0 min | 3.9 min | 8 min |
 | encoder (Icarus) | 2 s, no corners | | | | |
 | flow (stock OpenROAD flow, two cores) | 116 CPU s, 90 s wall, no corners | | | | |
 
 The model bench's 7.5 minutes at typical are its two mismatch runs and one nominal run of the schematic array (1.7 min), the probe and one whole run of the extracted core (3.1 min), the 32 arbiters (1.8 min), the bias search and the noise runs.
 
-Both convert benches share `benches/whole_circuit.sp` and run with KLU and a forced 5 ps step. Error control with a 20 ps maximum step halved the CPU time but moved the line arrivals at tap 32 and DONE by 2 to 8 ps, so the step stays (design notes). The whole circuit costs about 10 CPU s a simulated ns at that step, so 12 minutes cover about 70 ns, less than the release and the lock. One whole `.ci/run` on a clean clone took 58 minutes (3506 s) on eight cores, with `signoff/anktick.toml` on six cores and `signoff/vernier_array.toml` beside it on two; the extracted array's slow_cold run reached its 40-minute time-out there. The convert times above are CPU times of `signoff sim` runs on a shared machine. `.ci/run` prints `CI time` when it passes.
+Both convert benches share `benches/whole_circuit.sp` and run with KLU and a forced 5 ps step. Error control with a 20 ps maximum step halved the CPU time but moved the line arrivals at tap 32 and DONE by 2 to 8 ps, so the step stays (design notes). The whole circuit costs about 10 CPU s a simulated ns at that step, so 12 minutes cover about 70 ns, less than the release and the lock. One whole `.ci/run` on a clean clone took 74 minutes (4441 s) on eight cores, with `signoff/anktick.toml` on six cores (3806 s of benches and 584 s of planted faults) and `signoff/vernier_array.toml` beside it on two (3335 s for the extracted array at four corners). In that run the model bench took 396 CPU s at typical, 216 s at slow_cold and 227 s at fast_cold. The convert times above are CPU times of `signoff sim` runs on a shared machine. `.ci/run` prints `CI time` when it passes.
 
 ## Encoder
 
