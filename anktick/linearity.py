@@ -3,6 +3,7 @@ import re
 
 import numpy as np
 
+from anktick import measure
 from anktick.model import STAGES
 
 PERIOD_PS = 1000.0
@@ -82,22 +83,10 @@ def lock_point(points, supply, steps_from_bound=3):
 
 def first_crossing(times, values, level, rising, after=0.0, count=1):
     """Time of the count-th crossing of level on the given edge after 'after', linearly interpolated."""
-    times = np.asarray(times, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if times.shape != values.shape or times.size < 2:
-        raise ValueError("times and values must be equal arrays of two or more points")
-    if np.any(np.diff(times) <= 0):
-        raise ValueError("time is not increasing")
-    before, now = values[:-1], values[1:]
-    if rising:
-        hits = np.nonzero((before < level) & (now >= level) & (times[1:] > after))[0]
-    else:
-        hits = np.nonzero((before > level) & (now <= level) & (times[1:] > after))[0]
-    if hits.size < count:
+    found = [time for time in measure.crossings(list(times), list(values), level, rising) if time > after]
+    if len(found) < count:
         raise ValueError(f"no {'rising' if rising else 'falling'} crossing number {count} of {level:.3f} V")
-    index = hits[count - 1]
-    fraction = (level - before[index]) / (now[index] - before[index])
-    return times[index] + fraction * (times[index + 1] - times[index])
+    return found[count - 1]
 
 
 def line_arrivals(wave, level, launch):
