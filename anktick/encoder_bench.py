@@ -3,7 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from anktick import model
+from anktick import linearity, model
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = [ROOT / "rtl" / "encoder.sv"]
@@ -19,21 +19,14 @@ RESET_NAMES = ("checks", "reset_failures", "reset_unknowns")
 
 def read_figures(text, names):
     """Integers printed once each as 'name = value'; any name missing, repeated or garbled fails."""
-    found = {}
-    for line in text.splitlines():
-        name, equals, value = line.strip().partition(" = ")
-        if not equals or name not in names:
-            continue
-        if name in found:
-            raise ValueError(f"{name} printed twice")
-        try:
-            found[name] = int(value)
-        except ValueError:
-            raise ValueError(f"{name} is not an integer: {value!r}") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ValueError(f"not printed: {', '.join(missing)}")
-    return found
+    try:
+        found = linearity.records(text, names)
+    except ValueError as error:
+        raise ValueError(str(error).replace("not a number", "not an integer")) from None
+    for name, value in found.items():
+        if isinstance(value, list) or value != int(value):
+            raise ValueError(f"{name} is not an integer: {value!r}")
+    return {name: int(value) for name, value in found.items()}
 
 
 def bench_figures(vector_log, reset_log, count):
