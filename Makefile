@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 CORES := $(shell nproc)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all convert tables test pytest signoff layout extracted drc layout-png crossings encoder flow datasheet-plots clean
+.PHONY: all convert tables test pytest signoff layout extracted drc layout-png crossings park encoder flow datasheet-plots clean
 
 all: convert
 
@@ -81,6 +81,15 @@ crossings: $(VENV)/ready
 	signoff sim signoff/crossings/crossings.toml dll_enable_pulse --corner $(CROSSING_CORNERS) --at en_low=3n,30n --out build/crossings/enable_pulse
 	signoff sim signoff/crossings/crossings.toml dll_pump_skew --corner $(CROSSING_CORNERS) --at pump_skew=0.05,-0.05 --out build/crossings/pump_skew
 	signoff sim signoff/crossings/crossings.toml array --corner typical --samples 10 --out build/crossings/mismatch
+
+# the dll's park from power-up with a plain ibias source and en low, and the lock when en rises
+# 100 ns or 15 ns after the supply ramp, outside CI
+PARK_CORNERS := typical,slow_hot,slow_cold,fast_cold
+
+park: $(VENV)/ready
+	signoff sim signoff/crossings/crossings.toml dll_park --corner $(PARK_CORNERS) --out build/park/low
+	signoff sim signoff/crossings/crossings.toml dll_park --corner $(PARK_CORNERS) --at en_time=101n --out build/park/wait
+	signoff sim signoff/crossings/crossings.toml dll_park --corner typical,fast_cold --at en_time=16n --out build/park/early
 
 # datasheet plots from kept run folders (ROOT/spec/BENCH/CORNER), e.g. of
 # signoff sim signoff/anktick.toml convert --corner typical --out build/sim/convert_typical

@@ -220,6 +220,57 @@ def relock():
     print_lock(delays, unpaired, None, [level], names=RELOCK_NAMES)
 
 
+def park_record(path):
+    """Reference edges with their replica delays, paired from the last feedback edge of the run
+    backwards, every reference edge, the rise of en or None where it stays low, the first
+    release after it or None, and VCTRL at the end, from a wave of time, ref, fb, vctrl,
+    release and en.
+    The pairing holds with delays over a period, where counting from the release does not."""
+    rows = measure.read_wave(path, 6)
+    times = [row[0] * 1e12 for row in rows]
+    half = threshold()
+    ref = measure.crossings(times, [row[1] for row in rows], half)
+    fb = measure.crossings(times, [row[2] for row in rows], half)
+    enable = measure.crossings(times, [row[5] for row in rows], half)
+    enable = enable[0] if enable else None
+    release = None
+    if enable is not None:
+        release = [edge for edge in measure.crossings(times, [row[4] for row in rows], half)
+                   if edge > enable]
+        release = release[0] if release else None
+    return measure.delays_before(ref, fb, times[-1]), ref, enable, release, rows[-1][3]
+
+
+def park():
+    """Parked replica delay and the time from the start of the supply ramp at which the replica
+    settles within 1% of it, and where en rises within the run, the lock from that release."""
+    pairs, ref, enable, release, vctrl = park_record(os.path.join(run_folder(), "park_wave.txt"))
+    if enable is None:
+        figures = measure.park_figures(pairs)
+        print(f"park_delay_ps = {figures['park_delay_ps']:.1f}")
+        print(f"park_settled_ns = {figures['park_settled_ps'] / 1000:.2f}")
+        return
+
+    print(f"en_rise_ns = {enable / 1000:.2f}")
+    before = [delay for edge, delay in pairs if edge + delay < enable]
+    if before:
+        print(f"delay_at_en_ps = {before[-1]:.1f}")
+    else:
+        print("delay at en not measured: the replica passes no edge before en")
+    if release is None:
+        print("the PFD is never released")
+        print_lock([], 1, None, [vctrl])
+        return
+    # reference edges after the release whose feedback edge the replica dropped are slips
+    delays = [delay for edge, delay in pairs if edge >= release]
+    unpaired = sum(1 for edge in ref if release <= edge < pairs[0][0])
+    if delays:
+        print(f"start_delay_ps = {delays[0]:.1f}")
+        print(f"longest_delay_ps = {max(delays):.1f}")
+        print(f"shortest_delay_ps = {min(delays):.1f}")
+    print_lock(delays, unpaired, None, [vctrl])
+
+
 def conversions(log, label):
     """Stops and codes from the deck's lines 'LABEL stop_lsb bit1 ... bit32'."""
     stops, codes = [], []
@@ -288,7 +339,8 @@ def convert_fast():
 
 
 if __name__ == "__main__":
-    commands = {"dll": dll, "relock": relock, "convert": convert, "convert_fast": convert_fast}
+    commands = {"dll": dll, "relock": relock, "park": park, "convert": convert,
+                "convert_fast": convert_fast}
     if len(sys.argv) != 2 or sys.argv[1] not in commands:
         raise SystemExit(f"usage: python3 -m anktick.figures {'|'.join(commands)}")
     commands[sys.argv[1]]()

@@ -12,6 +12,12 @@ NO_LOCK_CYCLES = 999
 MONOTONIC_STEP_PS = 0.5
 SLIP_STEP_PS = 500.0
 
+# park
+# the parked replica takes 446 ps at fast_cold and 1038 ps at slow_hot (dll_park), so a delay
+# from 300 ps to 1.3 ns pairs the last edges of a run with their own clock edge
+PARK_LEAST_PS = 300.0
+PARK_BAND = 0.01
+
 # conversion
 STOPS_LSB = (2.5, 6.5, 10.5, 14.5, 18.5, 22.5, 26.5, 29.5)
 FIRST_CODES = range(1, 4)
@@ -130,6 +136,46 @@ def replica_delays(ref_edges, fb_edges, release, end=math.inf):
     unpaired += sum(1 for ref in ref_edges[len(fb_edges):]
                     if release <= ref < end - 2 * PERIOD_PS)
     return delays, unpaired
+
+
+def delays_before(ref_edges, fb_edges, end, least=PARK_LEAST_PS):
+    """Reference edge and replica delay of each clock edge whose feedback edge comes before end,
+    in time order, paired from the last feedback edge backwards. The last one goes with the
+    latest reference edge at least `least` ps before it, and each earlier one with the reference
+    edge before. The record starts after the last gap of more than 1.5 periods between feedback
+    edges, because a replica that drops edges breaks the pairing before it."""
+    fb = [edge for edge in fb_edges if edge < end]
+    if not fb:
+        raise ValueError(f"no feedback edge before {end} ps")
+    gaps = [index for index in range(1, len(fb)) if fb[index] - fb[index - 1] > 1.5 * PERIOD_PS]
+    if gaps:
+        fb = fb[gaps[-1]:]
+    earlier = [index for index, edge in enumerate(ref_edges) if edge <= fb[-1] - least]
+    if not earlier:
+        raise ValueError(f"no reference edge {least} ps before the last feedback edge")
+    last = earlier[-1]
+    count = min(len(fb), last + 1)
+    pairs = [(ref_edges[last - back], fb[-1 - back] - ref_edges[last - back])
+             for back in range(count)]
+    return pairs[::-1]
+
+
+def park_figures(pairs, band=PARK_BAND):
+    """Parked replica delay, the mean of the last SETTLE_CYCLES delays, and the reference edge
+    from which every delay stays within band (a fraction) of it. The first edge of the record
+    is returned where the whole record is within band, so the time is then an upper bound."""
+    if len(pairs) <= SETTLE_CYCLES:
+        raise ValueError(f"{len(pairs)} cycles recorded, more than {SETTLE_CYCLES} needed")
+    delays = [delay for _, delay in pairs]
+    if any(not math.isfinite(delay) for delay in delays):
+        raise ValueError("a delay is not a finite number")
+    parked = statistics.fmean(delays[-SETTLE_CYCLES:])
+    first = len(pairs)
+    while first > 0 and abs(delays[first - 1] - parked) <= band * parked:
+        first -= 1
+    if first > len(pairs) - SETTLE_CYCLES:
+        raise ValueError(f"the delay is not settled over the last {SETTLE_CYCLES} cycles")
+    return {"park_delay_ps": parked, "park_settled_ps": pairs[first][0]}
 
 
 def lock_figures(delays, unpaired=0):

@@ -1,6 +1,12 @@
 * dll start-up and lock: supply ramp, replica on its own buses, loop and bias
 .include dll_loop.sp
 
+* bias current, ramped with the supply
+* the capacitor across the source couples the supply ramp into ibias and speeds the park
+ibias vdd ibias dc 20u pwl(0 0 1n 20u)
+ribias vdd ibias 5meg
+cibias vdd ibias 0.5p
+
 ben en_src 0 v = min(v(set), {vdd})
 xpump up dn vctrl vbn_cp vdd_pump 0 charge_pump
 

@@ -1,6 +1,12 @@
 * dll relock: lock, en pulsed low, lock again
 .include dll_loop.sp
 
+* bias current, ramped with the supply
+* the capacitor across the source couples the supply ramp into ibias and speeds the park
+ibias vdd ibias dc 20u pwl(0 0 1n 20u)
+ribias vdd ibias 5meg
+cibias vdd ibias 0.5p
+
 .param en_fall=140n en_low=3n
 
 * en low from en_fall

@@ -1,4 +1,5 @@
 * replica, loop and bias from a supply ramp, shared by the dll benches
+* each deck adds its ibias source, its enable and its charge pump
 .include ../design/input_buffer.sp
 .include ../design/tap_buffer_even.sp
 
@@ -9,11 +10,6 @@ vdd_bias vdd_bias 0 dc {vdd} pwl(0 0 1n {vdd})
 vdd_pump vdd_pump 0 dc {vdd} pwl(0 0 1n {vdd})
 vdd_logic vdd_logic 0 dc {vdd} pwl(0 0 1n {vdd})
 vdd_replica vdd_replica 0 dc {vdd} pwl(0 0 1n {vdd})
-
-* bias current, ramped with the supply
-ibias vdd ibias dc 20u pwl(0 0 1n 20u)
-ribias vdd ibias 5meg
-cibias vdd ibias 0.5p
 
 * clock from 2 ns
 * the clock is a behavioural source, because a pulse source sets four breakpoints a period and

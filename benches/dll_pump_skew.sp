@@ -1,6 +1,12 @@
 * dll start-up and lock with the pump's up and down currents skewed
 .include dll_loop.sp
 
+* bias current, ramped with the supply
+* the capacitor across the source couples the supply ramp into ibias and speeds the park
+ibias vdd ibias dc 20u pwl(0 0 1n 20u)
+ribias vdd ibias 5meg
+cibias vdd ibias 0.5p
+
 * excess of the up current over the down current, negative for a stronger down current
 .param pump_skew=0.05
 

@@ -181,16 +181,21 @@ the same circuit outside CI. Both run the same decks with the same seeds.
      - 6.72 / 6.76 / 7.33 / 7.63 mW
      - schematic
      - convert (CI at typical, sim)
-   * - T valid before the DONE rise
+   * - T valid before the DONE rise, stops 2.5 to 29.5 LSB
      - 0.35 ns (encoder timing)
      - 408 / 641 / 380 / 491 ps
      - schematic
      - convert (CI)
-   * - T valid after the DONE rise
-     - 1.7 ns (encoder timing)
+   * - T valid after the DONE rise, START and STOP held 3.95 ns
+     - 1.7 ns (register_hold)
      - 1930 / 1718 / 1801 / 1963 ps
      - schematic
      - convert (CI)
+   * - T valid after the DONE rise, START and STOP held 3 ns
+     - 0.7 ns (encoder timing)
+     - 930 / 718 / 801 / 964 ps
+     - schematic
+     - convert_fast (sim)
 
 The slow corners do not lock, because the mirror bias's V-to-I runs in triode there and the replica's least delay stays
 above one period (1.05 ns at slow_hot, dll). Their codes stay within 0.56 LSB only because the
@@ -282,8 +287,9 @@ Ports
      - 1 GHz coarse-counter clock
    * - en
      - input
-     - DLL enable, asynchronous, active high. The loop starts from its least delay when EN
-       rises and locks within the cycles given above.
+     - DLL enable, asynchronous, active high. EN is held low while VDD and IBIAS come up, and
+       rises no sooner than 100 ns after both have reached their values. The loop then starts
+       from its least delay and locks within the cycles given above.
    * - start
      - input
      - hit, rising edge, held high 3 to 6 ns
@@ -296,6 +302,38 @@ Ports
    * - done
      - output
      - rises when T is complete, falls after START and STOP fall
+
+While EN is low, the park charges the loop capacitor from IBIAS and holds the replica at its
+least delay. The park follows IBIAS as it comes up. With IBIAS from a plain current source (no
+capacitor across it) and the supply and IBIAS ramped in 1 ns, the replica settles within 1% of
+its parked delay 30.7 ns (fast_cold) to 37.9 ns (slow_hot) after the ramp ends, and the 100 ns
+wait leaves more than twice that. With EN raised 100 ns after the ramp, the loop starts from
+665 ps at typical and 448 ps at fast_cold and locks monotonically in 75 and 68 cycles. At the
+slow corners it starts from its park too and does not lock, as the lock rows above. With EN
+raised 15 ns after the ramp, it starts from a longer delay (1300 ps at typical, 723 ps at
+fast_cold), its approach is not monotonic, and at typical the replica drops three reference
+edges after the release. All of these come from the dll_park bench on schematic transistors
+(sim).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical / slow_hot / slow_cold / fast_cold
+     - run
+   * - parked replica delay
+     - 664 / 1038 / 1013 / 446 ps
+     - dll_park, EN low (sim)
+   * - replica within 1% of its park, after the ramp ends
+     - 34.8 / 37.9 / 36.9 / 30.7 ns
+     - dll_park, EN low (sim)
+   * - lock with EN 100 ns after the ramp
+     - 75 cycles, monotonic / no lock from 1039 ps / no lock from 1013 ps / 68 cycles,
+       monotonic
+     - dll_park (sim)
+   * - lock with EN 15 ns after the ramp
+     - 31 cycles, not monotonic, 3 slips / not run / not run / 33 cycles, not monotonic
+     - dll_park (sim)
 
 Encoder
 -------
@@ -351,13 +389,18 @@ register asynchronously.
      - flow, routed (sim)
    * - worst hold slack, slow / fast, 5% derate
      - 0 ns
-     - 1.234 / 0.504 ns
+     - 0.426 / 0.504 ns
      - flow, routed (sim)
    * - router and antenna violations
      - 0
      - 0
      - flow, routed (sim)
 
-T is timed with the window measured on the convert bench, valid from 0.35 ns before to 1.7 ns
-after the DONE rise at the encoder's ports, and the clock tree's insertion delay to the input
-register is counted against it.
+T is timed as valid from 0.35 ns before to 0.7 ns after the DONE rise at the encoder's ports,
+and the clock tree's insertion delay to the input register is counted against it. The hold is
+the least that the convert benches measured, with START and STOP held 3 ns, the shortest that
+the ports allow (718 ps at slow_hot, convert_fast). T[k] falls when the line reset reaches tap k,
+so longer pulses hold T longer. The setup holds for stops up to 29.5 LSB. A stop nearer full
+scale leaves the last arbiter near balance, and its last bit resolves later than 0.35 ns before
+the rise. The routed encoder needs T only from 0.066 ns after to 0.274 ns after the DONE rise at
+the slow corner (flow, routed, sim).

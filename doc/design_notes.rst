@@ -1192,9 +1192,9 @@ the order of the lines' reset edges or make the arbiter ignore a lone slow input
 made. The encoder's flow first timed T with a window of 0.05 ns before the DONE rise, and before the
 clock tree was built it logged that it could not repair every setup path, because only the
 tree's insertion delay (0.36 ns at slow) closes a window that short. The routed design met
-setup and hold even then. The flow now times T with the window that the convert bench measured
-at the slow and fast corners (0.35 ns before and 1.7 ns after the DONE rise), and no longer
-logs the miss.
+setup and hold even then. The flow now times T with the window that the convert benches measured
+(0.35 ns before the DONE rise, and 0.7 ns after it with the 3 ns pulses of convert_fast), and
+no longer logs the miss.
 
 Searches that end at a bound
 ----------------------------

@@ -231,3 +231,9 @@ belongs to a part that is not built yet. Planned items are listed in ``signoff/p
      - done: 2.29 ps odd and 2.02 ps even at typical, 20 samples (stage, ``signoff sim``).
        The seeded full-scale spread of the array with its bias is still the run of ``make
        crossings`` recorded in the design notes.
+   * - R23
+     - T's window held for 3.95 ns pulses alone, and EN had no wait, while a plain IBIAS source
+       parks in 38 ns.
+     - serious
+     - Window stated per pulse width, SDC hold 0.7 ns, EN after 100 ns.
+     - done: flow, dll_park.

@@ -1,9 +1,13 @@
 # T valid window around the capturing DONE edge, at the encoder's ports
-# least over the convert bench's 100 MS/s conversions at slow_hot, slow_cold and fast_cold
-# (379.7 ps before at slow_cold, 1717.9 ps after at slow_hot, schematic); the rows
-# register_setup and register_hold hold the convert bench to these values at every corner
+# least over the 100 MS/s and 250 MS/s conversions of the convert benches at every corner
+# (schematic), stops 2.5 to 29.5 LSB
+#   before  379.7 ps  convert, slow_cold
+#   after   717.9 ps  convert_fast, slow_hot, START and STOP held 2.95 ns
+# hold follows the pulse width, because T[k] falls when the line reset reaches tap k; 3.95 ns
+# pulses (convert) hold T 1717.9 ps. A stop nearer full scale than 29.5 LSB leaves the last
+# arbiter near balance and resolves it later than 0.35 ns before the edge.
 set t_valid_before_done_ns 0.35
-set t_valid_after_done_ns 1.7
+set t_valid_after_done_ns 0.7
 
 # the stock flow reads clk_period for synthesis
 set clk_period 10.0

@@ -341,3 +341,61 @@ def test_register_window_of_a_missing_or_garbled_record_fails(tmp_path, supply, 
     with pytest.raises(ValueError):
         figures.print_register_window(str(tmp_path), stops=(2.5, 29.5))
     assert "t_setup_ps" not in capsys.readouterr().out
+
+
+def test_park_with_en_low(tmp_path, supply, monkeypatch, capsys):
+    ref = [2000.0 + 1000.0 * n for n in range(57)]
+    delays = [900.0 - 10.0 * min(n, 20) for n in range(57)]
+    write_record(tmp_path / "park_wave.txt", ref, [edge + delay for edge, delay in zip(ref, delays)],
+                 release=1e9, enable=1e9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    figures.park()
+    values = printed(capsys)
+    assert values["park_delay_ps"] == pytest.approx(700.0, abs=1.0)
+    assert values["park_settled_ns"] == pytest.approx(22.0, abs=0.02)
+    assert "lock_cycles" not in values
+
+
+def test_park_with_an_early_en_gives_the_lock(tmp_path, supply, monkeypatch, capsys):
+    # en at 15.5 ns, release at 16.5 ns, then from 1150 ps down 7 ps a cycle to 1000 ps
+    ref = [2000.0 + 1000.0 * n for n in range(120)]
+    delays = [1150.0 if edge < 16500.0 else max(1000.0, 1150.0 - 7.0 * (edge - 17000.0) / 1000.0)
+              for edge in ref]
+    write_record(tmp_path / "park_wave.txt", ref, [edge + delay for edge, delay in zip(ref, delays)],
+                 release=16500.0, enable=15500.0, end=122000.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    figures.park()
+    values = printed(capsys)
+    assert values["en_rise_ns"] == pytest.approx(15.5, abs=0.02)
+    assert values["delay_at_en_ps"] == pytest.approx(1150.0, abs=1.0)
+    assert values["start_delay_ps"] == pytest.approx(1150.0, abs=1.0)
+    assert values["shortest_delay_ps"] == pytest.approx(1000.0, abs=1.0)
+    assert values["lock_cycles"] == 22
+    # a loop that comes down to lock is not the monotonic approach from the least delay
+    assert values["phase_monotonic"] == 0
+    assert "park_settled_ns" not in values
+
+
+def test_park_without_its_wave_fails(tmp_path, supply, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(OSError):
+        figures.park()
+    (tmp_path / "park_wave.txt").write_text("time ref fb vctrl release en\n0 0 0 0 0\n")
+    with pytest.raises(ValueError):
+        figures.park()
+
+
+def test_park_counts_dropped_edges_after_the_release_as_slips(tmp_path, supply, monkeypatch, capsys):
+    # the replica passes no edge from 15 ns to 20 ns, across the release at 17.5 ns
+    ref = [2000.0 + 1000.0 * n for n in range(120)]
+    delays = [1300.0 - 10.0 * max(0.0, (edge - 19000.0) / 1000.0) for edge in ref]
+    fb = [edge + max(delay, 1000.0) for edge, delay in zip(ref, delays)]
+    fb = [edge for edge in fb if not 15000.0 < edge < 20500.0]
+    write_record(tmp_path / "park_wave.txt", ref, fb, release=17500.0, enable=16500.0, end=122000.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    figures.park()
+    values = printed(capsys)
+    # reference edges at 18 and 19 ns have no feedback edge
+    assert values["cycle_slips"] == 2
+    assert values["start_delay_ps"] == pytest.approx(1290.0, abs=1.0)
+    assert "delay_at_en_ps" not in values

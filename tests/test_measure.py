@@ -320,3 +320,78 @@ def test_dll_missing_wave_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     with pytest.raises(OSError):
         figures.dll()
+
+
+def park_approach(start, parked, cycles, count=60):
+    """Reference edges every period from 2 ns and delays falling linearly from start to parked
+    over the given cycles, then holding."""
+    ref = [2000.0 + 1000.0 * n for n in range(count)]
+    delays = [start + (parked - start) * min(n, cycles) / cycles for n in range(count)]
+    return ref, [edge + delay for edge, delay in zip(ref, delays)]
+
+
+@pytest.mark.parametrize("start, parked, cycles, settled_edge", [
+    # 10 ps a cycle from 900 ps to 700 ps: 707 ps, the last value outside 1%, is edge 19
+    (900.0, 700.0, 20, 20),
+    # 10 ps a cycle, so 1060 ps at edge 14 is already within 1% of 1050 ps
+    (1200.0, 1050.0, 15, 14),
+])
+def test_park_settles_at_the_first_edge_within_1_percent(start, parked, cycles, settled_edge):
+    ref, fb = park_approach(start, parked, cycles)
+    figures = measure.park_figures(measure.delays_before(ref, fb, math.inf))
+    assert figures["park_delay_ps"] == pytest.approx(parked, abs=1e-6)
+    assert figures["park_settled_ps"] == pytest.approx(ref[settled_edge])
+
+
+def test_a_wider_band_settles_earlier():
+    ref, fb = park_approach(900.0, 700.0, 20)
+    pairs = measure.delays_before(ref, fb, math.inf)
+    assert measure.park_figures(pairs, band=0.02)["park_settled_ps"] == pytest.approx(ref[19])
+
+
+def test_edges_dropped_early_do_not_shift_the_park():
+    # a starved replica passes no edge for the first five clock edges
+    ref, fb = park_approach(900.0, 667.0, 20)
+    pairs = measure.delays_before(ref, fb[5:], math.inf)
+    figures = measure.park_figures(pairs)
+    assert figures["park_delay_ps"] == pytest.approx(667.0, abs=1e-6)
+    assert figures["park_settled_ps"] == pytest.approx(ref[20])
+
+
+def test_park_record_stops_at_the_end():
+    ref, fb = park_approach(900.0, 700.0, 20)
+    pairs = measure.delays_before(ref, fb, 30000.0)
+    assert pairs[-1][0] < 30000.0 - 700.0
+    assert pairs[-1][1] == pytest.approx(700.0)
+
+
+def test_swapped_edges_do_not_give_the_park():
+    ref, fb = park_approach(900.0, 700.0, 20)
+    figures = measure.park_figures(measure.delays_before(fb, ref, math.inf))
+    assert figures["park_delay_ps"] == pytest.approx(300.0, abs=1e-6)
+
+
+def test_a_park_that_still_moves_fails():
+    ref, fb = park_approach(900.0, 700.0, 50)
+    with pytest.raises(ValueError):
+        measure.park_figures(measure.delays_before(ref, fb, math.inf))
+
+
+def test_short_or_empty_park_record_fails():
+    ref, fb = park_approach(900.0, 700.0, 5, count=15)
+    with pytest.raises(ValueError):
+        measure.park_figures(measure.delays_before(ref, fb, math.inf))
+    with pytest.raises(ValueError):
+        measure.delays_before(ref, [], math.inf)
+    with pytest.raises(ValueError):
+        measure.park_figures([(0.0, math.nan)] * 30)
+
+
+def test_pairing_starts_after_a_dropped_edge():
+    # no feedback edge from 10 ns to 14 ns; before the gap the index pairing would be off
+    ref, fb = park_approach(900.0, 700.0, 20)
+    fb = [edge for edge in fb if not 10000.0 < edge < 14000.0]
+    pairs = measure.delays_before(ref, fb, math.inf)
+    assert pairs[0][0] == pytest.approx(14000.0)
+    assert all(300.0 <= delay <= 900.0 for _, delay in pairs)
+    assert measure.park_figures(pairs)["park_settled_ps"] == pytest.approx(ref[20])

@@ -1,6 +1,6 @@
 # anktick
 
-anktick is a 5-bit Vernier fine time-to-digital converter on IHP SG13G2 (sg13_lv MOS, 1.2 V). It measures the time from a hit (START) to the next edge of a 1 GHz double-data-rate coarse counter (STOP) in 32 codes of 15.625 ps, for the coarse-fine time-mode ADCs that interpolate one half period of that counter. A delay-locked loop sets the slow line's current from the clock period, and a mirror bias gives the fast line 13/14 of it. The fast/slow delay ratio q comes from a dummy load on every slow node together with that current ratio, so that q, and with it the LSB, holds over process, supply and temperature. The block delivers a raw thermometer (T[32:1]) and the DONE strobe that registers it. The Vernier core is drawn (`layout/`), and the thermometer-to-binary encoder is SystemVerilog (`rtl/`), while the error model is not built yet.
+anktick is a 5-bit Vernier fine time-to-digital converter on IHP SG13G2 (sg13_lv MOS, 1.2 V). It measures the time from a hit (START) to the next edge of a 1 GHz double-data-rate coarse counter (STOP) in 32 codes of 15.625 ps, for the coarse-fine time-mode ADCs that interpolate one half period of that counter. A delay-locked loop sets the slow line's current from the clock period, and a mirror bias gives the fast line 13/14 of it. The fast/slow delay ratio q comes from a dummy load on every slow node together with that current ratio, so that q, and with it the LSB, holds over process, supply and temperature. The block delivers a raw thermometer (T[32:1]) and the DONE strobe that registers it. The Vernier core is drawn (`layout/`), and the thermometer-to-binary encoder is SystemVerilog (`rtl/`).
 
 ```
           IBIAS            CLK (1 GHz)               EN
@@ -46,9 +46,9 @@ Every row of the specification with its figure, from `signoff sim` runs of the c
 | jitter | at most 0.3 LSB | 0.045 typical, 0.052 fast_cold, 0.032 slow_cold (estimate from .noise, CI); no figure at slow_hot | model | model, every corner | pending |
 | model_agreement | at most 0.3 LSB | 3.34 LSB (CI) | model against extracted | model, typical | pending |
 | encoder_bench, encoder_reset | 0 failures, 0 unknowns | 0 failures in 5000 vectors, 0 unknowns | RTL in Icarus | encoder | met |
-| encoder_setup_slack, encoder_hold_slack, encoder_route | at least 0 ns, 0 violations | setup 0.380 ns, hold 0.504 ns (both at fast), 0 violations, with T valid from 0.35 ns before to 1.7 ns after the DONE rise | routed, nominal extraction | flow | met |
+| encoder_setup_slack, encoder_hold_slack, encoder_route | at least 0 ns, 0 violations | setup 0.380 ns (fast), hold 0.426 ns (slow), 0 violations, with T valid from 0.35 ns before to 0.7 ns after the DONE rise | routed, nominal extraction | flow | met |
 
-The thermometer's window around the DONE rise that registers it, least over the eight 100 MS/s conversions (convert, schematic, `signoff sim` runs outside CI), sets the window with which the encoder's flow times T (0.35 ns before and 1.7 ns after the DONE rise, `flow/encoder.sdc`), and the project rows `register_setup` and `register_hold` hold the convert bench to it at every corner. Setup is least at the 29.5 LSB stop, whose last bit rises latest, and hold at the first stops, whose T[1] falls first after START.
+T is valid from 0.35 ns before the DONE rise that registers it, for stops from 2.5 to 29.5 LSB at every corner (convert, 379.7 ps at slow_cold, schematic). A stop nearer full scale leaves the last arbiter near balance, so its last bit resolves later than that. How long T stays valid after the rise follows the width of START and STOP, because T[k] falls when the line reset reaches tap k. With both held 3.95 ns it is 1.7 ns (convert, 1717.9 ps at slow_hot), and with both held 3 ns, the shortest that the ports allow, it is 0.7 ns (convert_fast, 717.9 ps at slow_hot). The encoder's flow times T from 0.35 ns before to 0.7 ns after the DONE rise (`flow/encoder.sdc`), and the project rows `register_setup` and `register_hold` hold the convert bench to 0.35 ns and 1.7 ns at every corner. Setup is least at the 29.5 LSB stop, whose last bit rises latest, and hold at the first stops, whose T[1] falls first after START. The tables give the least over the eight conversions of each bench at each corner, convert first (schematic, `signoff sim` runs outside CI).
 
 | corner | t_setup_ps | t_hold_ps | codes |
 |---|---|---|---|
@@ -57,7 +57,7 @@ The thermometer's window around the DONE rise that registers it, least over the 
 | slow_cold | 379.7 | 1800.7 | 2 6 10 15 19 23 27 30 |
 | fast_cold | 490.8 | 1962.5 | 2 6 9 13 17 21 24 27 |
 
-At 250 MS/s (convert_fast, schematic, `signoff sim` runs outside CI) the hold shrinks with the 2.95 ns pulses, and from the second conversion on the setup is set by T[32] falling at the end of a pulse that the previous conversion's reset left on the losing taps, not by the conversion's own last bit.
+At 250 MS/s (convert_fast) the hold shrinks with the 3 ns pulses, and from the second conversion on the setup is set by T[32] falling at the end of a pulse that the previous conversion's reset left on the losing taps, not by the conversion's own last bit.
 
 | corner | t_setup_ps | t_hold_ps | codes |
 |---|---|---|---|
@@ -101,11 +101,13 @@ The slow corners (ss, 1.08 V) do not lock, although the codes there stay within 
 | vdd, vss | supply | 1.2 V, 1.08 to 1.32 V |
 | ibias | input | 20 uA sunk by the IP |
 | clk | input | 1 GHz coarse-counter clock |
-| en | input | DLL enable, asynchronous, active high |
+| en | input | DLL enable, asynchronous, active high, low while VDD and IBIAS come up and raised no sooner than 100 ns after both have reached their values |
 | start | input | hit, rising edge, held high 3 to 6 ns |
 | stop | input | next counter edge, 0 to 500 ps after START, held high 3 to 6 ns |
 | t1 to t32 | output | thermometer, T[k] high when START led at tap k |
 | done | output | rises when T is complete, falls after START and STOP fall |
+
+While EN is low, the park charges the loop capacitor from IBIAS and holds the replica at its least delay, and EN may rise once the park has settled. With IBIAS from a plain current source (no capacitor across it) and both supply and IBIAS ramped in 1 ns, the replica settles within 1% of its parked delay 30.7 ns (fast_cold) to 37.9 ns (slow_hot) after the ramp ends (dll_park, every corner, schematic, `signoff sim` outside CI). EN therefore rises no sooner than 100 ns after VDD and IBIAS have reached their values. The loop then starts from its least delay (665 ps at typical, 448 ps at fast_cold) and locks monotonically in 75 and 68 cycles (dll_park with EN at 100 ns). At the slow corners it starts from its park (1039 ps at slow_hot, 1013 ps at slow_cold) and does not lock, as dll_lock. When EN rises 15 ns after the ramp, the loop starts from a longer delay (1300 ps at typical, 723 ps at fast_cold), its approach is not monotonic, and at typical the replica drops three reference edges after the release (dll_park with EN at 15 ns). The project's other dll and convert benches put 0.5 pF across their IBIAS source, which couples the supply ramp into the bias and shortens the park, so their earlier EN does not carry over to a plain source.
 
 ## Use
 
@@ -116,7 +118,7 @@ On a fresh clone:
     make          # builds the Python environment and runs the whole circuit at the typical corner, printing its codes
     make test     # pytest, then signoff run on every configuration in signoff/
 
-`make tables` regenerates the gm/ID and delay tables in `tables/` (about 2 minutes on three cores). `make layout` draws the Vernier core into `build/gds/` from the schematics (`layout/anktick_layout.py`, with gdstk), `make drc` runs the kit's KLayout deck on one thread on every leaf, tile and the core, and `make layout-png` plots `doc/layout_stage.png` and `doc/layout_core.png`. `make crossings` runs the dll bench beyond the specification's corners, the relock after EN is pulsed low for 3 and 30 ns, the loop with the pump's up or down current 5% strong, and the array over ten seeded mismatch runs (`signoff/crossings/crossings.toml`), outside CI. `make datasheet-plots` draws the transfer and the lock transient of each kept convert run under `build/sim/convert_*` (`signoff sim ... --out build/sim/convert_CORNER`), and DNL and INL from the `density.csv` of the model runs named in `MODEL_RUNS`, into `build/plots/` (`anktick/plots.py`); each plot names its bench, corner and view. `.ci/run` installs what CI needs and calls `make test`, which draws the core before signoff runs. `make encoder` runs the encoder's benches into `build/encoder/`, and `make flow` takes it through the stock OpenROAD flow in `build/flow/` on two cores.
+`make tables` regenerates the gm/ID and delay tables in `tables/` (about 2 minutes on three cores). `make layout` draws the Vernier core into `build/gds/` from the schematics (`layout/anktick_layout.py`, with gdstk), `make drc` runs the kit's KLayout deck on one thread on every leaf, tile and the core, and `make layout-png` plots `doc/layout_stage.png` and `doc/layout_core.png`. `make crossings` runs the dll bench beyond the specification's corners, the relock after EN is pulsed low for 3 and 30 ns, the loop with the pump's up or down current 5% strong, and the array over ten seeded mismatch runs (`signoff/crossings/crossings.toml`), outside CI. `make park` runs the dll_park bench at the four corners with EN low and with EN raised 100 ns after the supply ramp, and at typical and fast_cold with EN raised 15 ns after it, outside CI. `make datasheet-plots` draws the transfer and the lock transient of each kept convert run under `build/sim/convert_*` (`signoff sim ... --out build/sim/convert_CORNER`), and DNL and INL from the `density.csv` of the model runs named in `MODEL_RUNS`, into `build/plots/` (`anktick/plots.py`); each plot names its bench, corner and view. `.ci/run` installs what CI needs and calls `make test`, which draws the core before signoff runs. `make encoder` runs the encoder's benches into `build/encoder/`, and `make flow` takes it through the stock OpenROAD flow in `build/flow/` on two cores.
 
 `signoff/anktick.toml` holds every locked row on the schematic, and `signoff/vernier_array.toml` judges the drawn core (DRC, LVS, extraction and the full scale of the extracted array) with its planted layout slip.
 
@@ -127,6 +129,7 @@ On a fresh clone:
 | dll | `benches/dll.sp` | replica, loop and bias with the lines' cells as bus load, 240 cycles from EN, then the lag from VCTRL to every bias bus |
 | dll_enable_pulse | `benches/dll_enable_pulse.sp` | the same circuit locked, EN low from 140 ns for `en_low` (3 or 30 ns), relock (crossing) |
 | dll_pump_skew | `benches/dll_pump_skew.sp` | the same circuit with a copy of the pump whose up current exceeds its down current by `pump_skew` (5% either way, crossing) |
+| dll_park | `benches/dll_park.sp` | the same circuit with IBIAS from a plain source and EN low, the time at which the replica settles at its park, and the lock from an EN raised at `en_time` (outside CI) |
 | array | `benches/array.sp` | the array with the replica locked by a VCTRL search, full scale with the replica within 5 ps of 1 ns |
 | stage | `benches/stage.sp` | a replica-locked bias search, a start stage and two stages of each parity, stage-to-stage LSB sigma of each parity with the replica within 5 ps of 1 ns |
 | arbiter | `benches/arbiter.sp` | odd and even arbiters driven by delay cells, offset search |
@@ -135,7 +138,7 @@ On a fresh clone:
 
 A bias search that ends at either of its bounds gives no figure, because the lock then lies outside its range, and signoff counts the missing figure as a failure. The stage bench takes each parity's figure as the difference of the LSBs of its two stages divided by the square root of 2, so that the bias copies, which all stages share, leave only the stage-to-stage part. An LSB is the growth of the skew between a stage's arbiter inputs over that of the stage before.
 
-The dll benches share `benches/dll_loop.sp` and add their own enable source and pump. The convert and dll benches write waveforms that `anktick/figures.py` reads, and the lock and code figures are computed by `anktick/measure.py` (tests in `tests/test_measure.py` and `tests/test_figures.py`). The convert benches also record START, DONE and T[1..32] (`convert_thermometer.txt`), from which `t_setup_ps` is the least time, over their eight conversions, from the last transition of any T[k] to the DONE rise that registers it, and `t_hold_ps` the least time from that rise to the next transition of any T[k], both at mid-rail. A conversion without one DONE rise, or with a bit away from both rails when DONE rises, fails the bench.
+The dll benches share `benches/dll_loop.sp` and add their own IBIAS source, enable source and pump. The dll_park bench pairs its replica edges from the end of the run backwards (`measure.delays_before`), because its delays pass one period while the park settles. The convert and dll benches write waveforms that `anktick/figures.py` reads, and the lock and code figures are computed by `anktick/measure.py` (tests in `tests/test_measure.py` and `tests/test_figures.py`). The convert benches also record START, DONE and T[1..32] (`convert_thermometer.txt`), from which `t_setup_ps` is the least time, over their eight conversions, from the last transition of any T[k] to the DONE rise that registers it, and `t_hold_ps` the least time from that rise to the next transition of any T[k], both at mid-rail. A conversion without one DONE rise, or with a bit away from both rails when DONE rises, fails the bench.
 
 The model bench is one command that takes every parameter of the model from ngspice runs that it makes itself at the corner, through the header and cells that signoff supplies. A bisection of VCTRL on the array's clock path and replica (`benches/model/replica.sp`) finds the lock. One mismatch run of the whole array (fixed seed) then gives 32 stage LSBs from the mid-rail arrivals at the line nodes, with a second run at a secant step of VCTRL so that the arrivals are interpolated to a replica of exactly 1 ns. One mismatch deck of 16 odd and 16 even arbiters, each driven by delay cells on the line buses, gives 32 offsets referred to the same nodes, all bisected in one loop, with the decision read 0.2 ns after the latest arrival. A bisection that ends on the last step of its bracket fails the bench. The model places threshold k at the sum of the first k stage LSBs plus the offset of arbiter k, adds the jitter of both lines' cells as a random walk and the arbiter's own, and counts the codes of about 70,000 uniformly random stops (2000 hits a code on average), from which it reports the worst DNL of codes 1 to 31 and the worst end-point INL. At typical it also runs the array without mismatch, locked the same way, and the drawn core extracted by Magic (`make extracted`). The drawn replica runs about 80 ps slow at the schematic lock, so a short run that stops after the replica's second edge reads it first, and the one whole run at the secant step is moved to a replica of 1 ns along the arrivals' sensitivity that the two mismatch runs measured. It then reports the largest distance between the model's mean transfer (mean LSB and offset of each parity) and the extracted transfer. It writes `code_density.csv`, `thresholds.csv` and, at typical, `transfer.csv` into its run folder. The measurements are in `anktick/model.py` and `anktick/linearity.py` (tests in `tests/test_model.py`).
 
@@ -182,7 +185,7 @@ The `flow` bench (`anktick/flow_bench.py`) calls `flow/run.sh`, which copies the
 |---|---|
 | DONE | 10 ns period, no uncertainty |
 | T valid before the DONE edge | 0.35 ns (convert measured 379.7 ps at slow_cold, its least) |
-| T valid after the DONE edge | 1.7 ns (convert measured 1717.9 ps at slow_hot, its least) |
+| T valid after the DONE edge | 0.7 ns (convert_fast measured 717.9 ps at slow_hot with START and STOP held 3 ns, its least) |
 | CODE, OVER | output delay 2.0 ns max and 0 ns min against DONE, 10 fF load |
 | RST_N | at most 5 ns to every register, no removal check |
 | derate | 5% early and late on cells and nets |
@@ -193,7 +196,7 @@ T and DONE leave the core together, so T's window counts from DONE at the encode
 | figure (flow, routed) | slow | fast |
 |---|---|---|
 | worst setup slack | 0.416 ns | 0.380 ns |
-| worst hold slack | 1.234 ns | 0.504 ns |
+| worst hold slack | 0.426 ns | 0.504 ns |
 | T needed valid before the DONE edge | -0.066 ns | -0.030 ns |
 | T needed valid after the DONE edge | 0.274 ns | 0.111 ns |
 | CODE and OVER settle after DONE | 5.21 ns | 2.05 ns |
