@@ -144,9 +144,9 @@ belongs to a part that is not built yet. Planned items are listed in ``signoff/p
      - Constrain T in the flow with its measured valid window around the capturing DONE edge,
        for setup and hold at the slow and fast corners.
      - done: the convert benches print T's window around the DONE rise (``t_setup_ps``,
-       ``t_hold_ps``), the flow times T with the least of it at the slow and fast corners, and
-       the rows ``register_setup`` and ``register_hold`` hold the convert bench to that window
-       at every corner.
+       ``t_hold_ps``), the flow times T with the least setup of convert and the least hold of
+       convert_fast, and the rows ``register_setup`` and ``register_hold`` hold the convert
+       bench to 0.35 and 1.7 ns at every corner.
    * - S5
      - Odd and even stages are different circuits, but one arbiter leaf was to be drawn and one
        instance sampled, so an even arbiter could miss the offset limit unseen.
