@@ -163,7 +163,7 @@ CPU time of one run on one thread, from `signoff sim` runs outside CI while six 
 
 The model bench's 7.5 minutes at typical are its two mismatch runs and one nominal run of the schematic array (1.7 min), the probe and one whole run of the extracted core (3.1 min), the 32 arbiters (1.8 min), the bias search and the noise runs.
 
-Both convert benches share `benches/whole_circuit.sp` and run with KLU and a forced 5 ps step. Error control with a 20 ps maximum step halved the CPU time but moved the line arrivals at tap 32 and DONE by 2 to 8 ps, so the step stays (design notes). The whole circuit costs about 10 CPU s a simulated ns at that step, so 12 minutes cover about 70 ns, less than the release and the lock. One whole `.ci/run` on a clean clone took 74 minutes (4441 s) on eight cores, with `signoff/anktick.toml` on six cores (3806 s of benches and 584 s of planted faults) and `signoff/vernier_array.toml` beside it on two (3335 s for the extracted array at four corners). In that run the model bench took 396 CPU s at typical, 216 s at slow_cold and 227 s at fast_cold. The convert times above are CPU times of `signoff sim` runs on a shared machine. `.ci/run` prints `CI time` when it passes.
+Both convert benches share `benches/whole_circuit.sp` and run with KLU and a forced 5 ps step. Error control with a 20 ps maximum step halved the CPU time but moved the line arrivals at tap 32 and DONE by 2 to 8 ps, so the step stays (design notes). The whole circuit costs about 10 CPU s a simulated ns at that step, so 12 minutes cover about 70 ns, less than the release and the lock. One whole `.ci/run` on a clean clone took 63 minutes (3751 s) on eight cores, with `signoff/anktick.toml` on six cores (3135 s of benches and 571 s of planted faults) and `signoff/vernier_array.toml` beside it on two (2781 s for the extracted array at four corners). In that run the model bench took 428 CPU s at typical, 220 s at slow_cold and 255 s at fast_cold. The convert times above are CPU times of `signoff sim` runs on a shared machine. `.ci/run` prints `CI time` when it passes.
 
 ## Encoder
 
