@@ -32,25 +32,29 @@ def threshold():
     return float(os.environ["SIGNOFF_VDD"]) / 2
 
 
+def loop_edges(path, half=None):
+    """Times in ps, VCTRL, and the rises of ref, fb, release and en through half (mid-rail of
+    the run's supply by default), from a wave of time, ref, fb, vctrl, release and en."""
+    rows = measure.read_wave(path, 6)
+    times = [row[0] * 1e12 for row in rows]
+    half = threshold() if half is None else half
+    ref, fb, release, enable = (measure.crossings(times, [row[column] for row in rows], half)
+                                for column in (1, 2, 4, 5))
+    return times, [row[3] for row in rows], ref, fb, release, enable
+
+
 def lock_record(path, half=None):
     """Replica delays after the release, from a wave of time, ref, fb, vctrl, release, en,
     crossing half (mid-rail of the run's supply by default).
     Edges are paired from the release on, because a parked replica may drop edges before it."""
-    rows = measure.read_wave(path, 6)
-    times = [row[0] * 1e12 for row in rows]
-    half = threshold() if half is None else half
-    ref = measure.crossings(times, [row[1] for row in rows], half)
-    fb = measure.crossings(times, [row[2] for row in rows], half)
-    enable = measure.crossings(times, [row[5] for row in rows], half)
+    times, vctrl, ref, fb, release, enable = loop_edges(path, half)
     if not enable:
         raise ValueError(f"{path}: enable never rises")
-    release = [edge for edge in measure.crossings(times, [row[4] for row in rows], half)
-               if edge > enable[0]]
+    release = [edge for edge in release if edge > enable[0]]
     if not release:
         raise ValueError(f"{path}: the PFD is never released")
     ref, fb = measure.edges_from(ref, fb, release[0])
     delays, unpaired = measure.replica_delays(ref, fb, release[0], end=times[-1])
-    vctrl = [row[3] for row in rows]
     return delays, unpaired, times, vctrl
 
 
@@ -226,19 +230,12 @@ def park_record(path):
     release after it or None, and VCTRL at the end, from a wave of time, ref, fb, vctrl,
     release and en.
     The pairing holds with delays over a period, where counting from the release does not."""
-    rows = measure.read_wave(path, 6)
-    times = [row[0] * 1e12 for row in rows]
-    half = threshold()
-    ref = measure.crossings(times, [row[1] for row in rows], half)
-    fb = measure.crossings(times, [row[2] for row in rows], half)
-    enable = measure.crossings(times, [row[5] for row in rows], half)
+    times, vctrl, ref, fb, release, enable = loop_edges(path)
     enable = enable[0] if enable else None
-    release = None
     if enable is not None:
-        release = [edge for edge in measure.crossings(times, [row[4] for row in rows], half)
-                   if edge > enable]
-        release = release[0] if release else None
-    return measure.delays_before(ref, fb, times[-1]), ref, enable, release, rows[-1][3]
+        release = [edge for edge in release if edge > enable]
+    release = release[0] if enable is not None and release else None
+    return measure.delays_before(ref, fb, times[-1]), ref, enable, release, vctrl[-1]
 
 
 def park():

@@ -19,7 +19,7 @@ xff_sync_2 sync clock en rst_n vdd vss flip_flop
 * 480 uA from ibias charges the loop capacitor and holds vctrl where the park units of the
 * mirror bias sink it; it is switched off on release. The charge follows ibias as it comes up,
 * so with ibias from a plain current source the replica settles at its park 31 to 38 ns after the
-* end of a 1 ns supply ramp, and en must stay low until then.
+* end of a 1 ns supply ramp (dll_park, schematic), and en must stay low until then.
 xmn_park_ref_1 park_ref vbn_cp vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmn_park_ref_2 park_ref vbn_cp vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmp_park_ref park_ref park_ref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -323,17 +323,17 @@ edges after the release. All of these come from the dll_park bench on schematic 
      - run
    * - parked replica delay
      - 664 / 1038 / 1013 / 446 ps
-     - dll_park, EN low (sim)
+     - dll_park, EN low, schematic (sim)
    * - replica within 1% of its park, after the ramp ends
      - 34.8 / 37.9 / 36.9 / 30.7 ns
-     - dll_park, EN low (sim)
+     - dll_park, EN low, schematic (sim)
    * - lock with EN 100 ns after the ramp
      - 75 cycles, monotonic / no lock from 1039 ps / no lock from 1013 ps / 68 cycles,
        monotonic
-     - dll_park (sim)
+     - dll_park, schematic (sim)
    * - lock with EN 15 ns after the ramp
      - 31 cycles, not monotonic, 3 slips / not run / not run / 33 cycles, not monotonic
-     - dll_park (sim)
+     - dll_park, schematic (sim)
 
 Encoder
 -------
@@ -399,7 +399,7 @@ register asynchronously.
 T is timed as valid from 0.35 ns before to 0.7 ns after the DONE rise at the encoder's ports,
 and the clock tree's insertion delay to the input register is counted against it. The hold is
 the least that the convert benches measured, with START and STOP held 3 ns, the shortest that
-the ports allow (718 ps at slow_hot, convert_fast). T[k] falls when the line reset reaches tap k,
+the ports allow (718 ps at slow_hot, convert_fast, schematic). T[k] falls when the line reset reaches tap k,
 so longer pulses hold T longer. The setup holds for stops up to 29.5 LSB. A stop nearer full
 scale leaves the last arbiter near balance, and its last bit resolves later than 0.35 ns before
 the rise. The routed encoder needs T only from 0.066 ns after to 0.274 ns after the DONE rise at

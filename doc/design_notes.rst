@@ -1226,3 +1226,17 @@ is about 1.7 ps on odd stages and too small to show on even ones. At fast_cold i
 1.90 ps. The mean LSB depends on the stage's position (15.9, 18.4, 13.6 and 15.5 ps for stages 2
 to 5 at typical, 15.6, 20.9, 12.2 and 16.5 ps at fast_cold). It does not enter the sigma, and its
 cause is not found yet.
+
+Replica delays over one period
+------------------------------
+
+The first cut of the dll_park figures paired replica edges from the release, as the lock record
+of the convert benches does. With EN raised 15 ns after the supply ramp the delay at the release
+is over one period, so each feedback edge went with the next clock edge. At typical the replica
+also passed no edge from 13 to 23 ns, and the record read delays of several nanoseconds and
+negative ones (``signoff sim``, schematic). The park record now pairs from the last feedback
+edge of the run backwards, with the last delay taken between 0.3 and 1.3 ns, and starts after
+the last gap of more than 1.5 periods between feedback edges. Reference edges after the release
+that come before that gap count as slips. The lock record of the convert and dll benches still
+pairs from the release, which holds only while the start delay is under one period. That is
+true at typical and fast_cold but not at the slow corners, where the loop does not lock.

@@ -2,7 +2,7 @@
 # least over the 100 MS/s and 250 MS/s conversions of the convert benches at every corner
 # (schematic), stops 2.5 to 29.5 LSB
 #   before  379.7 ps  convert, slow_cold
-#   after   717.9 ps  convert_fast, slow_hot, START and STOP held 2.95 ns
+#   after   717.9 ps  convert_fast, slow_hot, START and STOP held 3 ns
 # hold follows the pulse width, because T[k] falls when the line reset reaches tap k; 3.95 ns
 # pulses (convert) hold T 1717.9 ps. A stop nearer full scale than 29.5 LSB leaves the last
 # arbiter near balance and resolves it later than 0.35 ns before the edge.

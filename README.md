@@ -107,7 +107,7 @@ The slow corners (ss, 1.08 V) do not lock, although the codes there stay within 
 | t1 to t32 | output | thermometer, T[k] high when START led at tap k |
 | done | output | rises when T is complete, falls after START and STOP fall |
 
-While EN is low, the park charges the loop capacitor from IBIAS and holds the replica at its least delay, and EN may rise once the park has settled. With IBIAS from a plain current source (no capacitor across it) and both supply and IBIAS ramped in 1 ns, the replica settles within 1% of its parked delay 30.7 ns (fast_cold) to 37.9 ns (slow_hot) after the ramp ends (dll_park, every corner, schematic, `signoff sim` outside CI). EN therefore rises no sooner than 100 ns after VDD and IBIAS have reached their values. The loop then starts from its least delay (665 ps at typical, 448 ps at fast_cold) and locks monotonically in 75 and 68 cycles (dll_park with EN at 100 ns). At the slow corners it starts from its park (1039 ps at slow_hot, 1013 ps at slow_cold) and does not lock, as dll_lock. When EN rises 15 ns after the ramp, the loop starts from a longer delay (1300 ps at typical, 723 ps at fast_cold), its approach is not monotonic, and at typical the replica drops three reference edges after the release (dll_park with EN at 15 ns). The project's other dll and convert benches put 0.5 pF across their IBIAS source, which couples the supply ramp into the bias and shortens the park, so their earlier EN does not carry over to a plain source.
+While EN is low, the park charges the loop capacitor from IBIAS and holds the replica at its least delay, and EN may rise once the park has settled. With IBIAS from a plain current source (no capacitor across it) and both supply and IBIAS ramped in 1 ns, the replica settles within 1% of its parked delay 30.7 ns (fast_cold) to 37.9 ns (slow_hot) after the ramp ends (dll_park, every corner, schematic, `signoff sim` outside CI). EN therefore rises no sooner than 100 ns after VDD and IBIAS have reached their values. The loop then starts from its least delay (665 ps at typical, 448 ps at fast_cold) and locks monotonically in 75 and 68 cycles (dll_park with EN at 100 ns, schematic). At the slow corners it starts from its park (1039 ps at slow_hot, 1013 ps at slow_cold) and does not lock, as dll_lock. When EN rises 15 ns after the ramp, the loop starts from a longer delay (1300 ps at typical, 723 ps at fast_cold), its approach is not monotonic, and at typical the replica drops three reference edges after the release (dll_park with EN at 15 ns, schematic). The project's other dll and convert benches put 0.5 pF across their IBIAS source, which couples the supply ramp into the bias and shortens the park, so their earlier EN does not carry over to a plain source.
 
 ## Use
 
@@ -184,8 +184,8 @@ The `flow` bench (`anktick/flow_bench.py`) calls `flow/run.sh`, which copies the
 | constraint (`flow/encoder.sdc`) | value |
 |---|---|
 | DONE | 10 ns period, no uncertainty |
-| T valid before the DONE edge | 0.35 ns (convert measured 379.7 ps at slow_cold, its least) |
-| T valid after the DONE edge | 0.7 ns (convert_fast measured 717.9 ps at slow_hot with START and STOP held 3 ns, its least) |
+| T valid before the DONE edge | 0.35 ns (convert measured 379.7 ps at slow_cold on the schematic, its least) |
+| T valid after the DONE edge | 0.7 ns (convert_fast measured 717.9 ps at slow_hot on the schematic with START and STOP held 3 ns, its least) |
 | CODE, OVER | output delay 2.0 ns max and 0 ns min against DONE, 10 fF load |
 | RST_N | at most 5 ns to every register, no removal check |
 | derate | 5% early and late on cells and nets |
